@@ -1,0 +1,91 @@
+* offset: input-referred offset of mlsa by bisection
+* ===========================================================================
+* offset.sp  Flip point of the sense core, one mismatch sample
+* ===========================================================================
+.include ip/mlsa.sp
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+VVDD   VDD  0 {vdd}
+VVDDA  VDDA 0 {vdd}
+
+* ---------------------------------------------------------------------------
+* Input levels
+* ---------------------------------------------------------------------------
+* vtrial is the input difference of one trial, moved by the search below.
+.param vtrial = 0
+.param vmid   = {vcm}
+VPRE_SRC VPRE_S 0 {vmid + vtrial/2}
+VREF_SRC REF_S  0 {vmid - vtrial/2}
+RPRE     VPRE_S VPRE 100
+RREF     REF_S  REF  1k
+
+* ---------------------------------------------------------------------------
+* Precharge and sense clock through kit buffers
+* ---------------------------------------------------------------------------
+VPRE_CLK PRE_S  0 PWL(0 0 0.3n 0 0.35n {vdd} 0.8n {vdd} 0.85n 0)
+VSCLK    SCLK_S 0 PWL(0 0 1.3n 0 1.35n {vdd})
+XBUF_PRE  PRE  PRE_S  VDD 0 sg13g2_buf_4
+XBUF_SCLK SCLK SCLK_S VDD 0 sg13g2_buf_4
+
+* ---------------------------------------------------------------------------
+* Device under test and loads
+* ---------------------------------------------------------------------------
+XDUT  PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
+XW_ARRAY ML 0 cparasitic c=25f
+XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+save v(xdut.outp) v(xdut.outn)
+
+* ---------------------------------------------------------------------------
+* Bisection from 64 mV down to 0.25 mV
+* ---------------------------------------------------------------------------
+* A trial that has not resolved 1 ns into the sense phase voids the search.
+* Vectors that outlive a trial are kept in the const plot, since every
+* tran opens a plot of its own.
+let x = 0
+let step = 64m
+let trial = 0
+let valid = 1
+let dec = 0
+while trial < 9
+  alterparam vtrial = $&x
+  reset
+  tran 2p 2.3n
+  let vout = v(xdut.outp) - v(xdut.outn)
+  let vlast = vout[length(vout) - 1]
+  set decision = $&vlast
+  setplot const
+  let dec = $decision
+  if trial = 0
+    let dvt_first = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
+  end
+  let dvt_last = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
+  if abs(dec) < 0.6
+    let valid = 0
+  end
+  if dec > 0
+    let x = x - step
+  else
+    let x = x + step
+  end
+  let step = step / 2
+  let trial = trial + 1
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+if valid = 1
+  let vos_mv = x * 1e3
+  echo "vos_mv = $&vos_mv"
+end
+echo "input device delvto, first and last trial: $&dvt_first $&dvt_last"
+let mismatch_change_uv = abs(dvt_last - dvt_first) * 1e6
+echo "mismatch_change_uv = $&mismatch_change_uv"
+.endc
+
+.end

@@ -1,0 +1,99 @@
+* sense_amp
+* ===========================================================================
+* sense_amp.sp  Rail-to-rail StrongARM latch with feedback-cut PMOS path
+* ===========================================================================
+.subckt sense_amp CLK INP INN OUTP OUTN VDDA VSS
+
+* ---------------------------------------------------------------------------
+* NMOS input stage
+* ---------------------------------------------------------------------------
+XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=4.0u l=0.13u  $ wide: little headroom lost at mid-rail
+XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u   $ 0.9 um2: pair share of the offset
+XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u
+
+* ---------------------------------------------------------------------------
+* PMOS input stage and fold
+* ---------------------------------------------------------------------------
+* The pair sits in its own n-well tied to CSP, which removes the body effect
+* at mid-rail. CSP is left floating in reset, because holding it at VDDA
+* opens a path through the pair into the held-low fold nodes.
+XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u   $ small gate: the cut gate drives it
+XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.2u
+XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.2u   $ wide: low overdrive, 0.8 um2
+
+XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=1.5u l=0.25u   $ long L: fold mismatch
+XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=1.5u l=0.25u
+XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.25u   $ 1:2 mirror, crossed: INP up pulls DP
+XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.25u
+
+XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Latch and reset
+* ---------------------------------------------------------------------------
+XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=1.5u l=0.13u
+XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=1.5u l=0.13u
+XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
+XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
+
+XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+
+XMN_CKB  CLKB CLK  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMP_CKB  CLKB CLK  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Output inverters
+* ---------------------------------------------------------------------------
+XMN_OP   OUTP LP   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMP_OP   OUTP LP   VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XMN_ON   OUTN LN   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Cut gate
+* ---------------------------------------------------------------------------
+* DONEB = XNOR(OUTP, OUTN), with LP and LN as the complements. Both stacks
+* of the pull-up stay on while the latch nodes fall together, so a
+* metastable latch never reads as done.
+XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+XMN_DN   DONE DONEB VSS VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+
+* PTG = NAND(CLK, DONEB): the PMOS tail conducts while CLK is high and DONE low.
+* The DONEB device sits on top, so the stack node is grounded after the cut
+* and draws no slow source-follower current from VDDA.
+XMP_G1   PTG  CLK  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMN_G2   GS   CLK  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Keepers
+* ---------------------------------------------------------------------------
+* Only the side already decided low conducts, since its output is the high one.
+XMN_KP1  LP   OUTP KP   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_KP2  KP   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_KN1  LN   OUTN KN   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_KN2  KN   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+XW_LP    LP   VSS cparasitic c=1f
+XW_LN    LN   VSS cparasitic c=1f
+XW_DP    DP   VSS cparasitic c=0.5f
+XW_DN    DN   VSS cparasitic c=0.5f
+
+.ends sense_amp
