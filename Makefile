@@ -9,7 +9,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus sim sequencer-bench unit test clean
+.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check
 
 # ----------------------------------------------------------------------------
 # Build
@@ -23,10 +23,16 @@ build/rtl/lunsa_seq.vvp: $(RTL)
 	$(IVERILOG) -g2012 -s lunsa_seq -o $@ $(RTL) -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v \
 	    > build/rtl/iverilog.log 2>&1 || { cat build/rtl/iverilog.log; exit 1; }
 
-stimulus: benches/channel_stimulus.inc
+# The channel deck includes the committed copy; sign-off compares it with this
+# build, and `make stimulus-update` renews it after a change to the cases.
+stimulus: build/gen/channel_stimulus.inc
 
-benches/channel_stimulus.inc: benches/gen_channel_stimulus.py tests/cases/stored_word.txt tests/cases/keys.txt
+build/gen/channel_stimulus.inc: benches/gen_channel_stimulus.py tests/cases/stored_word.txt tests/cases/keys.txt
+	@mkdir -p build/gen
 	$(PYTHON) benches/gen_channel_stimulus.py tests/cases/stored_word.txt tests/cases/keys.txt $@
+
+stimulus-update: build/gen/channel_stimulus.inc
+	cp build/gen/channel_stimulus.inc benches/channel_stimulus.inc
 
 # ----------------------------------------------------------------------------
 # Main job: the channel at the typical corner, with the flag of every search
@@ -35,6 +41,10 @@ sim: all
 	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt
 	@for log in build/signoff/lunsa.sim.channel/spec/channel/*/run.log; do \
 	    echo "== $$log"; grep -h '^search ' $$log || exit 1; done
+
+# Array block bench: far-cell miss, droop, search-line edge, ML capacitance
+array: all
+	$(SIGNOFF) sim signoff/lunsa.toml array --corner tt
 
 # ----------------------------------------------------------------------------
 # Sequencer testbench (command bench of the sign-off configuration)
@@ -64,3 +74,34 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Experiments on a patched copy (tests/experiments), recorded in the design notes
+# ----------------------------------------------------------------------------
+# Each runs one bench at tt on the copy and prints the figures it is about.
+# The copy is meant to miss rows, so only a figure that is not printed at all
+# fails the target.
+define experiment
+	rm -rf build/$(1) && mkdir -p build/$(1)
+	cp -r Makefile ip benches rtl signoff tests build/$(1)/
+	cd build/$(1) && patch -p1 < tests/experiments/$(1).patch && $(MAKE) -s all stimulus-update
+	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt > sim.log 2>&1; \
+	    tail -n 12 sim.log
+	@grep -H '$(3)' build/$(1)/build/signoff/lunsa.sim.$(2)/spec/$(2)/*/run.log
+endef
+
+# What the cut saves: the cut gate defeated
+cut-defeated: all
+	$(call experiment,cut_defeated,sense,^i_resid_na =)
+
+# The search current counts the amplifier clock: 25 fF more on it
+clock-load-check: all
+	$(call experiment,clock_load_25f,channel,^i_search_ua =)
+
+# Keys launched after slen has risen corrupt the search
+late-key-check: all
+	$(call experiment,late_key,channel,^search \|_errors =)
+
+# Holding the PMOS common source at VDDA in reset draws current
+csp-hold-check: all
+	$(call experiment,csp_hold,sense,^i_reset_na =)

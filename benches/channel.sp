@@ -43,14 +43,10 @@ Xbuf_sclk sclk sclk_l vlog 0 sg13g2_buf_4
 * Channel
 * ----------------------------------------------------------------------------
 Xdut wl
-+ bl0_0  bl0b_0  bl1_0  bl1b_0   bl0_1  bl0b_1  bl1_1  bl1b_1
-+ bl0_2  bl0b_2  bl1_2  bl1b_2   bl0_3  bl0b_3  bl1_3  bl1b_3
-+ bl0_4  bl0b_4  bl1_4  bl1b_4   bl0_5  bl0b_5  bl1_5  bl1b_5
-+ bl0_6  bl0b_6  bl1_6  bl1b_6   bl0_7  bl0b_7  bl1_7  bl1b_7
-+ bl0_8  bl0b_8  bl1_8  bl1b_8   bl0_9  bl0b_9  bl1_9  bl1b_9
-+ bl0_10 bl0b_10 bl1_10 bl1b_10  bl0_11 bl0b_11 bl1_11 bl1b_11
-+ bl0_12 bl0b_12 bl1_12 bl1b_12  bl0_13 bl0b_13 bl1_13 bl1b_13
-+ bl0_14 bl0b_14 bl1_14 bl1b_14  bl0_15 bl0b_15 bl1_15 bl1b_15
++ d0_0  d1_0  d0_1  d1_1  d0_2  d1_2  d0_3  d1_3
++ d0_4  d1_4  d0_5  d1_5  d0_6  d1_6  d0_7  d1_7
++ d0_8  d1_8  d0_9  d1_9  d0_10 d1_10 d0_11 d1_11
++ d0_12 d1_12 d0_13 d1_13 d0_14 d1_14 d0_15 d1_15
 + key_0  mask_0  key_1  mask_1  key_2  mask_2  key_3  mask_3
 + key_4  mask_4  key_5  mask_5  key_6  mask_6  key_7  mask_7
 + key_8  mask_8  key_9  mask_9  key_10 mask_10 key_11 mask_11
@@ -91,8 +87,9 @@ while k < n_search
   if flag_read > high
     let got = 1
   end
+  * -1 is the sentinel of a failed measure
   if flag_read < low
-    if flag_read >= 0
+    if flag_read > -0.5
       let got = 0
     end
   end

@@ -6,7 +6,7 @@
 
 The stored word and the searches are read from readable text files, the
 expected flag of every search is derived again and compared with the one
-written in the case file, and the PWL sources of the bit lines, WL, KEY,
+written in the case file, and the PWL sources of the write data, WL, KEY,
 MASK, sdly, VPRE and REF are written as an ngspice include file.
 
     gen_channel_stimulus.py WORD KEYS OUT
@@ -21,7 +21,7 @@ WIDTH          = 16
 SEARCH_NS      = 4.0
 EDGE_NS        = 0.05
 RAMP_NS        = 1.0      # supplies 0 V to vdd
-BITLINE_NS     = 1.5      # bit lines take the stored word
+BITLINE_NS     = 1.5      # write data take the stored word
 WL_RISE_NS     = 2.5
 WL_FALL_NS     = 4.5
 RESET_NS       = 6.25     # rst_n released a quarter period after an edge
@@ -154,13 +154,13 @@ def generate(word, searches):
     add("* and tests/cases/keys.txt. Do not edit: run make to remake it.")
     add("")
 
-    add("* Stored word through the bit lines and WL (1 kohm, 50 ps edges)")
+    add("* Stored word through the write data and WL (1 kohm, 50 ps edges)")
     add(f"VWL  wl_s 0 pwl(0 0 {_fmt(WL_RISE_NS)} 0 {_fmt(WL_RISE_NS + EDGE_NS)} {{vdd}} "
         f"{_fmt(WL_FALL_NS)} {{vdd}} {_fmt(WL_FALL_NS + EDGE_NS)} 0)")
     add("RWL  wl_s wl 1k")
     for cell, trit in enumerate(word):
         d0, d1 = stored_bits(trit)
-        for name, bit in (("bl0", d0), ("bl0b", 1 - d0), ("bl1", d1), ("bl1b", 1 - d1)):
+        for name, bit in (("d0", d0), ("d1", d1)):
             node = f"{name}_{cell}"
             add(f"V{node} {node}_s 0 {pwl([(BITLINE_NS, logic(bit))], '0')}")
             add(f"R{node} {node}_s {node} 1k")

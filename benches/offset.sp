@@ -7,8 +7,10 @@
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-VVDD   VDD  0 {vdd}
-VVDDA  VDDA 0 {vdd}
+* Ramped from 0 V: with steady supplies the operating point has to solve
+* the bistable latches, fails, and falls back to a transient start.
+VVDD   VDD  0 PWL(0 0 0.15n {vdd})
+VVDDA  VDDA 0 PWL(0 0 0.15n {vdd})
 
 * ---------------------------------------------------------------------------
 * Input levels
@@ -24,8 +26,13 @@ RREF     REF_S  REF  1k
 * ---------------------------------------------------------------------------
 * Precharge and sense clock through kit buffers
 * ---------------------------------------------------------------------------
-VPRE_CLK PRE_S  0 PWL(0 0 0.3n 0 0.35n {vdd} 0.8n {vdd} 0.85n 0)
-VSCLK    SCLK_S 0 PWL(0 0 1.3n 0 1.35n {vdd})
+* Two decisions a trial, and the second one counts. The PMOS pair's common
+* source floats in reset, so the first decision leaves it where it sits in
+* steady operation, not where the supply ramp left it.
+VPRE_CLK PRE_S  0 PWL(0 0 0.3n 0 0.35n {vdd} 0.8n {vdd} 0.85n 0
++ 2.3n 0 2.35n {vdd} 2.8n {vdd} 2.85n 0)
+VSCLK    SCLK_S 0 PWL(0 0 1.3n 0 1.35n {vdd} 2.0n {vdd} 2.05n 0
++ 3.3n 0 3.35n {vdd})
 XBUF_PRE  PRE  PRE_S  VDD 0 sg13g2_buf_4
 XBUF_SCLK SCLK SCLK_S VDD 0 sg13g2_buf_4
 
@@ -43,30 +50,39 @@ save v(xdut.outp) v(xdut.outn)
 * ---------------------------------------------------------------------------
 * Bisection from 64 mV down to 0.25 mV
 * ---------------------------------------------------------------------------
-* A trial that has not resolved 1 ns into the sense phase voids the search.
 * Vectors that outlive a trial are kept in the const plot, since every
 * tran opens a plot of its own.
 let x = 0
 let step = 64m
 let trial = 0
-let valid = 1
+let slow = 0
 let dec = 0
 while trial < 9
   alterparam vtrial = $&x
   reset
-  tran 2p 2.3n
+  tran 2p 4.3n
   let vout = v(xdut.outp) - v(xdut.outn)
   let vlast = vout[length(vout) - 1]
   set decision = $&vlast
   setplot const
   let dec = $decision
+
+  * A trial near the flip point may still be metastable 1 ns into the sense
+  * phase: it gets 2 ns more, and then its sign decides, which is right to
+  * within the step of that trial.
+  if abs(dec) < 0.6
+    tran 2p 6.3n
+    let vout = v(xdut.outp) - v(xdut.outn)
+    let vlast = vout[length(vout) - 1]
+    set decision = $&vlast
+    setplot const
+    let dec = $decision
+    let slow = slow + 1
+  end
   if trial = 0
     let dvt_first = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
   end
   let dvt_last = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
-  if abs(dec) < 0.6
-    let valid = 0
-  end
   if dec > 0
     let x = x - step
   else
@@ -79,10 +95,9 @@ end
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-if valid = 1
-  let vos_mv = x * 1e3
-  echo "vos_mv = $&vos_mv"
-end
+let vos_mv = x * 1e3
+echo "vos_mv = $&vos_mv"
+echo "slow_trials = $&slow"
 echo "input device delvto, first and last trial: $&dvt_first $&dvt_last"
 let mismatch_change_uv = abs(dvt_last - dvt_first) * 1e6
 echo "mismatch_change_uv = $&mismatch_change_uv"

@@ -7,8 +7,10 @@
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-VVDD   VDD  0 {vdd}
-VVDDA  VDDA 0 {vdd}
+* Ramped from 0 V: with steady supplies the operating point has to solve
+* the bistable latches, fails, and falls back to a transient start.
+VVDD   VDD  0 PWL(0 0 0.15n {vdd})
+VVDDA  VDDA 0 PWL(0 0 0.15n {vdd})
 
 * ---------------------------------------------------------------------------
 * Input levels
@@ -52,13 +54,15 @@ XDUT  PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
 XW_ARRAY ML 0 cparasitic c=25f
 XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
 
+.csparam vdd_c = {vdd}
+
 .control
 set num_threads=1
 save v(vdda) v(sclk) v(match) v(matchb) v(ml) v(xdut.refs) v(xdut.outp) v(xdut.outn)
 + v(xdut.xamp.lp) v(xdut.xamp.ln) v(xdut.xamp.ptg) i(vvdda)
 tran 2p 35n
 
-let vh = v(vdda)[0] / 2
+let vh = vdd_c / 2
 let vin = v(ml) - v(xdut.refs)
 let vout = v(xdut.outp) - v(xdut.outn)
 
@@ -131,9 +135,10 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
     echo "i_resid_na = $&i_resid_na"
   end
   if vq1 > -1 & vq2 > -1
-    let v_low_latch_mv = vq1 * 1e3
-    if vq2 * 1e3 > v_low_latch_mv
-      let v_low_latch_mv = vq2 * 1e3
+    * distance from VSS, either side of it
+    let v_low_latch_mv = abs(vq1) * 1e3
+    if abs(vq2) * 1e3 > v_low_latch_mv
+      let v_low_latch_mv = abs(vq2) * 1e3
     end
     echo "v_low_latch_mv = $&v_low_latch_mv"
   end

@@ -3,19 +3,54 @@
 * lunsa.sp  Match-line sensing channel, one 16-trit word
 * ============================================================================
 .subckt lunsa WL
-+ BL0_0  BL0B_0  BL1_0  BL1B_0   BL0_1  BL0B_1  BL1_1  BL1B_1
-+ BL0_2  BL0B_2  BL1_2  BL1B_2   BL0_3  BL0B_3  BL1_3  BL1B_3
-+ BL0_4  BL0B_4  BL1_4  BL1B_4   BL0_5  BL0B_5  BL1_5  BL1B_5
-+ BL0_6  BL0B_6  BL1_6  BL1B_6   BL0_7  BL0B_7  BL1_7  BL1B_7
-+ BL0_8  BL0B_8  BL1_8  BL1B_8   BL0_9  BL0B_9  BL1_9  BL1B_9
-+ BL0_10 BL0B_10 BL1_10 BL1B_10  BL0_11 BL0B_11 BL1_11 BL1B_11
-+ BL0_12 BL0B_12 BL1_12 BL1B_12  BL0_13 BL0B_13 BL1_13 BL1B_13
-+ BL0_14 BL0B_14 BL1_14 BL1B_14  BL0_15 BL0B_15 BL1_15 BL1B_15
++ D0_0  D1_0  D0_1  D1_1  D0_2  D1_2  D0_3  D1_3
++ D0_4  D1_4  D0_5  D1_5  D0_6  D1_6  D0_7  D1_7
++ D0_8  D1_8  D0_9  D1_9  D0_10 D1_10 D0_11 D1_11
++ D0_12 D1_12 D0_13 D1_13 D0_14 D1_14 D0_15 D1_15
 + KEY_0  MASK_0  KEY_1  MASK_1  KEY_2  MASK_2  KEY_3  MASK_3
 + KEY_4  MASK_4  KEY_5  MASK_5  KEY_6  MASK_6  KEY_7  MASK_7
 + KEY_8  MASK_8  KEY_9  MASK_9  KEY_10 MASK_10 KEY_11 MASK_11
 + KEY_12 MASK_12 KEY_13 MASK_13 KEY_14 MASK_14 KEY_15 MASK_15
 + SLEN PRE SCLK VPRE REF MLX MATCH MATCHB VDD VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Write drivers
+* ----------------------------------------------------------------------------
+* The bit lines stay inside: ngspice 45 puts a .param of the same name in place
+* of a node (VDD, VPRE) in every subcircuit called from one with more than 100
+* ports, and the bench sets vdd and vpre.
+Xwr0_0  D0_0  BL0_0  BL0B_0  VDD VSS bl_driver
+Xwr1_0  D1_0  BL1_0  BL1B_0  VDD VSS bl_driver
+Xwr0_1  D0_1  BL0_1  BL0B_1  VDD VSS bl_driver
+Xwr1_1  D1_1  BL1_1  BL1B_1  VDD VSS bl_driver
+Xwr0_2  D0_2  BL0_2  BL0B_2  VDD VSS bl_driver
+Xwr1_2  D1_2  BL1_2  BL1B_2  VDD VSS bl_driver
+Xwr0_3  D0_3  BL0_3  BL0B_3  VDD VSS bl_driver
+Xwr1_3  D1_3  BL1_3  BL1B_3  VDD VSS bl_driver
+Xwr0_4  D0_4  BL0_4  BL0B_4  VDD VSS bl_driver
+Xwr1_4  D1_4  BL1_4  BL1B_4  VDD VSS bl_driver
+Xwr0_5  D0_5  BL0_5  BL0B_5  VDD VSS bl_driver
+Xwr1_5  D1_5  BL1_5  BL1B_5  VDD VSS bl_driver
+Xwr0_6  D0_6  BL0_6  BL0B_6  VDD VSS bl_driver
+Xwr1_6  D1_6  BL1_6  BL1B_6  VDD VSS bl_driver
+Xwr0_7  D0_7  BL0_7  BL0B_7  VDD VSS bl_driver
+Xwr1_7  D1_7  BL1_7  BL1B_7  VDD VSS bl_driver
+Xwr0_8  D0_8  BL0_8  BL0B_8  VDD VSS bl_driver
+Xwr1_8  D1_8  BL1_8  BL1B_8  VDD VSS bl_driver
+Xwr0_9  D0_9  BL0_9  BL0B_9  VDD VSS bl_driver
+Xwr1_9  D1_9  BL1_9  BL1B_9  VDD VSS bl_driver
+Xwr0_10 D0_10 BL0_10 BL0B_10 VDD VSS bl_driver
+Xwr1_10 D1_10 BL1_10 BL1B_10 VDD VSS bl_driver
+Xwr0_11 D0_11 BL0_11 BL0B_11 VDD VSS bl_driver
+Xwr1_11 D1_11 BL1_11 BL1B_11 VDD VSS bl_driver
+Xwr0_12 D0_12 BL0_12 BL0B_12 VDD VSS bl_driver
+Xwr1_12 D1_12 BL1_12 BL1B_12 VDD VSS bl_driver
+Xwr0_13 D0_13 BL0_13 BL0B_13 VDD VSS bl_driver
+Xwr1_13 D1_13 BL1_13 BL1B_13 VDD VSS bl_driver
+Xwr0_14 D0_14 BL0_14 BL0B_14 VDD VSS bl_driver
+Xwr1_14 D1_14 BL1_14 BL1B_14 VDD VSS bl_driver
+Xwr0_15 D0_15 BL0_15 BL0B_15 VDD VSS bl_driver
+Xwr1_15 D1_15 BL1_15 BL1B_15 VDD VSS bl_driver
 
 * ----------------------------------------------------------------------------
 * Word

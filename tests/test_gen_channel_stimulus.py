@@ -73,12 +73,12 @@ class Schedule(unittest.TestCase):
         self.assertIn(f".csparam miss_from    = {start + 12.0}e-9", self.text)
         self.assertIn(f".csparam miss_to      = {start + 20.0}e-9", self.text)
 
-    def test_bit_lines_of_a_stored_zero(self):
+    def test_write_data_of_a_stored_zero(self):
         lines = self.text.splitlines()
-        bl0 = next(l for l in lines if l.startswith("Vbl0_0 "))
-        bl1 = next(l for l in lines if l.startswith("Vbl1_0 "))
-        self.assertIn("{vdd}", bl0)
-        self.assertNotIn("{vdd}", bl1)
+        d0 = next(l for l in lines if l.startswith("Vd0_0 "))
+        d1 = next(l for l in lines if l.startswith("Vd1_0 "))
+        self.assertIn("{vdd}", d0)
+        self.assertNotIn("{vdd}", d1)
 
 
 class BadInput(unittest.TestCase):

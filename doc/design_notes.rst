@@ -1,0 +1,153 @@
+.. ===========================================================================
+.. design_notes.rst  Design failures met, with cause and fix
+.. ===========================================================================
+
+Lunsa design notes
+==================
+
+Each failure met while the first-cut channel was built is kept here with its
+cause and fix. Figures are from schematic runs unless a note says otherwise.
+
+1 Channel and benches
+---------------------
+
+1.1 Sequencer clocked twice per period in d_cosim
+   The channel's input bridge had in_low and in_high at 30 % and 70 % of the
+   supply. Between them adc_bridge gives X, and Verilog takes both 0-to-X and
+   X-to-1 as rising edges, so every clock edge counted twice and a search
+   took 2 ns. Both thresholds are now at half the supply.
+
+1.2 Sequencer outputs one period late
+   d_cosim delays its outputs by 1 ns unless told otherwise. The model is
+   given delay=1p, and every bridge its own 1 ps delay and 20 ps edges.
+
+1.3 Supplies of every block inside lunsa were open
+   ngspice 45 puts a .param in place of a node of the same name (VDD, VPRE)
+   in every subcircuit that is called from one with more than 100 ports.
+   The plan's lunsa had 108 ports (64 bit lines among them), and the bench
+   sets vdd and vpre, so all of the array, drivers and latch floated and no
+   flag was right. lunsa now takes two write-data bits per cell (76 ports)
+   and drives the bit lines through its own bl_driver, as an array's column
+   periphery would. tcam_word has exactly 100 ports and is not affected.
+
+1.4 A comparison read as an output redirect
+   In a .control line, ``let x = (a > b)`` is taken as a redirect to a file
+   named b. The bench compares with ``gt``.
+
+1.5 Correct low flags counted as errors
+   The flag was read as low only at or above 0 V, so a flag a fraction of a
+   millivolt below ground was taken for a failed measure. The failed-measure
+   sentinel is -1 V, and the test is now against -0.5 V.
+
+1.6 Operating points of the sense and offset benches fell back to transients
+   With steady supplies the operating point has to solve the bistable
+   latches, fails, and ngspice starts from a transient instead, which can
+   leave a latch metastable. Both benches now ramp VDD and VDDA from 0 V in
+   0.15 ns, before the first precharge.
+
+1.7 Offset trials started from the supply ramp, not from steady operation
+   The PMOS pair's common source floats in reset, so its level at the clock
+   edge depends on the decisions before it, and a trial that starts from
+   the ramp is not the steady case. The sigma at vcm 1.0 moved from 11.5 to
+   12.1 mV with the ramp alone (the node's level itself was not probed). Each
+   trial now makes one decision at the same input first and counts the
+   second, which gives 11.6 mV.
+
+1.8 Offset searches voided by a slow trial
+   A trial within a fraction of a millivolt of the flip point could still be
+   metastable 1 ns into the sense phase, and the bench then printed no
+   offset (2 of 150 samples). Such a trial now runs 2 ns longer, and then
+   the sign of the output difference decides, which is right to within the
+   step of that trial. The bench prints how many trials needed it.
+
+2 Sequencer
+-----------
+
+2.1 The two edge groups could start one period apart
+   With a two-flop reset synchroniser per group, the phase of the reset
+   release decided whether the falling group started half a period before
+   or after the rising group, so one decode could not give the timing table
+   in both cases. One kit clock gate (sg13g2_lgcp_1), opened one period
+   after the rising group's release, now holds both groups' clock low while
+   their asynchronous resets release, and the first edge either group sees
+   is always a rising one.
+
+2.2 en and sdly could differ between the groups
+   en is taken in the rising group only and gates every output there. Each
+   sdly bit is taken by one group only (sdly[1] rising, sdly[0] falling),
+   so the two groups never hold different copies of one input. A change of
+   sdly between the two sampling instants, 0.5 ns apart, gives that search
+   the evaluate time of the mixed setting, which is always a table entry.
+
+2.3 Setup missed with 2-bit counters
+   A trial timing run of the synthesised netlist (slow corner, 5 % derate,
+   ideal clocks, not a sign-off figure) gave -0.07 ns on the path from the
+   count through its decode and hold multiplexer. Each group now counts in a
+   one-hot ring of four flops, so every flop input is one gate from a flop.
+   The same trial gave +0.09 ns.
+
+3 Array
+-------
+
+3.1 Match-line droop with the data device on the ML side
+   With D = 1 the node between the two compare devices charges only to
+   about VDD less a threshold during a 0.9 V precharge and then draws charge
+   slowly from ML, which droops 15 mV at tt. It stays at 23 mV or less at
+   every corner, against the 50 mV margin, and is left as it is.
+
+3.2 Far-cell miss too slow
+   The first driver (NAND3 and three inverters) took 319 ps from SLEN to the
+   search line, and the far-cell miss took 820 to 885 ps at ss_cold. The
+   driver is now a static KEY/MASK decode, a NAND2 with SLEN and one 4 um
+   inverter, and the search device is 0.6 um in four 0.15 um fingers, which
+   drive more per micrometre in this kit and add little ML load. The miss is
+   669 ps at ss_cold, 0.3 V.
+
+3.3 Array ML capacitance over its share
+   The first array put 31 fF on ML, mostly the middle nodes and the wire.
+   The data device is now one 0.15 um finger, and the cell is 3.0 um along
+   ML. The array is 24.9 fF at worst.
+
+3.4 Search lines fell too slowly
+   With a smaller SLEN pull-up the search lines took 542 ps to reach 10 %,
+   into the next precharge. The pull-up went back to 0.5 um and the output
+   pull-down to 1.0 um, which gives 406 ps at ss_cold.
+
+3.5 Other words' load too light
+   With MLX at 0 V the other words' middle nodes did not move, and the load
+   looked light. MLX is held at 0.9 V, where each middle node falls while the
+   search line rises (SL edge 98 ps against 88 ps at ss_cold).
+
+4 Sense core
+------------
+
+4.1 The cut reached the PMOS tail about 200 ps late
+   A 4 um by 0.25 um tail has about 17 fF of gate, and the cut gate drove it
+   with 0.5 um devices. The tail is now 2 um by 0.13 um and the gate's NMOS
+   1 um, which took the worst tt delay from 630 to 540 ps.
+
+4.2 Tail current after the cut
+   Once DONE rose, the stack node of the tail's gate kept charging through
+   the clocked device, a slow source follower from VDDA. The DONEB device is
+   now on top, so that node is held at ground after the cut.
+
+4.3 Unequal charge injection left ML below REFS
+   With both gates of each precharge switch moving together, the PMOS edge
+   pumped charge through the still-on NMOS from the source side, which
+   depends on the source impedance (100 ohm on VPRE, 1 kohm on REF), and ML
+   sat 9 to 14 mV below REFS. PREB now switches one inverter after the NMOS
+   gate, so the NMOS is off first. The residue is +2 to +6 mV.
+
+4.4 ss_cold mid-rail decisions too slow (open)
+   At 1.08 V and -40 C with inputs near 0.55 V, the PMOS pair has about
+   0.5 V of source-gate voltage and the NMOS pair little overdrive, and the
+   decision takes 1564 ps against the 600 ps limit. The PMOS pair already
+   sits in its own n-well tied to its common source. The next steps are a
+   wider NMOS pair or a smaller tail drop, and more fold current, traded
+   against input capacitance and kickback.
+
+4.5 ff_hot residual current at the limit (open)
+   One nanosecond after resolution the amplifier draws 381 to 401 nA at
+   ff_hot, against 400 nA, and it is leakage: the NMOS tail, the clock
+   buffer and the output inverters on VDDA. Longer or stacked devices there
+   are the likely remedy.

@@ -1,0 +1,188 @@
+.. ===========================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ===========================================================================
+
+Lunsa design review
+===================
+
+The plan was reviewed by reading before design work, and a second reading of
+the plan and the specification followed. Each finding is kept below with its
+failing case, severity, fix and the test or run that covers it, and its result
+in the sign-off run of this tree (``signoff run signoff/lunsa.toml``, schematic
+netlists at the five locked corners). No limit was eased for any of them.
+
+1 First review
+--------------
+
+The table below lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 20 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - A 0.5 ns evaluate time decides before a far-cell miss at 0.3 V has
+       discharged ML at ss_cold, so the miss reads as a match.
+     - Serious
+     - d is 1.0, 1.5, 2.0 and 2.0 ns for sdly 0 to 3.
+     - Sequencer bench (every setting against the timing table). Channel
+       bench: every key at sdly 0, the match keys again at sdly 3, ML less
+       REFS printed at each decision, at every corner.
+     - Sequencer bench: 0 failures. keys_corners: 0 wrong flags at all five
+       corners, both levels. Least margin before sclk 135 mV (ff_hot, 0.3 V).
+   * - R2
+     - Half-period register paths fail setup at the slow corner, and the kit
+       has no falling-edge flop.
+     - Serious
+     - No register path crosses edges. Each edge group has its own reset
+       synchroniser and a one-hot ring, and every output gate takes one flop
+       of each group.
+     - Flow bench at slow and fast with a 5 % derate. Sequencer bench with
+       reset released in either clock phase.
+     - Sequencer bench: 0 failures over nine release phases. The flow bench
+       is not built yet (pending).
+   * - R3
+     - Kickback lands on the floating ML but not on the driven REF, so a
+       far-cell miss can read as a match.
+     - Serious
+     - REF is sampled onto a cap_cmim at REFS, matched to the array's 25 fF
+       on ML, so both inputs float. The PMOS common source floats in reset.
+     - Channel bench: ML less REFS before sclk and 100 ps after, both levels,
+       every corner. Sense bench row kickback (at most 20 mV at 50 mV).
+     - Sense bench: 13.5 mV at worst (ff_hot). Channel: at most 14.4 mV at the
+       decisions with the least margin, but up to 106 mV after large-margin
+       decisions (0.9 V match), which is the latch kicking back once decided.
+       Listed as open.
+   * - R4
+     - At 0.05 V the fold mirrors carry the whole signal, and their mismatch
+       referred to the input can exceed the limit.
+     - Serious
+     - Total budget 9.5 mV. The PMOS pair runs at low overdrive, the fold
+       devices at L = 0.25 um.
+     - Offset bench at all five common modes, 30 samples. A make target with
+       mismatch on one device group at a time.
+     - offset_sigma met: 11.6 mV at worst (vcm 1.0), 6.3 mV at 0.3 V. The
+       per-group make target is not built yet (pending).
+   * - R5
+     - An OR of the outputs cuts the PMOS path during metastability, before
+       any decision exists.
+     - Serious
+     - DONE is XOR(OUTP, OUTN). The keeper pulls down only the side already
+       decided low.
+     - Sense bench at 1 mV: OUTP less OUTN when the PMOS tail's gate crosses
+       VDDA/2 (row cut_after_decision, at least 540 mV).
+     - 1071 mV at worst (fs_hot), so the cut always follows the decision.
+   * - R6
+     - The search current left out the amplifier clock and switch drive,
+       about 11 uA.
+     - Moderate
+     - The clock buffer and both switches' gate drivers sit in mlsa on VDDA.
+     - Channel bench prints each part of the current. make clock-load-check
+       adds 25 fF on the amplifier clock.
+     - search_current met: 67.9 uA (VDDA 64.5, VPRE 3.4, REF 0.004).
+       clock-load-check: 75.6 uA, 7.7 uA more, against 7.5 uA expected.
+   * - R7
+     - With the search device on the ML side, a change of precharge level
+       shares charge from the stack middle nodes onto ML.
+     - Moderate
+     - The data device sits on the ML side.
+     - Every channel run starts with an all-match search at the other
+       level, then steps VPRE and REF, and runs the far-cell miss first.
+     - keys_typical and keys_corners met at both levels.
+   * - R8
+     - The model's delay law cannot separate its constants, and a random
+       offset decides its row.
+     - Serious
+     - Fit A and tau_r together, and compare with Vos = 0 at a point that is
+       not a fitting point.
+     - Model bench and a test of the fitter.
+     - Not built yet (pending).
+   * - R9
+     - A no-corner bench cannot obtain the model's parameters.
+     - Moderate
+     - The sequencer bench checks the RTL alone. The model bench runs the
+       keys through the RTL and the fitted model.
+     - Sequencer bench (no model). Model bench.
+     - Sequencer bench met. Model bench not built yet (pending).
+   * - R10
+     - One CI run would take about 44 minutes.
+     - Moderate
+     - Kit buffers only on pre, slen and sclk. A CPU budget for each run.
+     - Wall time of CI and CPU time of each bench.
+     - Channel 3.2 CPU-minutes a run (budget 5), sense 13 s (30 s),
+       offset sample 21 s (18 s, over). The sign-off run took 11.8 minutes
+       on 8 cores.
+
+2 Second review
+---------------
+
+The second reading found the cases below. Each was run in the shortest
+simulation that shows it, on a copy patched as the plan first had it where
+that applies (the make targets name the patches in tests/experiments). All
+but S3 held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result now
+   * - S1
+     - The two edge groups can start one period apart, depending on the
+       phase of the reset release, and en can reach one group a period
+       before the other.
+     - Serious
+     - One kit clock gate holds both groups' clock until the synchronised
+       reset is released, so the first edge is a rising one. en is taken in
+       the rising group only, which gates every output. Each sdly bit is
+       taken by one group only.
+     - Sequencer bench: nine release phases, en raised and dropped in both
+       phases, sdly changed while running: 0 failures. On scratch copies,
+       one synchroniser per group without the gate gave 769 failures, and
+       en registered in both groups 44.
+   * - S2
+     - A key launched on valid reaches the search lines after slen has
+       risen, and the old key can empty ML first.
+     - Serious
+     - KEY and MASK must be stable from 1.0 to 4.0 ns of their search. A
+       sequencer output, key_request, is high when idle and from 3.0 to
+       4.0 ns. The channel bench launches every key in that window.
+     - make late-key-check (keys launched 1.1 ns into their search): the
+       all-match search after the all-miss ones reads as a miss at both
+       levels (2 and 1 wrong flags), and key_timing counts 10 launches. Row
+       key_timing (edges outside the window): 0 at every corner. The
+       sequencer bench checks key_request.
+   * - S3
+     - If every reset of the offset search drew new mismatch, the search
+       would report too small a sigma.
+     - Serious
+     - One sample holds across alterparam and reset. The bench reads an
+       input device's Vth mismatch at the first and last trial.
+     - Did not hold here: with one seed a run, this ngspice keeps the
+       sample across reset. Row offset_sample_held: 0 uV change in all 150
+       samples.
+   * - S4
+     - Holding the PMOS pair's common source at VDDA in reset opens a path
+       from VDDA through the pair into the held-low fold nodes.
+     - Moderate
+     - The common source floats in reset.
+     - make csp-hold-check (a 0.3 um holder): 53.4 uA in reset at 0.05 V and
+       42.5 uA at 0.3 V, against 39 nA without it. Row reset_current (at
+       most 400 nA in settled reset, every corner and common mode): 282.5 nA
+       at worst (ff_hot).
+   * - S5
+     - The plan relied on the DRC deck alone for LU.b and the wide-line
+       spacing, which the specification asks to measure separately.
+     - Moderate
+     - A klayout.db script of the project's own measures both rules on the
+       finished mlsa layout, held to zero violations by a row.
+     - Not built yet: the layout is not drawn (pending).

@@ -1,0 +1,89 @@
+# Lunsa
+
+Lunsa is the match-line sensing channel of a ternary CAM for packet classification, on IHP
+SG13G2 with sg13_lv devices at 1.2 V. It holds one 16-trit word of NOR-type TCAM cells, its
+search-line drivers, a transmission-gate precharge switch, and a clocked rail-to-rail sense
+amplifier whose PMOS input stage is cut by a gate on the latch outputs once a decision has
+latched. A SystemVerilog sequencer derives precharge, search-line enable and the sense clock
+from a 1 GHz system clock, four periods per search (250 MHz).
+
+## 1 Block diagram
+
+```
+ KEY[15:0] MASK[15:0]              other 15 words (sl_load)
+       |                                  |
+  sl_driver x16 ---- SL/SLB[15:0] --------+------ tcam_word (16 x tcam_cell) ----- ML
+       ^ SLEN               D0/D1[15:0] -- bl_driver x32 -- bit lines --^            |
+       |                                                                             |
+  lunsa_seq (SV)                VPRE --[ml_precharge]---------------------------- ML +--> INP
+  clk rst_n en sdly[1:0]        REF  --[ml_precharge]-- REFS (cap_cmim) -------------+--> INN
+  -> pre slen sclk valid                                       sense_amp + cut --> sr_latch --> MATCH
+     key_request                                               (SCLK buffered on VDDA)
+                          mlsa = two ml_precharge + cap_cmim + clock buffer + sense_amp + sr_latch
+```
+
+Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file. The
+sequencer is `rtl/lunsa_seq.sv`. VDDA feeds the sense core (amplifier, cut gate, clock
+buffer, precharge switches and their drivers) and VDD the array, drivers and flag latch.
+
+The cut gate asserts DONE once exactly one latch output is high and the other low (an XNOR of
+the outputs against the latch nodes), so a latch near its flip point never reads as done. DONE
+turns the PMOS tail off and turns on a keeper on the side already decided low. At tt the sense
+core draws 108 to 124 nA from VDDA 1 ns after resolution over the five common modes; with the
+cut gate defeated on a copy (`make cut-defeated`) it draws 2.6, 19.2, 72.1, 144.1 and 211.2 uA
+at 1.0, 0.8, 0.55, 0.3 and 0.05 V (sense bench, schematic).
+
+The search interface is timed by the sequencer. KEY and MASK of a search must be stable from
+1.0 to 4.0 ns of that search, and are launched while key_request is high (idle, and 3.0 to
+4.0 ns of every search). The table below gives the sequencer's ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 1 GHz system clock |
+| rst_n | in | asynchronous reset, active low; every output is low in reset |
+| en | in | run searches, sampled once per search |
+| sdly[1:0] | in | evaluate time d = 1.0, 1.5, 2.0, 2.0 ns |
+| pre | out | precharge, 0.5 to 1.0 ns |
+| slen | out | search-line enable, 1.0 to 4.0 ns |
+| sclk | out | sense clock, 1.0 + d to 4.0 ns |
+| valid | out | flag of the previous search valid, 0 to 1.0 ns |
+| key_request | out | next KEY and MASK may be launched |
+
+The word is written through lunsa's write-data inputs (two bits a cell) and bl_driver, which
+drives the bit lines inside lunsa.
+
+## 2 Results
+
+The table below gives the figures of the specification's rows from the sign-off run
+(`signoff run signoff/lunsa.toml`, run in `make test`). Every figure is from the
+schematic: the sense core is not drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Typical | Worst over corners | Status |
+|---|---|---|---|---|
+| keys_typical, wrong flags | 0 | 0 (both levels) | | met |
+| keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | met |
+| clock_to_flag, 50 mV | 600 ps | 538.3 ps (vcm 0.3) | 1563.5 ps (ss_cold, vcm 0.55) | missed at ss_cold, sf_cold, fs_hot |
+| offset_sigma, 30 samples | 12 mV | 11.6 mV (vcm 1.0) | | met |
+| residual_current, 1 ns after resolution | 400 nA | 123.7 nA (vcm 0.05) | 401.5 nA (ff_hot, vcm 0.05) | missed at ff_hot |
+| search_current, all-miss, 0.3 V | 70 uA | 67.9 uA | | met |
+| sequencer_bench, failures | 0 | 0 | | met |
+| sequencer_reset, unknown outputs | 0 | 0 | | met |
+| model_delay_agreement | 15 % | | | not built |
+| flow slack and violations | 0 | | | not built |
+
+What is not met or not built stands in `signoff/pending`, which `make test` prints.
+
+## 3 Use
+
+The project needs the sign-off tool `signoff`, installed on the design machines, together with
+ngspice 45 (with d_cosim and Icarus support), Icarus Verilog 13 and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the sequencer for d_cosim and runs the channel bench at the typical corner, printing the flag of every search |
+| `make test` | Builds everything, runs `signoff run` on every configuration in `signoff/`, runs the unit tests and prints `signoff/pending` |
+
+`make cut-defeated` runs the sense bench on a copy with the cut gate defeated, to show the
+current that the cut saves.
