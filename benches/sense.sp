@@ -56,149 +56,7 @@ XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
 
 .csparam vdd_c = {vdd}
 
-.control
-set num_threads=1
-save v(vdda) v(sclk) v(match) v(matchb) v(ml) v(xdut.refs) v(xdut.outp) v(xdut.outn)
-+ v(xdut.xamp.lp) v(xdut.xamp.ln) v(xdut.xamp.ptg) i(vvdda)
-tran 2p 35n
+.include benches/sense_measure.inc
 
-let vh = vdd_c / 2
-let vin = v(ml) - v(xdut.refs)
-let vout = v(xdut.outp) - v(xdut.outn)
-
-* ---------------------------------------------------------------------------
-* Match decision: OUTP resolves, LP is the low latch node
-* ---------------------------------------------------------------------------
-let ts1 = -1
-let tr1 = -1
-let tf1a = -1
-let tf1b = -1
-meas tran ts1  when v(sclk)=$&vh rise=1 td=6n
-meas tran tr1  when v(xdut.outp)=$&vh rise=1 td=6n
-meas tran tf1a when v(match)=$&vh rise=1 td=6n
-meas tran tf1b when v(matchb)=$&vh fall=1 td=6n
-
-* ---------------------------------------------------------------------------
-* Miss decision: OUTN resolves, LN is the low latch node
-* ---------------------------------------------------------------------------
-let ts2 = -1
-let tr2 = -1
-let tf2a = -1
-let tf2b = -1
-meas tran ts2  when v(sclk)=$&vh rise=1 td=11n
-meas tran tr2  when v(xdut.outn)=$&vh rise=1 td=11n
-meas tran tf2a when v(match)=$&vh fall=1 td=11n
-meas tran tf2b when v(matchb)=$&vh rise=1 td=11n
-
-* ---------------------------------------------------------------------------
-* Clock to flag
-* ---------------------------------------------------------------------------
-* The flag counts as valid once both latch outputs have crossed.
-if ts1 > 0 & tf1a > 0 & tf1b > 0 & ts2 > 0 & tf2a > 0 & tf2b > 0
-  let d1 = tf1a - ts1
-  if tf1b > tf1a
-    let d1 = tf1b - ts1
-  end
-  let d2 = tf2a - ts2
-  if tf2b > tf2a
-    let d2 = tf2b - ts2
-  end
-  let dmax = d1
-  if d2 > d1
-    let dmax = d2
-  end
-  let t_clk_flag_ps = dmax * 1e12
-  echo "t_clk_flag_ps = $&t_clk_flag_ps"
-end
-
-* ---------------------------------------------------------------------------
-* Residual current and low latch node, 1 ns after resolution
-* ---------------------------------------------------------------------------
-if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
-  let ia1 = tr1 + 1n
-  let ib1 = tr1 + 1.1n
-  let ia2 = tr2 + 1n
-  let ib2 = tr2 + 1.1n
-  let iq1 = 1
-  let iq2 = 1
-  let vq1 = -1
-  let vq2 = -1
-  meas tran iq1 avg i(vvdda) from=$&ia1 to=$&ib1
-  meas tran iq2 avg i(vvdda) from=$&ia2 to=$&ib2
-  meas tran vq1 find v(xdut.xamp.lp) at=$&ia1
-  meas tran vq2 find v(xdut.xamp.ln) at=$&ia2
-  if iq1 < 1 & iq2 < 1
-    let i_resid_na = -iq1 * 1e9
-    if -iq2 * 1e9 > i_resid_na
-      let i_resid_na = -iq2 * 1e9
-    end
-    echo "i_resid_na = $&i_resid_na"
-  end
-  if vq1 > -1 & vq2 > -1
-    * distance from VSS, either side of it
-    let v_low_latch_mv = abs(vq1) * 1e3
-    if abs(vq2) * 1e3 > v_low_latch_mv
-      let v_low_latch_mv = abs(vq2) * 1e3
-    end
-    echo "v_low_latch_mv = $&v_low_latch_mv"
-  end
-end
-
-* ---------------------------------------------------------------------------
-* Kickback: ML less REFS, just before the clock edge and 100 ps after
-* ---------------------------------------------------------------------------
-if ts1 > 0 & ts2 > 0
-  let ka1 = ts1 - 50p
-  let kb1 = ts1 + 100p
-  let ka2 = ts2 - 50p
-  let kb2 = ts2 + 100p
-  let ua1 = -9
-  let ub1 = -9
-  let ua2 = -9
-  let ub2 = -9
-  meas tran ua1 find vin at=$&ka1
-  meas tran ub1 find vin at=$&kb1
-  meas tran ua2 find vin at=$&ka2
-  meas tran ub2 find vin at=$&kb2
-  if ua1 > -9 & ub1 > -9 & ua2 > -9 & ub2 > -9
-    let dk1 = abs(ub1 - ua1)
-    let dk2 = abs(ub2 - ua2)
-    let dv_kick_mv = dk1 * 1e3
-    if dk2 > dk1
-      let dv_kick_mv = dk2 * 1e3
-    end
-    echo "dv_kick_mv = $&dv_kick_mv"
-  end
-end
-
-* ---------------------------------------------------------------------------
-* Output split when the PMOS tail is cut, 1 mV input
-* ---------------------------------------------------------------------------
-let ts3 = -1
-let tc3 = -1
-meas tran ts3 when v(sclk)=$&vh rise=1 td=16n
-if ts3 > 0
-  meas tran tc3 when v(xdut.xamp.ptg)=$&vh rise=1 td=$&ts3
-  let tend3 = ts3 + 2.9n
-  if tc3 > ts3 & tc3 < tend3
-    let dc3 = -9
-    meas tran dc3 find vout at=$&tc3
-    if dc3 > -9
-      let dv_out_at_cut_mv = abs(dc3) * 1e3
-      echo "dv_out_at_cut_mv = $&dv_out_at_cut_mv"
-    end
-  end
-end
-
-* ---------------------------------------------------------------------------
-* Settled reset current
-* ---------------------------------------------------------------------------
-let iz = 1
-meas tran iz avg i(vvdda) from=33n to=35n
-if iz < 1
-  let i_reset_na = -iz * 1e9
-  echo "i_reset_na = $&i_reset_na"
-end
-.endc
 
 .end

@@ -60,6 +60,13 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    the sign of the output difference decides, which is right to within the
    step of that trial. The bench prints how many trials needed it.
 
+1.9 A wrong decision voided every figure of its run
+   The sense bench took the resolution of the match decision from OUTP
+   alone, so when the latch went the other way no figure of the run could
+   be measured. Resolution is now the first output to cross VDDA/2, the low
+   latch node is taken on that side, and only the flag delay needs both
+   decisions right. The bench prints wrong_decisions.
+
 2 Sequencer
 -----------
 
@@ -138,16 +145,32 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sat 9 to 14 mV below REFS. PREB now switches one inverter after the NMOS
    gate, so the NMOS is off first. The residue is +2 to +6 mV.
 
-4.4 ss_cold mid-rail decisions too slow (open)
-   At 1.08 V and -40 C with inputs near 0.55 V, the PMOS pair has about
-   0.5 V of source-gate voltage and the NMOS pair little overdrive, and the
-   decision takes 1564 ps against the 600 ps limit. The PMOS pair already
-   sits in its own n-well tied to its common source. The next steps are a
-   wider NMOS pair or a smaller tail drop, and more fold current, traded
-   against input capacitance and kickback.
+4.4 Mid-rail decisions at ss_cold go the wrong way (open)
+   At 1.08 V and -40 C with the inputs near 0.55 V, both devices of each
+   precharge switch have little overdrive. With the switches as they are
+   (1 um NMOS, 2 um PMOS), ML and REFS still sit 63 and 118 mV above their
+   sources after the 0.5 ns of precharge that follows a decision, so a 50 mV
+   match meets the amplifier as -5 mV: first as a 1564 ps decision, and once
+   the bench ramped its supplies, as a wrong one.
 
-4.5 ff_hot residual current at the limit (open)
-   One nanosecond after resolution the amplifier draws 381 to 401 nA at
-   ff_hot, against 400 nA, and it is leakage: the NMOS tail, the clock
-   buffer and the output inverters on VDDA. Longer or stacked devices there
-   are the likely remedy.
+   Attempt 1 widened the switches to 2.5 um and 5 um and halved the
+   amplifier's clock buffer to keep the search current. The decision was
+   then right (1004 ps), but the search current rose to 69.3 uA, the tt
+   delay to 560 ps, the ff_hot residual current to 411 nA and the offset
+   sigma at vcm 1.0 to 12.05 mV, over its limit, since wider switches inject
+   more mismatched charge. It was taken back. The switch must settle
+   mid-rail levels without adding gate charge on VDDA, which is left to the
+   corner work on the sense core.
+
+4.5 ss_cold decisions too slow (open)
+   Apart from 4.4, ss_cold takes about 1000 ps at 0.3 V and 800 ps at 0.05 V
+   against 600 ps. The PMOS pair has about 0.5 V of source-gate voltage there
+   and the fold mirrors are the only pull-down at low levels. The pair sizes,
+   fold current and tail are still the first cut, chosen at tt.
+
+4.6 ff_hot residual current over the limit (open)
+   One nanosecond after resolution the sense core draws 381 to 401 nA at
+   ff_hot, against 400 nA, and it is leakage of the devices on VDDA: the
+   NMOS tail, the clock buffer, the output inverters and the PMOS switches,
+   whose wells sit on VDDA. Longer or stacked devices there are the likely
+   remedy.

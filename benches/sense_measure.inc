@@ -1,0 +1,189 @@
+* ===========================================================================
+* sense_measure.inc  Decision timing and supply current of mlsa
+* ===========================================================================
+* Included by benches/sense.sp, and by tests/measure/sense_known.sp with
+* waveforms of known timing in place of mlsa. Searches start every 5 ns:
+* set-up decision at 1.5 ns, match at 6.5 ns, miss at 11.5 ns, 1 mV at 16.5 ns.
+.control
+set num_threads=1
+save v(vdda) v(sclk) v(match) v(matchb) v(ml) v(xdut.refs) v(xdut.outp) v(xdut.outn)
++ v(xdut.xamp.lp) v(xdut.xamp.ln) v(xdut.xamp.ptg) i(vvdda)
+tran 2p 35n
+
+let vh = vdd_c / 2
+let vin = v(ml) - v(xdut.refs)
+let vout = v(xdut.outp) - v(xdut.outn)
+
+* ---------------------------------------------------------------------------
+* Decisions: the match at 6.5 ns and the miss at 11.5 ns
+* ---------------------------------------------------------------------------
+* Resolution is the first amplifier output to cross VDDA/2, whichever way the
+* latch went, so that the latched-state figures hold for a wrong decision too.
+* The flag delay needs both decisions right.
+let wrong = 0
+let k = 1
+while k < 3
+  let t_from = 1e-9 + 5e-9 * k
+  let ts = -1
+  let tp = -1
+  let tn = -1
+  meas tran ts when v(sclk)=$&vh rise=1 td=$&t_from
+  meas tran tp when v(xdut.outp)=$&vh rise=1 td=$&t_from
+  meas tran tn when v(xdut.outn)=$&vh rise=1 td=$&t_from
+  * only a crossing inside this sense phase counts
+  let t_to = t_from + 3.5e-9
+  if tp > t_to
+    let tp = -1
+  end
+  if tn > t_to
+    let tn = -1
+  end
+  let tr = tp
+  let side = 1
+  if tp < 0 | (tn > 0 & tn < tp)
+    let tr = tn
+    let side = 2
+  end
+  if side ne k
+    let wrong = wrong + 1
+  end
+  if k = 1
+    let ts1 = ts
+    let tr1 = tr
+    let side1 = side
+    let tf1a = -1
+    let tf1b = -1
+    meas tran tf1a when v(match)=$&vh rise=1 td=$&t_from
+    meas tran tf1b when v(matchb)=$&vh fall=1 td=$&t_from
+  else
+    let ts2 = ts
+    let tr2 = tr
+    let side2 = side
+    let tf2a = -1
+    let tf2b = -1
+    meas tran tf2a when v(match)=$&vh fall=1 td=$&t_from
+    meas tran tf2b when v(matchb)=$&vh rise=1 td=$&t_from
+  end
+  let k = k + 1
+end
+echo "wrong_decisions = $&wrong"
+
+* ---------------------------------------------------------------------------
+* Clock to flag
+* ---------------------------------------------------------------------------
+* The flag counts as valid once both latch outputs have crossed.
+if wrong = 0 & ts1 > 0 & tf1a > 0 & tf1b > 0 & ts2 > 0 & tf2a > 0 & tf2b > 0
+  let d1 = tf1a - ts1
+  if tf1b > tf1a
+    let d1 = tf1b - ts1
+  end
+  let d2 = tf2a - ts2
+  if tf2b > tf2a
+    let d2 = tf2b - ts2
+  end
+  let dmax = d1
+  if d2 > d1
+    let dmax = d2
+  end
+  let t_clk_flag_ps = dmax * 1e12
+  echo "t_clk_flag_ps = $&t_clk_flag_ps"
+end
+
+* ---------------------------------------------------------------------------
+* Residual current and low latch node, 1 ns after resolution
+* ---------------------------------------------------------------------------
+if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
+  let ia1 = tr1 + 1n
+  let ib1 = tr1 + 1.1n
+  let ia2 = tr2 + 1n
+  let ib2 = tr2 + 1.1n
+  let iq1 = 1
+  let iq2 = 1
+  let vq1 = -1
+  let vq2 = -1
+  meas tran iq1 avg i(vvdda) from=$&ia1 to=$&ib1
+  meas tran iq2 avg i(vvdda) from=$&ia2 to=$&ib2
+  * the low latch node is on the side whose output went high
+  if side1 = 1
+    meas tran vq1 find v(xdut.xamp.lp) at=$&ia1
+  else
+    meas tran vq1 find v(xdut.xamp.ln) at=$&ia1
+  end
+  if side2 = 1
+    meas tran vq2 find v(xdut.xamp.lp) at=$&ia2
+  else
+    meas tran vq2 find v(xdut.xamp.ln) at=$&ia2
+  end
+  if iq1 < 1 & iq2 < 1
+    let i_resid_na = -iq1 * 1e9
+    if -iq2 * 1e9 > i_resid_na
+      let i_resid_na = -iq2 * 1e9
+    end
+    echo "i_resid_na = $&i_resid_na"
+  end
+  if vq1 > -1 & vq2 > -1
+    * distance from VSS, either side of it
+    let v_low_latch_mv = abs(vq1) * 1e3
+    if abs(vq2) * 1e3 > v_low_latch_mv
+      let v_low_latch_mv = abs(vq2) * 1e3
+    end
+    echo "v_low_latch_mv = $&v_low_latch_mv"
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Kickback: ML less REFS, just before the clock edge and 100 ps after
+* ---------------------------------------------------------------------------
+if ts1 > 0 & ts2 > 0
+  let ka1 = ts1 - 50p
+  let kb1 = ts1 + 100p
+  let ka2 = ts2 - 50p
+  let kb2 = ts2 + 100p
+  let ua1 = -9
+  let ub1 = -9
+  let ua2 = -9
+  let ub2 = -9
+  meas tran ua1 find vin at=$&ka1
+  meas tran ub1 find vin at=$&kb1
+  meas tran ua2 find vin at=$&ka2
+  meas tran ub2 find vin at=$&kb2
+  if ua1 > -9 & ub1 > -9 & ua2 > -9 & ub2 > -9
+    let dk1 = abs(ub1 - ua1)
+    let dk2 = abs(ub2 - ua2)
+    let dv_kick_mv = dk1 * 1e3
+    if dk2 > dk1
+      let dv_kick_mv = dk2 * 1e3
+    end
+    echo "dv_kick_mv = $&dv_kick_mv"
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Output split when the PMOS tail is cut, 1 mV input
+* ---------------------------------------------------------------------------
+let ts3 = -1
+let tc3 = -1
+meas tran ts3 when v(sclk)=$&vh rise=1 td=16n
+if ts3 > 0
+  meas tran tc3 when v(xdut.xamp.ptg)=$&vh rise=1 td=$&ts3
+  let tend3 = ts3 + 2.9n
+  if tc3 > ts3 & tc3 < tend3
+    let dc3 = -9
+    meas tran dc3 find vout at=$&tc3
+    if dc3 > -9
+      let dv_out_at_cut_mv = abs(dc3) * 1e3
+      echo "dv_out_at_cut_mv = $&dv_out_at_cut_mv"
+    end
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Settled reset current
+* ---------------------------------------------------------------------------
+let iz = 1
+meas tran iz avg i(vvdda) from=33n to=35n
+if iz < 1
+  let i_reset_na = -iz * 1e9
+  echo "i_reset_na = $&i_reset_na"
+end
+.endc

@@ -1,0 +1,173 @@
+# ============================================================================
+# test_measure.py  Known-answer tests of the benches' measurements
+# ============================================================================
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def read(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read()
+
+
+def run_deck(circuit, measure, params, mismatch=False, edit=None):
+    """Run a test circuit with one bench's measurement, return its figures.
+
+    edit = [(old, new), ...] garbles the circuit text before the run.
+    """
+    lines = ["* measurement test"]
+    if mismatch:
+        lines.append(f".lib {KIT}/models/cornerMOSlv.lib mos_tt_mismatch")
+        lines.append(".option seed=3")
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    body = read(circuit).split("\n", 1)[1]
+    for old, new in edit or []:
+        if old not in body:
+            raise AssertionError(f"{circuit} has no {old!r}")
+        body = body.replace(old, new)
+    lines += [body, read(measure), ".end", ""]
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as init:
+            for model in ("psp103", "psp103_nqs"):
+                init.write(f"osdi '{KIT}/osdi/{model}.osdi'\n")
+        deck = os.path.join(folder, "deck.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                                capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise AssertionError(f"ngspice failed:\n{log[-2000:]}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, log
+
+
+class OffsetBisection(unittest.TestCase):
+    circuit = "tests/measure/offset_known.sp"
+    measure = "benches/offset_measure.inc"
+
+    def offset(self, vos, scale=1, vcm=0.3):
+        return run_deck(self.circuit, self.measure,
+                        {"vos": vos, "scale": scale, "vcm": vcm}, mismatch=True)
+
+    def test_known_positive_offset(self):
+        figures, log = self.offset(7.3e-3)
+        self.assertAlmostEqual(figures["vos_mv"], 7.3, delta=0.5)
+        self.assertEqual(figures["mismatch_change_uv"], 0)
+        first = re.search(r"delvto, first and last trial: (\S+) (\S+)", log)
+        self.assertIsNotNone(first)
+        self.assertNotEqual(float(first.group(1)), 0.0)
+
+    def test_known_negative_offset(self):
+        figures, _ = self.offset(-41.1e-3)
+        self.assertAlmostEqual(figures["vos_mv"], -41.1, delta=0.5)
+
+    def test_dead_amplifier_gives_no_offset(self):
+        figures, _ = self.offset(5e-3, scale=0)
+        self.assertNotIn("vos_mv", figures)
+
+    def test_flip_point_out_of_range_gives_no_offset(self):
+        figures, _ = self.offset(0.2)
+        self.assertNotIn("vos_mv", figures)
+
+
+class SenseMeasurements(unittest.TestCase):
+    circuit = "tests/measure/sense_known.sp"
+    measure = "benches/sense_measure.inc"
+    answers = {"vdd": 1.2, "d1": 450e-12, "d2": 600e-12, "i1": 120e-9, "i2": 300e-9,
+               "l1": 3e-3, "l2": -7e-3, "k1": 5e-3, "k2": 12e-3, "cut": 0.9,
+               "ireset": 40e-9}
+
+    def sense(self, **change):
+        return run_deck(self.circuit, self.measure, dict(self.answers, **change))[0]
+
+    def check(self, figures, delay, resid, low, kick):
+        self.assertAlmostEqual(figures["t_clk_flag_ps"], delay, delta=2)
+        self.assertAlmostEqual(figures["i_resid_na"], resid, delta=resid * 0.02)
+        self.assertAlmostEqual(figures["v_low_latch_mv"], low, delta=0.1)
+        self.assertAlmostEqual(figures["dv_kick_mv"], kick, delta=0.2)
+
+    def test_known_answers(self):
+        figures = self.sense()
+        self.assertEqual(figures["wrong_decisions"], 0)
+        self.check(figures, 600, 300, 7, 12)
+        self.assertAlmostEqual(figures["dv_out_at_cut_mv"], 900, delta=5)
+        self.assertAlmostEqual(figures["i_reset_na"], 40, delta=0.5)
+
+    def test_worst_in_the_other_order(self):
+        figures = self.sense(d1=600e-12, d2=450e-12, i1=300e-9, i2=120e-9,
+                             l1=-7e-3, l2=3e-3, k1=12e-3, k2=5e-3)
+        self.check(figures, 600, 300, 7, 12)
+
+    def test_wrong_decision(self):
+        # the match at 6.5 ns resolves the wrong way: OUTN rises, not OUTP
+        figures = run_deck(self.circuit, self.measure, self.answers, edit=[
+            ("VOUTP outp 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0",
+             "VOUTP outp 0 PWL(0 0 6.775n 0 6.825n 0 9.5n 0 9.55n 0"),
+            ("VOUTN outn 0 PWL(0 0 11.825n",
+             "VOUTN outn 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0 11.825n")])[0]
+        self.assertEqual(figures["wrong_decisions"], 1)
+        self.assertNotIn("t_clk_flag_ps", figures)
+        # the low node is then LN, still high in this circuit at 7.8 ns
+        self.assertAlmostEqual(figures["v_low_latch_mv"], 1200, delta=1)
+
+    def test_no_clock_edge_gives_no_figures(self):
+        figures = run_deck(self.circuit, self.measure, self.answers,
+                           edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])[0]
+        for name in ("t_clk_flag_ps", "i_resid_na", "dv_kick_mv", "dv_out_at_cut_mv"):
+            self.assertNotIn(name, figures)
+
+
+class ChannelMeasurements(unittest.TestCase):
+    circuit = "tests/measure/channel_known.sp"
+    measure = "benches/channel_measure.inc"
+    answers = {"vdd": 1.2, "f1": 1.2, "f2": 0, "f3": 1.2, "q2": 1.2, "q3": 1.2,
+               "ia": 40e-6, "ip": 3e-6, "ir": 0.5e-6}
+
+    def channel(self, **change):
+        return run_deck(self.circuit, self.measure, dict(self.answers, **change))[0]
+
+    def test_right_flags_and_current(self):
+        figures = self.channel()
+        self.assertEqual(figures["flag_errors"], 0)
+        self.assertEqual(figures["key_timing_errors"], 0)
+        self.assertAlmostEqual(figures["i_search_ua"], 43.5, delta=0.05)
+        self.assertAlmostEqual(figures["i_vdda_ua"], 40, delta=0.05)
+        self.assertAlmostEqual(figures["ml_less_refs_mv_before_2"], 20, delta=0.1)
+        self.assertAlmostEqual(figures["ml_less_refs_mv_after_2"], 15, delta=0.1)
+
+    def test_wrong_and_unclear_flags(self):
+        # search 2 reads a match where a miss is expected; search 3 sits mid-rail
+        figures = self.channel(f2=1.2, f3=0.6)
+        self.assertEqual(figures["flag_errors"], 2)
+        figures = self.channel(f1=0, f3=0)
+        self.assertEqual(figures["flag_errors"], 2)
+
+    def test_late_launch(self):
+        figures = self.channel(q3=0)
+        self.assertEqual(figures["key_timing_errors"], 1)
+        self.assertEqual(figures["flag_errors"], 0)
+
+    def test_missing_clock_counts_as_error(self):
+        figures = run_deck(self.circuit, self.measure, self.answers,
+                           edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])[0]
+        self.assertEqual(figures["flag_errors"], 3)
+        self.assertNotIn("ml_less_refs_mv_before_1", figures)
+
+
+if __name__ == "__main__":
+    unittest.main()
