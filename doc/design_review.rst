@@ -116,8 +116,8 @@ The table below lists the findings of the first review.
      - Kit buffers only on pre, slen and sclk. A CPU budget for each run.
      - Wall time of CI and CPU time of each bench.
      - Channel 3.2 CPU-minutes a run (budget 5), sense 13 s (30 s),
-       offset sample 21 s (18 s, over). The sign-off run took 11.8 minutes
-       on 8 cores.
+       offset sample 21 s (18 s, over). CI on a clean clone took 16.6
+       minutes on 8 cores, 12.5 of them in the sign-off rows.
 
 2 Second review
 ---------------

@@ -55,16 +55,16 @@ drives the bit lines inside lunsa.
 ## 2 Results
 
 The table below gives the figures of the specification's rows from the sign-off run
-(`signoff run signoff/lunsa.toml`, run in `make test`). Every figure is from the
+(`signoff run signoff/lunsa.toml`, run in `make test` on a clean clone, 16.6 minutes on 8 cores). Every figure is from the
 schematic: the sense core is not drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | Typical | Worst over corners | Status |
 |---|---|---|---|---|
 | keys_typical, wrong flags | 0 | 0 (both levels) | | met |
 | keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | met |
-| clock_to_flag, 50 mV | 600 ps | 538.3 ps (vcm 0.3) | 1563.5 ps (ss_cold, vcm 0.55) | missed at ss_cold, sf_cold, fs_hot |
+| clock_to_flag, 50 mV | 600 ps | 538.3 ps (vcm 0.3) | wrong decision (ss_cold, vcm 0.55); 998.4 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
 | offset_sigma, 30 samples | 12 mV | 11.6 mV (vcm 1.0) | | met |
-| residual_current, 1 ns after resolution | 400 nA | 123.7 nA (vcm 0.05) | 401.5 nA (ff_hot, vcm 0.05) | missed at ff_hot |
+| residual_current, 1 ns after resolution | 400 nA | 123.7 nA (vcm 0.05) | 401.8 nA (ff_hot, vcm 0.05) | missed at ff_hot |
 | search_current, all-miss, 0.3 V | 70 uA | 67.9 uA | | met |
 | sequencer_bench, failures | 0 | 0 | | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | met |
@@ -85,5 +85,12 @@ everything that failed is on the pending list.
 | `make sim` | Builds the sequencer for d_cosim and runs the channel bench at the typical corner, printing the flag of every search |
 | `make test` | Builds everything, runs `signoff run` on every configuration in `signoff/`, runs the unit tests and prints `signoff/pending` |
 
-`make cut-defeated` runs the sense bench on a copy with the cut gate defeated, to show the
-current that the cut saves.
+Each of the targets below runs one bench at tt on a copy patched from `tests/experiments/`, to
+show what one design choice buys. The patches are never applied to the product.
+
+| Command | Patched copy | Bench and figure |
+|---|---|---|
+| `make cut-defeated` | DONE held low, so the PMOS tail is never cut | sense, i_resid_na |
+| `make clock-load-check` | 25 fF more on the amplifier clock | channel, i_search_ua |
+| `make late-key-check` | keys launched 1.1 ns into their search | channel, flags and key_timing_errors |
+| `make csp-hold-check` | PMOS common source held at VDDA in reset | sense, i_reset_na |
