@@ -67,7 +67,7 @@ The table below lists the findings of the first review.
        devices at L = 0.25 um.
      - Offset bench at all five common modes, 30 samples. A make target with
        mismatch on one device group at a time.
-     - offset_sigma met: 11.6 mV at worst (vcm 1.0), 6.3 mV at 0.3 V. The
+     - offset_sigma met: 11.6 mV at worst (vcm 1.0), 6.2 mV at 0.3 V. The
        per-group make target is not built yet (pending).
    * - R5
      - An OR of the outputs cuts the PMOS path during metastability, before
