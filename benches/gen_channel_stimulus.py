@@ -21,7 +21,7 @@ WIDTH          = 16
 SEARCH_NS      = 4.0
 EDGE_NS        = 0.05
 RAMP_NS        = 1.0      # supplies 0 V to vdd
-BITLINE_NS     = 1.5      # write data take the stored word
+WRITE_DATA_NS  = 1.5      # write data take the stored word
 WL_RISE_NS     = 2.5
 WL_FALL_NS     = 4.5
 RESET_NS       = 6.25     # rst_n released a quarter period after an edge
@@ -162,7 +162,7 @@ def generate(word, searches):
         d0, d1 = stored_bits(trit)
         for name, bit in (("d0", d0), ("d1", d1)):
             node = f"{name}_{cell}"
-            add(f"V{node} {node}_s 0 {pwl([(BITLINE_NS, logic(bit))], '0')}")
+            add(f"V{node} {node}_s 0 {pwl([(WRITE_DATA_NS, logic(bit))], '0')}")
             add(f"R{node} {node}_s {node} 1k")
     add("")
 

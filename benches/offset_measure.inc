@@ -21,24 +21,23 @@ let dec = 0
 while trial < 9
   alterparam vtrial = $&x
   reset
-  tran 2p 4.3n
-  let vout = v(xdut.outp) - v(xdut.outn)
-  let vlast = vout[length(vout) - 1]
-  set decision = $&vlast
-  setplot const
-  let dec = $decision
 
   * A trial near the flip point may still be metastable 1 ns into the sense
   * phase: it gets 2 ns more, and then its sign decides, which is right to
   * within the step of that trial.
-  if abs(dec) < 0.6
-    tran 2p 6.3n
-    let vout = v(xdut.outp) - v(xdut.outn)
-    let vlast = vout[length(vout) - 1]
-    set decision = $&vlast
-    setplot const
-    let dec = $decision
-    let slow = slow + 1
+  let dec = 0
+  foreach stop 4.3n 6.3n
+    if abs(dec) < 0.6
+      if $stop = 6.3n
+        let slow = slow + 1
+      end
+      tran 2p $stop
+      let vout = v(xdut.outp) - v(xdut.outn)
+      let vlast = vout[length(vout) - 1]
+      set decision = $&vlast
+      setplot const
+      let dec = $decision
+    end
   end
 
   * An amplifier that has not moved at all after 3 ns is broken, not
