@@ -7,7 +7,7 @@
 .control
 set num_threads=1
 save v(vdda) v(sclk) v(match) v(matchb) v(ml) v(xdut.refs) v(xdut.outp) v(xdut.outn)
-+ v(xdut.xamp.lp) v(xdut.xamp.ln) v(xdut.xamp.ptg) i(vvdda)
++ v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
 tran 2p 35n
 
 let vh = vdd_c / 2
@@ -105,14 +105,14 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
   meas tran iq2 avg i(vvdda) from=$&ia2 to=$&ib2
   * the low latch node is on the side whose output went high
   if side1 = 1
-    meas tran vq1 find v(xdut.xamp.lp) at=$&ia1
+    meas tran vq1 find v(xdut.lp) at=$&ia1
   else
-    meas tran vq1 find v(xdut.xamp.ln) at=$&ia1
+    meas tran vq1 find v(xdut.ln) at=$&ia1
   end
   if side2 = 1
-    meas tran vq2 find v(xdut.xamp.lp) at=$&ia2
+    meas tran vq2 find v(xdut.lp) at=$&ia2
   else
-    meas tran vq2 find v(xdut.xamp.ln) at=$&ia2
+    meas tran vq2 find v(xdut.ln) at=$&ia2
   end
   if iq1 < 1 & iq2 < 1
     let i_resid_na = -iq1 * 1e9
@@ -165,7 +165,7 @@ let ts3 = -1
 let tc3 = -1
 meas tran ts3 when v(sclk)=$&vh rise=1 td=16n
 if ts3 > 0
-  meas tran tc3 when v(xdut.xamp.ptg)=$&vh rise=1 td=$&ts3
+  meas tran tc3 when v(xdut.ptg)=$&vh rise=1 td=$&ts3
   let tend3 = ts3 + 2.9n
   if tc3 > ts3 & tc3 < tend3
     let dc3 = -9

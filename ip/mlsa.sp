@@ -30,7 +30,7 @@ XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=4.0u l=0.13u
 * ---------------------------------------------------------------------------
 * Amplifier and flag latch
 * ---------------------------------------------------------------------------
-XAMP     CLK ML REFS OUTP OUTN VDDA VSS sense_amp
+XAMP     CLK ML REFS OUTP OUTN LP LN PTG VDDA VSS sense_amp
 XFLAG    OUTP OUTN MATCH MATCHB VDD VSS sr_latch
 
 * ---------------------------------------------------------------------------

@@ -2,7 +2,9 @@
 * ===========================================================================
 * sense_amp.sp  Rail-to-rail StrongARM latch with feedback-cut PMOS path
 * ===========================================================================
-.subckt sense_amp CLK INP INN OUTP OUTN VDDA VSS
+* LP, LN and PTG are ports only so that the benches can probe them by the
+* same name in the schematic and in the extracted core.
+.subckt sense_amp CLK INP INN OUTP OUTN LP LN PTG VDDA VSS
 
 * ---------------------------------------------------------------------------
 * NMOS input stage

@@ -43,13 +43,9 @@ VOUTP outp 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0
 + 16.5n 0 16.9n {vdd/2 + cut/2} 19.5n {vdd/2 + cut/2})
 VOUTN outn 0 PWL(0 0 11.825n 0 11.875n {vdd} 14.5n {vdd} 14.55n 0
 + 16.5n 0 16.9n {vdd/2 - cut/2} 19.5n {vdd/2 - cut/2})
-Xamp fake_amp
-.ends fake_mlsa
-
-.subckt fake_amp
 * low latch nodes 1 ns after each resolution
 VLP lp 0 PWL(0 {vdd} 6.8n {vdd} 7.0n {l1} 9.5n {l1} 9.6n {vdd})
 VLN ln 0 PWL(0 {vdd} 11.85n {vdd} 12.05n {l2} 14.5n {l2} 14.6n {vdd})
 * PMOS tail gate: low while the tail conducts, cut at 16.9 ns
 VPTG ptg 0 PWL(0 {vdd} 16.5n {vdd} 16.55n 0 16.875n 0 16.925n {vdd})
-.ends fake_amp
+.ends fake_mlsa
