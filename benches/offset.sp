@@ -33,13 +33,16 @@ VPRE_CLK PRE_S  0 PWL(0 0 0.3n 0 0.35n {vdd} 0.8n {vdd} 0.85n 0
 + 2.3n 0 2.35n {vdd} 2.8n {vdd} 2.85n 0)
 VSCLK    SCLK_S 0 PWL(0 0 1.3n 0 1.35n {vdd} 2.0n {vdd} 2.05n 0
 + 3.3n 0 3.35n {vdd})
+VSLEN    SLEN_S 0 PWL(0 0 0.8n 0 0.85n {vdd} 2.0n {vdd} 2.05n 0
++ 2.8n 0 2.85n {vdd})
 XBUF_PRE  PRE  PRE_S  VDD 0 sg13g2_buf_4
+XBUF_SLEN SLEN SLEN_S VDD 0 sg13g2_buf_4
 XBUF_SCLK SCLK SCLK_S VDD 0 sg13g2_buf_4
 
 * ---------------------------------------------------------------------------
 * Device under test and loads
 * ---------------------------------------------------------------------------
-XDUT  PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
+XDUT  PRE SLEN SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
 XW_ARRAY ML 0 cparasitic c=25f
 XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
 

@@ -44,13 +44,19 @@ VSCLK    SCLK_S 0 PWL(0 0
 + 6.5n 0 6.55n {vdd} 9.5n {vdd} 9.55n 0
 + 11.5n 0 11.55n {vdd} 14.5n {vdd} 14.55n 0
 + 16.5n 0 16.55n {vdd} 19.5n {vdd} 19.55n 0)
+VSLEN    SLEN_S 0 PWL(0 0
++ 1.0n 0 1.05n {vdd} 4.5n {vdd} 4.55n 0
++ 6.0n 0 6.05n {vdd} 9.5n {vdd} 9.55n 0
++ 11.0n 0 11.05n {vdd} 14.5n {vdd} 14.55n 0
++ 16.0n 0 16.05n {vdd} 19.5n {vdd} 19.55n 0)
 XBUF_PRE  PRE  PRE_S  VDD 0 sg13g2_buf_4
+XBUF_SLEN SLEN SLEN_S VDD 0 sg13g2_buf_4
 XBUF_SCLK SCLK SCLK_S VDD 0 sg13g2_buf_4
 
 * ---------------------------------------------------------------------------
 * Device under test and loads
 * ---------------------------------------------------------------------------
-XDUT  PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
+XDUT  PRE SLEN SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
 XW_ARRAY ML 0 cparasitic c=25f
 XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
 

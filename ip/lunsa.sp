@@ -115,5 +115,5 @@ Xload15 SL_15 SLB_15 MLX VDD VSS sl_load
 * ----------------------------------------------------------------------------
 * ML route from cell 0 to the amplifier, about 5 um of Metal2
 Xml_route ML VSS cparasitic c=0.6f
-Xsense PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA VSS mlsa
+Xsense PRE SLEN SCLK VPRE ML REF MATCH MATCHB VDD VDDA VSS mlsa
 .ends lunsa

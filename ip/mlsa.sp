@@ -3,40 +3,46 @@
 * mlsa.sp  Match-line sense core with reference sampling and flag latch
 * ===========================================================================
 .include ml_precharge.sp
+.include ref_sample.sp
 .include sense_amp.sp
 .include sr_latch.sp
 
-.subckt mlsa PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA VSS
+.subckt mlsa PRE SLEN SCLK VPRE ML REF MATCH MATCHB VDD VDDA VSS
 
 * ---------------------------------------------------------------------------
 * Precharge and reference sampling
 * ---------------------------------------------------------------------------
 XPRE_ML  PRE VPRE ML   VDDA VSS ml_precharge
-XPRE_REF PRE REF  REFS VDDA VSS ml_precharge
+* REF is sampled whenever the search lines are off, and both inputs are
+* released as evaluation starts.
+XPRE_REF SLEN REF REFS VDDA VSS ref_sample
 
 * The MIM stands in for the array's 25 fF on ML (25.3 fF at typical, area
 * and fringe). Switch, amplifier input and wire loads are the same on both
 * sides, so they need no correction.
-XC_REFS  REFS VSS cap_cmim w=4.05u l=4.05u
+XC_REFS  REFS VSS cap_cmim w=4.15u l=4.15u
 
 * ---------------------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------------------
 XMN_CK1  SCLKB SCLK  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
 XMP_CK1  SCLKB SCLK  VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
-XMN_CK2  CLK   SCLKB VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u  $ drives the 4 um tail and resets
-XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=4.0u l=0.13u
+XMN_CK2  CLK   SCLKB VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u  $ drives the 4 um tail and resets
+XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Amplifier and flag latch
 * ---------------------------------------------------------------------------
-XAMP     CLK ML REFS OUTP OUTN LP LN PTG VDDA VSS sense_amp
-XFLAG    OUTP OUTN MATCH MATCHB VDD VSS sr_latch
+XAMP     CLK SCLKB SCLK ML REFS OUTP OUTN LP LN PTG VDDA VSS sense_amp
+XFLAG    OUTP LP OUTN LN MATCH MATCHB VDD VSS sr_latch
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 XW_ML    ML   VSS cparasitic c=2f
 XW_REFS  REFS VSS cparasitic c=2f
+XW_PRE   PRE  VSS cparasitic c=1f
+XW_SLEN  SLEN VSS cparasitic c=1f
+XW_SCLKB SCLKB VSS cparasitic c=1f
 
 .ends mlsa

@@ -4,12 +4,12 @@
 * ===========================================================================
 * LP, LN and PTG are ports only so that the benches can probe them by the
 * same name in the schematic and in the extracted core.
-.subckt sense_amp CLK INP INN OUTP OUTN LP LN PTG VDDA VSS
+.subckt sense_amp CLK CLKB SCLK INP INN OUTP OUTN LP LN PTG VDDA VSS
 
 * ---------------------------------------------------------------------------
 * NMOS input stage
 * ---------------------------------------------------------------------------
-XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=4.0u l=0.13u  $ wide: little headroom lost at mid-rail
+XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=3.0u l=0.13u  $ wide: little headroom lost at mid-rail
 XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u   $ 0.9 um2: pair share of the offset
 XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u
 
@@ -19,17 +19,18 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u
 * The pair sits in its own n-well tied to CSP, which removes the body effect
 * at mid-rail. CSP is left floating in reset, because holding it at VDDA
 * opens a path through the pair into the held-low fold nodes.
-XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u   $ small gate: the cut gate drives it
-XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.2u
-XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.2u   $ wide: low overdrive, 0.8 um2
+XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u   $ small gate: the cut gate drives it
+XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.15u
+XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.15u   $ wide: low overdrive, 0.8 um2
 
-XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=1.5u l=0.25u   $ long L: fold mismatch
-XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=1.5u l=0.25u
-XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.25u   $ 1:2 mirror, crossed: INP up pulls DP
-XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.25u
+XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
+XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
+XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=2.0u l=0.2u   $ 1:2 mirror, crossed: INP up pulls DP
+XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=2.0u l=0.2u
 
 XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Latch and reset
@@ -44,8 +45,6 @@ XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 
-XMN_CKB  CLKB CLK  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMP_CKB  CLKB CLK  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Output inverters
@@ -65,10 +64,10 @@ XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
 
 XMN_DN   DONE DONEB VSS VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
@@ -76,10 +75,10 @@ XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * PTG = NAND(CLK, DONEB): the PMOS tail conducts while CLK is high and DONE low.
 * The DONEB device sits on top, so the stack node is grounded after the cut
 * and draws no slow source-follower current from VDDA.
-XMP_G1   PTG  CLK  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=1.0u l=0.13u
-XMN_G2   GS   CLK  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMP_G1   PTG  SCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
+XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=3.0u l=0.13u
+XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Keepers
@@ -97,5 +96,19 @@ XW_LP    LP   VSS cparasitic c=1f
 XW_LN    LN   VSS cparasitic c=1f
 XW_DP    DP   VSS cparasitic c=0.5f
 XW_DN    DN   VSS cparasitic c=0.5f
+XW_FP    FP   VSS cparasitic c=0.5f
+XW_FN    FN   VSS cparasitic c=0.5f
+XW_TAIL  TAIL VSS cparasitic c=1f
+XW_OUTP  OUTP VSS cparasitic c=1f     $ to the flag latch and cut gate
+XW_OUTN  OUTN VSS cparasitic c=1f
+XW_PTG   PTG  VSS cparasitic c=1f
+XW_DONE  DONE VSS cparasitic c=0.5f
+XW_DONEB DONEB VSS cparasitic c=0.5f
+XW_CLK   CLK  VSS cparasitic c=2f     $ across the amplifier to five gates
+XW_CLKB  CLKB VSS cparasitic c=0.5f
+XW_SCLK  SCLK VSS cparasitic c=1f
+* The PMOS pair's own n-well hangs on CSP: about 30 um2 of well and 24 um
+* of edge, taken as 8 fF, with 1 fF of wire.
+XW_CSP   CSP  VSS cparasitic c=9f
 
 .ends sense_amp

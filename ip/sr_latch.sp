@@ -1,19 +1,28 @@
 * sr_latch
 * ===========================================================================
-* sr_latch.sp  NOR-type set-reset output latch
+* sr_latch.sp  Set-reset flag latch driven in one stage
 * ===========================================================================
-.subckt sr_latch S R Q QB VDD VSS
+* S and R are the amplifier outputs, SB and RB the latch nodes behind them,
+* so both flags switch one stage after the decision. A NOR latch needs two
+* stages, which cost 190 ps at the slow cold corner.
+.subckt sr_latch S SB R RB Q QB VDD VSS
 
-* Q = NOR(R, QB)
-XMN_Q1  Q   R   VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-XMN_Q2  Q   QB  VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-XMP_Q1  Q1  R   VDD VDD sg13_lv_pmos w=2.0u l=0.13u  $ series pair: twice the inverter width
-XMP_Q2  Q   QB  Q1  VDD sg13_lv_pmos w=2.0u l=0.13u
+* ---------------------------------------------------------------------------
+* Drivers
+* ---------------------------------------------------------------------------
+XMP_QS  Q   SB  VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ set: SB falls with the match
+XMN_QR  Q   R   VSS VSS sg13_lv_nmos w=0.7u l=0.13u  $ reset: R rises with the miss
+XMP_BR  QB  RB  VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_BS  QB  S   VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 
-* QB = NOR(S, Q)
-XMN_QB1 QB  S   VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-XMN_QB2 QB  Q   VSS VSS sg13_lv_nmos w=0.7u l=0.13u
-XMP_QB1 QB1 S   VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMP_QB2 QB  Q   QB1 VDD sg13_lv_pmos w=2.0u l=0.13u
+* ---------------------------------------------------------------------------
+* Keeper
+* ---------------------------------------------------------------------------
+* Holds the flag while the amplifier resets and every driver is off. Long
+* devices, so the drivers overpower it at every corner.
+XMN_KQ  Q   QB  VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMP_KQ  Q   QB  VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMN_KB  QB  Q   VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XMP_KB  QB  Q   VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 
 .ends sr_latch

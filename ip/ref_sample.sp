@@ -1,0 +1,32 @@
+* ref_sample
+* ===========================================================================
+* ref_sample.sp  Reference sampling switch, open while SLEN is high
+* ===========================================================================
+.subckt ref_sample SLEN REF REFS VDD VSS
+
+* ---------------------------------------------------------------------------
+* Gate drivers
+* ---------------------------------------------------------------------------
+* Two stages from SLEN against three from PRE in ml_precharge, so both
+* switches open at nearly the same instant, and the NMOS opens first in
+* both.
+XMN_DRV1 SLN  SLEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_DRV1 SLN  SLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_DRV2 SLP  SLN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_DRV2 SLP  SLN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Switch
+* ---------------------------------------------------------------------------
+* REF is sampled for 1 ns of every search and all of an idle period, twice
+* the precharge time, so the devices match the precharge switch, whose injection it mirrors.
+XMN_SW   REFS SLN  REF VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.15 V level
+XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u  $ own n-well on REF, as in ml_precharge
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+XW_SLN   SLN  VSS cparasitic c=0.5f
+XW_SLP   SLP  VSS cparasitic c=0.5f
+
+.ends ref_sample
