@@ -20,7 +20,7 @@ XPRE_REF SLEN REF REFS VDDA VSS ref_sample
 * The MIM stands in for the array's 25 fF on ML (25.3 fF at typical, area
 * and fringe). Switch, amplifier input and wire loads are the same on both
 * sides, so they need no correction.
-XC_REFS  REFS VSS cap_cmim w=4.15u l=4.15u
+XC_REFS  REFS VSS cap_cmim w=4.05u l=4.05u
 
 * ---------------------------------------------------------------------------
 * Clock buffer

@@ -30,7 +30,7 @@ XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=2.0u l=0.2u
 
 XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Latch and reset
