@@ -43,6 +43,14 @@ XDUT  PRE SCLK VPRE ML REF MATCH MATCHB VDD VDDA 0 mlsa
 XW_ARRAY ML 0 cparasitic c=25f
 XLOAD MATCH_N MATCH VDD 0 sg13g2_inv_1
 
+* ---------------------------------------------------------------------------
+* Mismatch probe
+* ---------------------------------------------------------------------------
+* A tied-off kit device of the bench's own, whose Vth draw shows that one
+* mismatch sample holds across the search's resets. Devices inside mlsa
+* cannot serve, since they are renumbered in an extracted netlist.
+XMN_PROBE 0 0 0 0 sg13_lv_nmos w=1.0u l=0.13u
+
 .include benches/offset_measure.inc
 
 

@@ -46,9 +46,9 @@ while trial < 9
     let valid = 0
   end
   if trial = 0
-    let dvt_first = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
+    let dvt_first = @n.xmn_probe.nsg13_lv_nmos[delvto]
   end
-  let dvt_last = @n.xdut.xamp.xmn_inp.nsg13_lv_nmos[delvto]
+  let dvt_last = @n.xmn_probe.nsg13_lv_nmos[delvto]
   if dec > 0
     let x = x - step
   else
@@ -72,7 +72,7 @@ else
   echo "offset search void: no flip point within 128 mV, or no decision"
 end
 echo "slow_trials = $&slow"
-echo "input device delvto, first and last trial: $&dvt_first $&dvt_last"
+echo "probe device delvto, first and last trial: $&dvt_first $&dvt_last"
 let mismatch_change_uv = abs(dvt_last - dvt_first) * 1e6
 echo "mismatch_change_uv = $&mismatch_change_uv"
 .endc

@@ -4,14 +4,17 @@
 * Included by benches/sense.sp, and by tests/measure/sense_known.sp with
 * waveforms of known timing in place of mlsa. Searches start every 5 ns:
 * set-up decision at 1.5 ns, match at 6.5 ns, miss at 11.5 ns, 1 mV at 16.5 ns.
+* Each precharge ends 0.5 ns before its decision.
 .control
 set num_threads=1
-save v(vdda) v(sclk) v(match) v(matchb) v(ml) v(xdut.refs) v(xdut.outp) v(xdut.outn)
-+ v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
+save v(vdda) v(sclk) v(pre) v(vpre) v(ref) v(match) v(matchb) v(ml) v(xdut.refs)
++ v(xdut.clk) v(xdut.outp) v(xdut.outn) v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
 tran 2p 35n
 
 let vh = vdd_c / 2
 let vin = v(ml) - v(xdut.refs)
+let vml_settle = v(ml) - v(vpre)
+let vrefs_settle = v(xdut.refs) - v(ref)
 let vout = v(xdut.outp) - v(xdut.outn)
 
 * ---------------------------------------------------------------------------
@@ -25,9 +28,11 @@ let k = 1
 while k < 3
   let t_from = 1e-9 + 5e-9 * k
   let ts = -1
+  let tc = -1
   let tp = -1
   let tn = -1
   meas tran ts when v(sclk)=$&vh rise=1 td=$&t_from
+  meas tran tc when v(xdut.clk)=$&vh rise=1 td=$&t_from
   meas tran tp when v(xdut.outp)=$&vh rise=1 td=$&t_from
   meas tran tn when v(xdut.outn)=$&vh rise=1 td=$&t_from
   * only a crossing inside this sense phase counts
@@ -49,6 +54,7 @@ while k < 3
   end
   if k = 1
     let ts1 = ts
+    let tc1 = tc
     let tr1 = tr
     let side1 = side
     let tf1a = -1
@@ -57,6 +63,7 @@ while k < 3
     meas tran tf1b when v(matchb)=$&vh fall=1 td=$&t_from
   else
     let ts2 = ts
+    let tc2 = tc
     let tr2 = tr
     let side2 = side
     let tf2a = -1
@@ -132,21 +139,31 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
 end
 
 * ---------------------------------------------------------------------------
-* Kickback: ML less REFS, just before the clock edge and 100 ps after
+* Kickback: ML less REFS, from the amplifier's clock edge to resolution
 * ---------------------------------------------------------------------------
-if ts1 > 0 & ts2 > 0
-  let ka1 = ts1 - 50p
-  let kb1 = ts1 + 100p
-  let ka2 = ts2 - 50p
-  let kb2 = ts2 + 100p
+* The window opens 10 ps before CLK inside mlsa crosses VDDA/2, not at the
+* SCLK pin, since mlsa's clock buffer delays the edge by 50 ps or more.
+* The input difference can dip inside the window and recover by resolution,
+* so the largest excursion is printed beside the change.
+if tc1 > 0 & tr1 > tc1 & tc2 > 0 & tr2 > tc2
+  let ka1 = tc1 - 10p
+  let ka2 = tc2 - 10p
   let ua1 = -9
   let ub1 = -9
   let ua2 = -9
   let ub2 = -9
+  let hi1 = -9
+  let lo1 = 9
+  let hi2 = -9
+  let lo2 = 9
   meas tran ua1 find vin at=$&ka1
-  meas tran ub1 find vin at=$&kb1
+  meas tran ub1 find vin at=$&tr1
   meas tran ua2 find vin at=$&ka2
-  meas tran ub2 find vin at=$&kb2
+  meas tran ub2 find vin at=$&tr2
+  meas tran hi1 max vin from=$&ka1 to=$&tr1
+  meas tran lo1 min vin from=$&ka1 to=$&tr1
+  meas tran hi2 max vin from=$&ka2 to=$&tr2
+  meas tran lo2 min vin from=$&ka2 to=$&tr2
   if ua1 > -9 & ub1 > -9 & ua2 > -9 & ub2 > -9
     let dk1 = abs(ub1 - ua1)
     let dk2 = abs(ub2 - ua2)
@@ -156,6 +173,61 @@ if ts1 > 0 & ts2 > 0
     end
     echo "dv_kick_mv = $&dv_kick_mv"
   end
+  if ua1 > -9 & ua2 > -9 & hi1 > -9 & lo1 < 9 & hi2 > -9 & lo2 < 9
+    let pk1 = hi1 - ua1
+    if ua1 - lo1 > pk1
+      let pk1 = ua1 - lo1
+    end
+    let pk2 = hi2 - ua2
+    if ua2 - lo2 > pk2
+      let pk2 = ua2 - lo2
+    end
+    let dv_kick_peak_mv = pk1 * 1e3
+    if pk2 > pk1
+      let dv_kick_peak_mv = pk2 * 1e3
+    end
+    echo "dv_kick_peak_mv = $&dv_kick_peak_mv"
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Precharge settling: ML less VPRE, REFS less REF as PRE falls
+* ---------------------------------------------------------------------------
+* Every precharge ahead of a measured decision: the match, the miss and the
+* 1 mV case. The set-up precharge starts from the supply ramp and is left out.
+let settled = 0
+let ml_settle_mv = 0
+let refs_settle_mv = 0
+let k = 1
+while k < 4
+  let t_from = 5e-9 * k
+  let t_to = t_from + 1.5e-9
+  let tq = -1
+  meas tran tq when v(pre)=$&vh fall=1 td=$&t_from
+  if tq > t_from & tq < t_to
+    let sm = -9
+    let sr = -9
+    meas tran sm find vml_settle at=$&tq
+    meas tran sr find vrefs_settle at=$&tq
+    if sm > -9 & sr > -9
+      let ml_less_vpre_mv = sm * 1e3
+      let refs_less_ref_mv = sr * 1e3
+      echo "ml_less_vpre_mv_$&k = $&ml_less_vpre_mv"
+      echo "refs_less_ref_mv_$&k = $&refs_less_ref_mv"
+      if abs(ml_less_vpre_mv) > ml_settle_mv
+        let ml_settle_mv = abs(ml_less_vpre_mv)
+      end
+      if abs(refs_less_ref_mv) > refs_settle_mv
+        let refs_settle_mv = abs(refs_less_ref_mv)
+      end
+      let settled = settled + 1
+    end
+  end
+  let k = k + 1
+end
+if settled = 3
+  echo "ml_settle_mv = $&ml_settle_mv"
+  echo "refs_settle_mv = $&refs_settle_mv"
 end
 
 * ---------------------------------------------------------------------------

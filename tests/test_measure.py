@@ -68,9 +68,14 @@ class OffsetBisection(unittest.TestCase):
         figures, log = self.offset(7.3e-3)
         self.assertAlmostEqual(figures["vos_mv"], 7.3, delta=0.5)
         self.assertEqual(figures["mismatch_change_uv"], 0)
-        first = re.search(r"delvto, first and last trial: (\S+) (\S+)", log)
+        first = re.search(r"probe device delvto, first and last trial: (\S+) (\S+)", log)
         self.assertIsNotNone(first)
         self.assertNotEqual(float(first.group(1)), 0.0)
+
+    def test_missing_probe_device_gives_no_mismatch_figure(self):
+        figures, _ = run_deck(self.circuit, self.measure, {"vos": 7.3e-3, "scale": 1, "vcm": 0.3},
+                              mismatch=True, edit=[("XMN_PROBE 0 0 0 0", "XMN_OTHER 0 0 0 0")])
+        self.assertNotIn("mismatch_change_uv", figures)
 
     def test_known_negative_offset(self):
         figures, _ = self.offset(-41.1e-3)
@@ -89,47 +94,82 @@ class SenseMeasurements(unittest.TestCase):
     circuit = "tests/measure/sense_known.sp"
     measure = "benches/sense_measure.inc"
     answers = {"vdd": 1.2, "d1": 450e-12, "d2": 600e-12, "i1": 120e-9, "i2": 300e-9,
-               "l1": 3e-3, "l2": -7e-3, "k1": 5e-3, "k2": 12e-3, "cut": 0.9,
+               "l1": 3e-3, "l2": -7e-3, "k1": 5e-3, "k2": 12e-3, "p1": 16e-3, "p2": 3e-3,
+               "cut": 0.9,
+               "m1": 4e-3, "m2": -9e-3, "m3": 2e-3, "r1": -3e-3, "r2": 1e-3, "r3": 2.5e-3,
                "ireset": 40e-9}
 
-    def sense(self, **change):
-        return run_deck(self.circuit, self.measure, dict(self.answers, **change))[0]
+    def sense(self, edit=None, **change):
+        return run_deck(self.circuit, self.measure, dict(self.answers, **change), edit=edit)[0]
 
-    def check(self, figures, delay, resid, low, kick):
+    def check(self, figures, delay, resid, low, kick, peak):
         self.assertAlmostEqual(figures["t_clk_flag_ps"], delay, delta=2)
         self.assertAlmostEqual(figures["i_resid_na"], resid, delta=resid * 0.02)
         self.assertAlmostEqual(figures["v_low_latch_mv"], low, delta=0.1)
         self.assertAlmostEqual(figures["dv_kick_mv"], kick, delta=0.2)
+        self.assertAlmostEqual(figures["dv_kick_peak_mv"], peak, delta=0.2)
+
+    def check_settle(self, figures, ml, refs):
+        for number in (1, 2, 3):
+            self.assertAlmostEqual(figures[f"ml_less_vpre_mv_{number}"], ml[number - 1], delta=0.05)
+            self.assertAlmostEqual(figures[f"refs_less_ref_mv_{number}"], refs[number - 1], delta=0.05)
+        # the set-up precharge is not counted
+        self.assertNotIn("ml_less_vpre_mv_0", figures)
 
     def test_known_answers(self):
         figures = self.sense()
         self.assertEqual(figures["wrong_decisions"], 0)
-        self.check(figures, 600, 300, 7, 12)
+        self.check(figures, 600, 300, 7, 12, 16)
         self.assertAlmostEqual(figures["dv_out_at_cut_mv"], 900, delta=5)
         self.assertAlmostEqual(figures["i_reset_na"], 40, delta=0.5)
+        self.check_settle(figures, (4, -9, 2), (-3, 1, 2.5))
+        self.assertAlmostEqual(figures["ml_settle_mv"], 9, delta=0.05)
+        self.assertAlmostEqual(figures["refs_settle_mv"], 3, delta=0.05)
 
     def test_worst_in_the_other_order(self):
         figures = self.sense(d1=600e-12, d2=450e-12, i1=300e-9, i2=120e-9,
-                             l1=-7e-3, l2=3e-3, k1=12e-3, k2=5e-3)
-        self.check(figures, 600, 300, 7, 12)
+                             l1=-7e-3, l2=3e-3, k1=12e-3, k2=5e-3, p1=3e-3, p2=16e-3,
+                             m1=2e-3, m2=4e-3, m3=-9e-3, r1=2.5e-3, r2=-3e-3, r3=1e-3)
+        self.check(figures, 600, 300, 7, 12, 16)
+        self.check_settle(figures, (2, 4, -9), (2.5, -3, 1))
+        self.assertAlmostEqual(figures["ml_settle_mv"], 9, delta=0.05)
+        self.assertAlmostEqual(figures["refs_settle_mv"], 3, delta=0.05)
+
+    def test_kick_of_opposite_sign(self):
+        # ML ends up 15 mV higher after the first window, with no swing
+        figures = self.sense(k1=-15e-3, p1=0)
+        self.assertAlmostEqual(figures["dv_kick_mv"], 15, delta=0.2)
+        self.assertAlmostEqual(figures["dv_kick_peak_mv"], 15, delta=0.2)
 
     def test_wrong_decision(self):
         # the match at 6.5 ns resolves the wrong way: OUTN rises, not OUTP
-        figures = run_deck(self.circuit, self.measure, self.answers, edit=[
+        figures = self.sense(edit=[
             ("VOUTP outp 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0",
              "VOUTP outp 0 PWL(0 0 6.775n 0 6.825n 0 9.5n 0 9.55n 0"),
             ("VOUTN outn 0 PWL(0 0 11.825n",
-             "VOUTN outn 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0 11.825n")])[0]
+             "VOUTN outn 0 PWL(0 0 6.775n 0 6.825n {vdd} 9.5n {vdd} 9.55n 0 11.825n")])
         self.assertEqual(figures["wrong_decisions"], 1)
         self.assertNotIn("t_clk_flag_ps", figures)
         # the low node is then LN, still high in this circuit at 7.8 ns
         self.assertAlmostEqual(figures["v_low_latch_mv"], 1200, delta=1)
 
     def test_no_clock_edge_gives_no_figures(self):
-        figures = run_deck(self.circuit, self.measure, self.answers,
-                           edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])[0]
-        for name in ("t_clk_flag_ps", "i_resid_na", "dv_kick_mv", "dv_out_at_cut_mv"):
+        figures = self.sense(edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])
+        for name in ("t_clk_flag_ps", "i_resid_na", "dv_out_at_cut_mv"):
             self.assertNotIn(name, figures)
+
+    def test_no_amplifier_clock_gives_no_kick(self):
+        figures = self.sense(edit=[("VCLK clk 0 PWL", "VCLK clk 0 0\nVSPARE spare 0 PWL")])
+        self.assertNotIn("dv_kick_mv", figures)
+        self.assertNotIn("dv_kick_peak_mv", figures)
+        self.assertAlmostEqual(figures["t_clk_flag_ps"], 600, delta=2)
+
+    def test_no_precharge_end_gives_no_settling(self):
+        # the last precharge never ends: no worst is printed over two of three
+        figures = self.sense(edit=[("+ 15.525n 0 15.575n {vdd} 16.025n {vdd} 16.075n 0)",
+                                    "+ 15.525n 0 15.575n {vdd})")])
+        self.assertNotIn("ml_settle_mv", figures)
+        self.assertNotIn("refs_settle_mv", figures)
 
 
 class ChannelMeasurements(unittest.TestCase):

@@ -10,17 +10,12 @@ VPRE_SRC vpre 0 {vcm + vtrial/2}
 VREF_SRC ref  0 {vcm - vtrial/2}
 XDUT vpre ref fake_mlsa
 
+* the bench's tied-off device whose Vth mismatch the bisection reads
+XMN_PROBE 0 0 0 0 sg13_lv_nmos w=1.0u l=0.13u
+
 .subckt fake_mlsa INP INN
 Bp outp 0 V = {scale} * (0.6 + 0.6 * tanh((v(INP) - v(INN) - {vos}) / 1m))
 Bn outn 0 V = {scale} * (0.6 - 0.6 * tanh((v(INP) - v(INN) - {vos}) / 1m))
 Rp outp 0 1k
 Rn outn 0 1k
-* the device whose Vth mismatch the bisection reads
-Xamp fake_amp
 .ends fake_mlsa
-
-.subckt fake_amp
-XMN_INP d g 0 0 sg13_lv_nmos w=3.0u l=0.3u
-Rd d 0 1k
-Rg g 0 1k
-.ends fake_amp
