@@ -1,15 +1,17 @@
 # ============================================================================
 # Makefile  Build, simulate and sign off the Lunsa channel
 # ============================================================================
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
 IVERILOG ?= iverilog
+JOBS     ?= 2
 
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check
+.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check \
+        offset-shares crossings
 
 # ----------------------------------------------------------------------------
 # Build
@@ -105,3 +107,43 @@ late-key-check: all
 # Holding the PMOS common source at VDDA in reset draws current
 csp-hold-check: all
 	$(call experiment,csp_hold,sense,^i_reset_na =)
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, recorded in the design notes
+# ----------------------------------------------------------------------------
+# Offset sigma with mismatch on one device group of mlsa at a time (mm_ok=0 on
+# the rest), at tt from the schematic. Only a missing figure fails the target.
+SAMPLES      ?= 30
+SHARE_VCM    ?= 0.05,1.0
+SHARE_GROUPS := $(shell $(PYTHON) benches/offset_shares.py groups)
+
+offset-shares:
+	rm -rf build/offset-shares
+	@for group in $(SHARE_GROUPS); do \
+	    copy=build/offset-shares/$$group; \
+	    $(PYTHON) benches/offset_shares.py copy $$group $$copy || exit 1; \
+	    (cd $$copy && $(SIGNOFF) sim signoff/lunsa.toml offset --corner tt --schematic \
+	        --samples $(SAMPLES) --at vcm=$(SHARE_VCM) -j $(JOBS) --out sim > sim.log 2>&1); \
+	    grep '^row offset_sigma' $$copy/sim.log || { tail -n 20 $$copy/sim.log; exit 1; }; \
+	done
+	$(PYTHON) benches/offset_shares.py table --samples $(SAMPLES) --vcm $(SHARE_VCM) \
+	    build/offset-shares > build/offset-shares/table.md
+	@cat build/offset-shares/table.md
+
+# The sense and array benches once at each crossing of process, supply,
+# temperature and passives that the corners leave out, from the schematic.
+# Only a missing figure fails the target.
+CROSSING_CONFIG := tests/crossings/lunsa_crossings.toml
+CROSSINGS       := ff_hot_1v08 ss_hot_1v08 ss_cold_bcs ff_hot_wcs
+SENSE_VCM       := 0.05,0.3,0.55,0.8,1.0
+
+crossings:
+	rm -rf build/crossings
+	@for corner in $(CROSSINGS); do for bench in sense array; do \
+	    mkdir -p build/crossings/$$corner; \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	        --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
+	    echo "== $$corner $$bench"; grep '^row ' build/crossings/$$corner/$$bench.log || true; \
+	done; done
+	@$(PYTHON) benches/crossings_table.py --vcm $(SENSE_VCM) build/crossings $(CROSSINGS) \
+	    > build/crossings/table.md; status=$$?; cat build/crossings/table.md; exit $$status

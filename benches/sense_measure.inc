@@ -172,21 +172,30 @@ if tc1 > 0 & tr1 > tc1 & tc2 > 0 & tr2 > tc2
       let dv_kick_mv = dk2 * 1e3
     end
     echo "dv_kick_mv = $&dv_kick_mv"
-  end
-  if ua1 > -9 & ua2 > -9 & hi1 > -9 & lo1 < 9 & hi2 > -9 & lo2 < 9
-    let pk1 = hi1 - ua1
-    if ua1 - lo1 > pk1
-      let pk1 = ua1 - lo1
+
+    * The change is the least excursion, since max and min see only time
+    * points and miss the interpolated ends of the window.
+    if hi1 > -9 & lo1 < 9 & hi2 > -9 & lo2 < 9
+      let pk1 = dk1
+      if hi1 - ua1 > pk1
+        let pk1 = hi1 - ua1
+      end
+      if ua1 - lo1 > pk1
+        let pk1 = ua1 - lo1
+      end
+      let pk2 = dk2
+      if hi2 - ua2 > pk2
+        let pk2 = hi2 - ua2
+      end
+      if ua2 - lo2 > pk2
+        let pk2 = ua2 - lo2
+      end
+      let dv_kick_peak_mv = pk1 * 1e3
+      if pk2 > pk1
+        let dv_kick_peak_mv = pk2 * 1e3
+      end
+      echo "dv_kick_peak_mv = $&dv_kick_peak_mv"
     end
-    let pk2 = hi2 - ua2
-    if ua2 - lo2 > pk2
-      let pk2 = ua2 - lo2
-    end
-    let dv_kick_peak_mv = pk1 * 1e3
-    if pk2 > pk1
-      let dv_kick_peak_mv = pk2 * 1e3
-    end
-    echo "dv_kick_peak_mv = $&dv_kick_peak_mv"
   end
 end
 
