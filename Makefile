@@ -115,7 +115,7 @@ csp-hold-check: all
 # the rest), at tt from the schematic. Only a missing figure fails the target.
 SAMPLES      ?= 30
 SHARE_VCM    ?= 0.05,1.0
-SHARE_GROUPS := $(shell $(PYTHON) benches/offset_shares.py groups)
+SHARE_GROUPS  = $(shell $(PYTHON) benches/offset_shares.py groups)
 
 offset-shares:
 	rm -rf build/offset-shares

@@ -94,3 +94,10 @@ show what one design choice buys. The patches are never applied to the product.
 | `make clock-load-check` | 25 fF more on the amplifier clock | channel, i_search_ua |
 | `make late-key-check` | keys launched 1.1 ns into their search | channel, flags and key_timing_errors |
 | `make csp-hold-check` | PMOS common source held at VDDA in reset | sense, i_reset_na |
+
+The targets below run outside CI and fail only when a figure is missing.
+
+| Command | What it runs | What it prints |
+|---|---|---|
+| `make offset-shares` | the offset bench at tt, 30 samples (`SAMPLES`) at vcm 0.05 and 1.0 V (`SHARE_VCM`), on schematic copies of the sense core with mismatch left on one device group at a time | offset sigma of each group, their root-sum-square and the whole core's |
+| `make crossings` | the sense and array benches once at each crossing that the corners leave out: ff and ss at 1.08 V and 125 C, ss at -40 C with bcs passives, ff at 125 C with wcs passives | the main figures of both benches at each crossing |
