@@ -21,7 +21,8 @@ GROUPS = (
     ("fold_mirrors",       "fold mirrors",       ("sense_amp/XMN_FD*", "sense_amp/XMN_FM*")),
     ("latch_keepers",      "latch and keepers",  ("sense_amp/XMN_L*", "sense_amp/XMP_L*",
                                                   "sense_amp/XMN_K*")),
-    ("precharge_switches", "precharge switches", ("ml_precharge/XMN_SW", "ml_precharge/XMP_SW")),
+    ("precharge_switches", "precharge switches", ("ml_precharge/XMN_SW", "ml_precharge/XMP_SW",
+                                                  "ref_sample/XMN_SW", "ref_sample/XMP_SW")),
 )
 OTHER = ("other", "everything else")
 WHOLE = ("whole", "whole core")
