@@ -10,8 +10,8 @@
 * NMOS input stage
 * ---------------------------------------------------------------------------
 XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=3.0u l=0.13u  $ wide: little headroom lost at mid-rail
-XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u   $ 0.9 um2: pair share of the offset
-XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u
+XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u   $ 1.8 um2, clear of the short-channel Vt roll-off
+XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u
 
 * ---------------------------------------------------------------------------
 * PMOS input stage and fold
@@ -20,13 +20,13 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=3.0u l=0.3u
 * at mid-rail. CSP is left floating in reset, because holding it at VDDA
 * opens a path through the pair into the held-low fold nodes.
 XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u   $ small gate: the cut gate drives it
-XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.15u
-XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.15u   $ wide: low overdrive, 0.8 um2
+XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=6.0u l=0.25u
+XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=6.0u l=0.25u   $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV
 
 XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
 XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
-XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=2.0u l=0.2u   $ 1:2 mirror, crossed: INP up pulls DP
-XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=2.0u l=0.2u
+XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=4.0u l=0.4u   $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
+XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=4.0u l=0.4u
 
 XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
@@ -35,10 +35,10 @@ XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
 * ---------------------------------------------------------------------------
 * Latch and reset
 * ---------------------------------------------------------------------------
-XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=1.5u l=0.13u
-XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=1.5u l=0.13u
-XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
-XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
+XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u   $ its Vt counts 1.2:1 at vcm 1.0, where pre-gain is low
+XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u
+XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=2.0u l=0.15u
+XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=2.0u l=0.15u
 
 XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
