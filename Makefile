@@ -10,7 +10,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check \
+.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check key-hold-check csp-hold-check \
         offset-shares crossings
 
 # ----------------------------------------------------------------------------
@@ -103,6 +103,10 @@ clock-load-check: all
 # Keys launched after slen has risen corrupt the search
 late-key-check: all
 	$(call experiment,late_key,channel,^search \|_errors =)
+
+# Without the drivers' key latches an early key corrupts the running search
+key-hold-check: all
+	$(call experiment,no_key_hold,channel,^search \|_errors =)
 
 # Holding the PMOS common source at VDDA in reset draws current
 csp-hold-check: all

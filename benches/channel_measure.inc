@@ -1,13 +1,16 @@
 * ===========================================================================
-* channel_measure.inc  Flags, key timing and search current of the channel
+* channel_measure.inc  Flags, timing, kick, settling and current of the channel
 * ===========================================================================
 * Included by benches/channel.sp, and by tests/measure/channel_known.sp with
-* waveforms of known flags and currents. The schedule (n_search, t_first,
-* t_search, key_lead, miss_from, miss_to) and the expected flags
-* (expect_bits, bit k for search k + 1) come as .csparam lines.
+* waveforms of known answers. The schedule (n_search, t_first, t_search,
+* key_lead, early_lead, miss_from, miss_to), the expected flags (expect_bits,
+* bit k for search k + 1) and the early launches (early_bits) come as
+* .csparam lines.
 .control
 set num_threads=1
-save v(pre) v(slen) v(sclk) v(match) v(xdut.ml) v(xdut.xsense.refs) v(key_request) i(vvdd) i(vvdda) i(vvpre) i(vref) i(vlogic)
+save v(pre) v(slen) v(sclk) v(match) v(key_request) v(vpre) v(ref)
++ v(xdut.ml) v(xdut.xsense.refs) v(xdut.xsense.clk) v(xdut.xsense.outp) v(xdut.xsense.outn)
++ i(vvdd) i(vvdda) i(vvpre) i(vref) i(vlogic)
 run
 
 let half = vdd_c / 2
@@ -15,11 +18,40 @@ let high = 0.8 * vdd_c
 let low  = 0.2 * vdd_c
 let errors = 0
 let late = 0
+let unresolved = 0
+let unsettled = 0
+let kick_worst = 0
+let ml_worst = 0
+let refs_worst = 0
 let k = 0
 while k < n_search
   let number = k + 1
   let expected = floor(expect_bits / 2^k) - 2 * floor(expect_bits / 2^(k + 1))
+  let early = floor(early_bits / 2^k) - 2 * floor(early_bits / 2^(k + 1))
   let t_start = t_first + k * t_search
+
+  * ML less VPRE and REFS less REF as the precharge ends
+  let t_pre = -1
+  meas tran t_pre when v(pre)=$&half fall=1 td=$&t_start
+  if t_pre < 0
+    let unsettled = unsettled + 1
+    echo "search $&number: no end of precharge"
+  else
+    meas tran ml_end find v(xdut.ml) at=$&t_pre
+    meas tran vpre_end find v(vpre) at=$&t_pre
+    meas tran refs_end find v(xdut.xsense.refs) at=$&t_pre
+    meas tran ref_end find v(ref) at=$&t_pre
+    let ml_settle = (ml_end - vpre_end) * 1e3
+    let refs_settle = (refs_end - ref_end) * 1e3
+    echo "ml_less_vpre_mv_$&number = $&ml_settle"
+    echo "refs_less_ref_mv_$&number = $&refs_settle"
+    if abs(ml_settle) gt ml_worst
+      let ml_worst = abs(ml_settle)
+    end
+    if abs(refs_settle) gt refs_worst
+      let refs_worst = abs(refs_settle)
+    end
+  end
 
   * flag, read in the next search's precharge phase, before its decision
   let t_read = t_start + t_search + 0.5e-9
@@ -40,29 +72,69 @@ while k < n_search
     let errors = errors + 1
   end
 
-  * ML less the sampled REF at the decision
+  * ML less REFS from just before the amplifier's own clock edge to the
+  * first output crossing, which is where the decision is taken
   let t_sclk = -1
-  meas tran t_sclk when v(sclk)=$&half rise=$&number
+  meas tran t_sclk when v(sclk)=$&half rise=1 td=$&t_start
+  let t_clk = -1
   if t_sclk < 0
     let errors = errors + 1
     echo "search $&number: no sclk edge"
+  else
+    meas tran t_clk when v(xdut.xsense.clk)=$&half rise=1 td=$&t_sclk
   end
-  let t_before = t_sclk - 10e-12
-  let t_after  = t_sclk + 100e-12
-  meas tran ml_before find v(xdut.ml) at=$&t_before
-  meas tran refs_before find v(xdut.xsense.refs) at=$&t_before
-  meas tran ml_after find v(xdut.ml) at=$&t_after
-  meas tran refs_after find v(xdut.xsense.refs) at=$&t_after
-  let before_mv = (ml_before - refs_before) * 1e3
-  let after_mv  = (ml_after - refs_after) * 1e3
-  if t_sclk >= 0
+  let t_resolved = -1
+  if t_clk > 0
+    * one output never rises, so each crossing is looked for only where
+    * that output's peak in the sense phase shows one
+    let t_clk_fall = -1
+    meas tran t_clk_fall when v(xdut.xsense.clk)=$&half fall=1 td=$&t_clk
+    if t_clk_fall gt t_clk
+      meas tran outp_peak max v(xdut.xsense.outp) from=$&t_clk to=$&t_clk_fall
+      meas tran outn_peak max v(xdut.xsense.outn) from=$&t_clk to=$&t_clk_fall
+      if outp_peak gt half
+        let t_outp = -1
+        meas tran t_outp when v(xdut.xsense.outp)=$&half rise=1 td=$&t_clk
+        let t_resolved = t_outp
+      end
+      if outn_peak gt half
+        let t_outn = -1
+        meas tran t_outn when v(xdut.xsense.outn)=$&half rise=1 td=$&t_clk
+        if t_resolved < 0
+          let t_resolved = t_outn
+        end
+        if t_outn < t_resolved
+          let t_resolved = t_outn
+        end
+      end
+    end
+  end
+  if t_resolved < 0
+    let unresolved = unresolved + 1
+    echo "search $&number: no amplifier clock edge or no resolution in its sense phase"
+  else
+    let t_before = t_clk - 10e-12
+    meas tran ml_before find v(xdut.ml) at=$&t_before
+    meas tran refs_before find v(xdut.xsense.refs) at=$&t_before
+    meas tran ml_resolved find v(xdut.ml) at=$&t_resolved
+    meas tran refs_resolved find v(xdut.xsense.refs) at=$&t_resolved
+    let before_mv = (ml_before - refs_before) * 1e3
+    let resolved_mv = (ml_resolved - refs_resolved) * 1e3
+    let kick_mv = resolved_mv - before_mv
     echo "ml_less_refs_mv_before_$&number = $&before_mv"
-    echo "ml_less_refs_mv_after_$&number = $&after_mv"
+    echo "ml_less_refs_mv_resolved_$&number = $&resolved_mv"
+    echo "dv_kick_mv_$&number = $&kick_mv"
+    if abs(kick_mv) gt kick_worst
+      let kick_worst = abs(kick_mv)
+    end
   end
 
   * inputs of this search must change while key_request is high
   if k > 0
     let t_key = t_start - key_lead + 25e-12
+    if early > 0
+      let t_key = t_start - early_lead + 25e-12
+    end
     let request = -1
     meas tran request find v(key_request) at=$&t_key
     if request < half
@@ -74,6 +146,17 @@ while k < n_search
 end
 echo "flag_errors = $&errors"
 echo "key_timing_errors = $&late"
+if unresolved > 0
+  echo "kickback: $&unresolved decisions not measured"
+else
+  echo "dv_kick_mv = $&kick_worst"
+end
+if unsettled > 0
+  echo "precharge settling: $&unsettled searches not measured"
+else
+  echo "ml_settle_mv = $&ml_worst"
+  echo "refs_settle_mv = $&refs_worst"
+end
 
 * Search current, the last two all-miss searches
 let vdda_avg = 1

@@ -30,7 +30,10 @@ RESET_NS       = 6.25     # rst_n released a quarter period after an edge
 FIRST_SEARCH_NS = 9.0
 # KEY, MASK and sdly of search k change 3.25 ns into search k-1, inside the
 # key_request window (3.0 to 4.0 ns), so they are stable from 1.0 to 4.0 ns.
+# An early launch comes 50 ps after key_request rises, while the flag of
+# search k-1 may still be sensed.
 KEY_LEAD_NS    = 0.75
+EARLY_LEAD_NS  = 0.95
 # VPRE and REF step in the reset phase (0 to 0.5 ns) of the first vpre search.
 STEP_NS        = 0.1
 
@@ -69,20 +72,24 @@ def parse_keys(text):
     for number, line in _lines(text):
         fields = line.split()
         where = f"keys line {number}"
-        if len(fields) < 5:
-            raise CaseError(f"{where}: expected name, key, sdly, level, flag")
-        name, *key_groups, sdly, level, flag = fields
+        if len(fields) < 6:
+            raise CaseError(f"{where}: expected name, key, sdly, level, launch, flag")
+        name, *key_groups, sdly, level, launch, flag = fields
         key = _trits("".join(key_groups), where)
         if sdly not in ("0", "1", "2", "3"):
             raise CaseError(f"{where}: sdly must be 0 to 3, got {sdly!r}")
         if level not in ("vpre", "other"):
             raise CaseError(f"{where}: level must be vpre or other, got {level!r}")
+        if launch not in ("normal", "early"):
+            raise CaseError(f"{where}: launch must be normal or early, got {launch!r}")
         if flag not in ("0", "1"):
             raise CaseError(f"{where}: flag must be 0 or 1, got {flag!r}")
         searches.append({"name": name, "key": key, "sdly": int(sdly),
-                         "level": level, "flag": int(flag)})
+                         "level": level, "launch": launch, "flag": int(flag)})
     if not searches:
         raise CaseError("keys: no search")
+    if searches[0]["launch"] != "normal":
+        raise CaseError("keys: the first search is set up in reset, so its launch is normal")
     if searches[0]["level"] != "other" or any(s["level"] == "other" for s in searches[1:]):
         raise CaseError("keys: only the first search runs at the other level")
     return searches
@@ -138,9 +145,25 @@ def search_start(index):
     return FIRST_SEARCH_NS + SEARCH_NS * index
 
 
-def key_change(index):
+def key_change(index, launch="normal"):
     """When the inputs of search `index` (0-based) are applied."""
-    return search_start(index) - KEY_LEAD_NS
+    lead = EARLY_LEAD_NS if launch == "early" else KEY_LEAD_NS
+    return search_start(index) - lead
+
+
+def steady_misses(searches):
+    """Last two searches of the first run of three or more all-miss searches."""
+    run = []
+    for k, search in enumerate(searches):
+        if search["name"].startswith("all_miss"):
+            run.append(k)
+            continue
+        if len(run) >= 3:
+            break
+        run = []
+    if len(run) < 3:
+        raise CaseError("keys: the search current needs three all-miss searches in a row")
+    return run[-2], run[-1]
 
 
 def logic(bit):
@@ -169,7 +192,7 @@ def generate(word, searches):
     add("* KEY and MASK of each search (1 kohm, 50 ps edges)")
     for cell in range(WIDTH):
         for name, pick in (("key", 0), ("mask", 1)):
-            changes = [(key_change(k), logic(key_bits(s["key"][cell])[pick]))
+            changes = [(key_change(k, s["launch"]), logic(key_bits(s["key"][cell])[pick]))
                        for k, s in enumerate(searches) if k > 0]
             start = logic(key_bits(searches[0]["key"][cell])[pick])
             node = f"{name}_{cell}"
@@ -179,7 +202,7 @@ def generate(word, searches):
 
     add("* sdly of each search, into the sequencer's input bridge")
     for bit in (0, 1):
-        changes = [(key_change(k), logic((s["sdly"] >> bit) & 1))
+        changes = [(key_change(k, s["launch"]), logic((s["sdly"] >> bit) & 1))
                    for k, s in enumerate(searches) if k > 0]
         start = logic((searches[0]["sdly"] >> bit) & 1)
         add(f"Vsdly{bit} sdly{bit} 0 {pwl(changes, start)}")
@@ -195,22 +218,23 @@ def generate(word, searches):
 
     add("* Schedule and expected flags, for the .control section")
     expected = sum(s["flag"] << k for k, s in enumerate(searches))
+    early = sum(1 << k for k, s in enumerate(searches) if s["launch"] == "early")
+    miss_first, miss_last = steady_misses(searches)
     add(f".csparam n_search     = {len(searches)}")
     add(f".csparam expect_bits  = {expected}")
+    add(f".csparam early_bits   = {early}")
     add(f".csparam t_first      = {FIRST_SEARCH_NS}e-9")
     add(f".csparam t_search     = {SEARCH_NS}e-9")
     add(f".csparam key_lead     = {KEY_LEAD_NS}e-9")
-    miss = [k for k, s in enumerate(searches) if s["name"].startswith("all_miss")]
-    if len(miss) < 3:
-        raise CaseError("keys: the search current needs three all-miss searches")
-    add(f".csparam miss_from    = {search_start(miss[-2])}e-9")
-    add(f".csparam miss_to      = {search_start(miss[-1]) + SEARCH_NS}e-9")
+    add(f".csparam early_lead   = {EARLY_LEAD_NS}e-9")
+    add(f".csparam miss_from    = {search_start(miss_first)}e-9")
+    add(f".csparam miss_to      = {search_start(miss_last) + SEARCH_NS}e-9")
     add(f".param   t_stop       = {search_start(len(searches)) + 1.5}n")
     add("")
     add("* Searches")
     for k, s in enumerate(searches):
         add(f"*   {k + 1:2d} {s['name']:<16s} {s['key']}  sdly {s['sdly']}  "
-            f"{s['level']:<5s} flag {s['flag']}  from {_fmt(search_start(k))}")
+            f"{s['level']:<5s} {s['launch']:<6s} flag {s['flag']}  from {_fmt(search_start(k))}")
     return "\n".join(out) + "\n"
 
 

@@ -14,11 +14,11 @@ import gen_channel_stimulus as gen  # noqa: E402
 
 WORD = "0110 1X01 0011 X101"
 KEYS = """
-first  0110 1001 0011 1101  0 other 1
-second 0110 1X01 0011 X100  3 vpre  0
-all_miss   1001 0X10 1100 X010  0 vpre  0
-all_miss   1001 0X10 1100 X010  0 vpre  0
-all_miss   1001 0X10 1100 X010  0 vpre  0
+first      0110 1001 0011 1101  0 other normal 1
+second     0110 1X01 0011 X100  3 vpre  normal 0
+all_miss   1001 0X10 1100 X010  0 vpre  early  0
+all_miss   1001 0X10 1100 X010  0 vpre  normal 0
+all_miss   1001 0X10 1100 X010  0 vpre  normal 0
 """
 
 
@@ -66,12 +66,32 @@ class Schedule(unittest.TestCase):
         self.assertIn(f"{gen.key_change(1) + 0.05:.3f}n {{vdd}}", line0)
         self.assertIn(f"{gen.key_change(1) + 0.05:.3f}n {{vdd}}", line1)
 
+    def test_early_launch(self):
+        # search 3 is launched 3.05 ns into search 2, 50 ps after key_request
+        # rises; search 4 at the normal 3.25 ns
+        first = gen.FIRST_SEARCH_NS
+        self.assertAlmostEqual(gen.key_change(2, "early"), first + 7.05)
+        self.assertAlmostEqual(gen.key_change(3, "normal"), first + 11.25)
+        line = next(l for l in self.text.splitlines() if l.startswith("Vkey_0 "))
+        self.assertIn(f"{first + 7.05:.3f}n 0 {first + 7.10:.3f}n {{vdd}}", line)
+        self.assertIn(".csparam early_bits   = 4\n", self.text)
+        self.assertIn(".csparam early_lead   = 0.95e-9\n", self.text)
+
     def test_expected_flags_and_current_window(self):
         # flags 1, 0, 0, 0, 0: only bit 0 set
         self.assertIn(".csparam expect_bits  = 1\n", self.text)
         start = gen.FIRST_SEARCH_NS
         self.assertIn(f".csparam miss_from    = {start + 12.0}e-9", self.text)
         self.assertIn(f".csparam miss_to      = {start + 20.0}e-9", self.text)
+
+    def test_current_window_ignores_a_lone_all_miss(self):
+        # a lone all-miss after the run of three must not move the window
+        keys = KEYS + "last_x    XXXX XXXX XXXX XXXX  3 vpre normal 1\n" \
+                      "all_miss  1001 0X10 1100 X010  3 vpre early  0\n"
+        self.assertEqual(gen.steady_misses(gen.parse_keys(keys)), (3, 4))
+        keys = KEYS.replace("all_miss   1001 0X10 1100 X010  0 vpre  normal 0\n", "", 1)
+        with self.assertRaises(gen.CaseError):
+            gen.steady_misses(gen.parse_keys(keys))
 
     def test_write_data_of_a_stored_zero(self):
         lines = self.text.splitlines()
@@ -84,7 +104,7 @@ class Schedule(unittest.TestCase):
 class BadInput(unittest.TestCase):
 
     def test_wrong_flag_in_case_file(self):
-        searches = gen.parse_keys(KEYS.replace("0 vpre  0\nall_miss", "0 vpre  1\nall_miss", 1))
+        searches = gen.parse_keys(KEYS.replace("vpre  normal 0\nall_miss", "vpre  normal 1\nall_miss", 1))
         with self.assertRaises(gen.CaseError):
             gen.check_flags(gen.parse_word(WORD), searches)
 
@@ -94,9 +114,15 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(gen.CaseError):
             gen.parse_word("0110 1X01 0011 X10Z")
         with self.assertRaises(gen.CaseError):
-            gen.parse_keys("first 0110 1001 0011 1101 4 other 1")
+            gen.parse_keys("first 0110 1001 0011 1101 4 other normal 1")
         with self.assertRaises(gen.CaseError):
-            gen.parse_keys("first 0110 1001 0011 1101 0 vpre 1")
+            gen.parse_keys("first 0110 1001 0011 1101 0 vpre normal 1")
+        with self.assertRaises(gen.CaseError):
+            gen.parse_keys("first 0110 1001 0011 1101 0 other soon 1")
+        with self.assertRaises(gen.CaseError):
+            gen.parse_keys("first 0110 1001 0011 1101 0 other 1")
+        with self.assertRaises(gen.CaseError):
+            gen.parse_keys("first 0110 1001 0011 1101 0 other early 1")
         with self.assertRaises(gen.CaseError):
             gen.parse_keys("")
 

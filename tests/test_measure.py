@@ -176,10 +176,12 @@ class ChannelMeasurements(unittest.TestCase):
     circuit = "tests/measure/channel_known.sp"
     measure = "benches/channel_measure.inc"
     answers = {"vdd": 1.2, "f1": 1.2, "f2": 0, "f3": 1.2, "q2": 1.2, "q3": 1.2,
-               "ia": 40e-6, "ip": 3e-6, "ir": 0.5e-6}
+               "tq2": 5.0e-9, "early": 0, "ia": 40e-6, "ip": 3e-6, "ir": 0.5e-6,
+               "m1": 4e-3, "m2": -9e-3, "m3": 1e-3, "r1": 2e-3, "r2": 0.5e-3, "r3": -3e-3,
+               "k1": 5e-3, "k2": 12e-3, "k3": -8e-3}
 
-    def channel(self, **change):
-        return run_deck(self.circuit, self.measure, dict(self.answers, **change))[0]
+    def channel(self, edit=None, **change):
+        return run_deck(self.circuit, self.measure, dict(self.answers, **change), edit=edit)[0]
 
     def test_right_flags_and_current(self):
         figures = self.channel()
@@ -187,8 +189,39 @@ class ChannelMeasurements(unittest.TestCase):
         self.assertEqual(figures["key_timing_errors"], 0)
         self.assertAlmostEqual(figures["i_search_ua"], 43.5, delta=0.05)
         self.assertAlmostEqual(figures["i_vdda_ua"], 40, delta=0.05)
+
+    def test_kick_from_the_amplifier_clock_to_resolution(self):
+        # ML is 30 mV over REFS 10 ps before sclk, 20 mV over it 10 ps before
+        # the amplifier's clock, and 100 mV lower after the later output rises
+        figures = self.channel()
         self.assertAlmostEqual(figures["ml_less_refs_mv_before_2"], 20, delta=0.1)
-        self.assertAlmostEqual(figures["ml_less_refs_mv_after_2"], 15, delta=0.1)
+        self.assertAlmostEqual(figures["ml_less_refs_mv_resolved_2"], 8, delta=0.1)
+        self.assertAlmostEqual(figures["dv_kick_mv_1"], -5, delta=0.1)
+        self.assertAlmostEqual(figures["dv_kick_mv_2"], -12, delta=0.1)
+        self.assertAlmostEqual(figures["dv_kick_mv_3"], 8, delta=0.1)
+        self.assertAlmostEqual(figures["dv_kick_mv"], 12, delta=0.1)
+
+    def test_worst_kick_in_the_other_order(self):
+        figures = self.channel(k1=12e-3, k2=5e-3, k3=-3e-3)
+        self.assertAlmostEqual(figures["dv_kick_mv"], 12, delta=0.1)
+        figures = self.channel(k1=2e-3, k2=3e-3, k3=-15e-3)
+        self.assertAlmostEqual(figures["dv_kick_mv"], 15, delta=0.1)
+
+    def test_settling_at_the_end_of_precharge(self):
+        figures = self.channel()
+        self.assertAlmostEqual(figures["ml_less_vpre_mv_1"], 4, delta=0.05)
+        self.assertAlmostEqual(figures["ml_less_vpre_mv_2"], -9, delta=0.05)
+        self.assertAlmostEqual(figures["refs_less_ref_mv_3"], -3, delta=0.05)
+        self.assertAlmostEqual(figures["ml_settle_mv"], 9, delta=0.05)
+        self.assertAlmostEqual(figures["refs_settle_mv"], 3, delta=0.05)
+
+    def test_worst_settling_in_the_other_order(self):
+        figures = self.channel(m1=-9e-3, m2=4e-3, m3=2e-3, r1=-3e-3, r2=0.5e-3, r3=2e-3)
+        self.assertAlmostEqual(figures["ml_settle_mv"], 9, delta=0.05)
+        self.assertAlmostEqual(figures["refs_settle_mv"], 3, delta=0.05)
+        figures = self.channel(m1=1e-3, m2=2e-3, m3=6e-3, r1=1e-3, r2=7e-3, r3=2e-3)
+        self.assertAlmostEqual(figures["ml_settle_mv"], 6, delta=0.05)
+        self.assertAlmostEqual(figures["refs_settle_mv"], 7, delta=0.05)
 
     def test_wrong_and_unclear_flags(self):
         # search 2 reads a match where a miss is expected; search 3 sits mid-rail
@@ -202,11 +235,42 @@ class ChannelMeasurements(unittest.TestCase):
         self.assertEqual(figures["key_timing_errors"], 1)
         self.assertEqual(figures["flag_errors"], 0)
 
+    def test_early_launch_is_checked_at_its_own_time(self):
+        # key_request of search 2 rises at 5.1 ns: after an early launch
+        # (5.05 ns), before a normal one (5.25 ns)
+        figures = self.channel(tq2=5.1e-9)
+        self.assertEqual(figures["key_timing_errors"], 0)
+        figures = self.channel(tq2=5.1e-9, early=2)
+        self.assertEqual(figures["key_timing_errors"], 1)
+        figures = self.channel(early=2)
+        self.assertEqual(figures["key_timing_errors"], 0)
+
     def test_missing_clock_counts_as_error(self):
-        figures = run_deck(self.circuit, self.measure, self.answers,
-                           edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])[0]
+        figures = self.channel(edit=[("VSCLK sclk 0 PWL", "VSCLK sclk 0 0\nVSPARE spare 0 PWL")])
         self.assertEqual(figures["flag_errors"], 3)
         self.assertNotIn("ml_less_refs_mv_before_1", figures)
+        self.assertNotIn("dv_kick_mv", figures)
+
+    def test_missing_amplifier_clock_gives_no_kick(self):
+        figures = self.channel(edit=[("VCLK clk 0 PWL", "VCLK clk 0 0\nVSPARE spare 0 PWL")])
+        self.assertNotIn("dv_kick_mv", figures)
+        self.assertNotIn("dv_kick_mv_1", figures)
+        self.assertIn("ml_settle_mv", figures)
+
+    def test_unresolved_decision_gives_no_kick(self):
+        # search 3 never resolves, and then resolves only after its clock falls
+        figures = self.channel(edit=[("12.475n 0 12.525n {vdd} 14.08n {vdd} 14.13n 0)", "0)")])
+        self.assertNotIn("dv_kick_mv", figures)
+        self.assertIn("dv_kick_mv_2", figures)
+        figures = self.channel(edit=[("12.475n 0 12.525n {vdd} 14.08n {vdd} 14.13n 0)",
+                                      "14.475n 0 14.525n {vdd})")])
+        self.assertNotIn("dv_kick_mv", figures)
+
+    def test_missing_precharge_gives_no_settling(self):
+        figures = self.channel(edit=[("VPRE pre 0 PWL", "VPRE pre 0 0\nVSPARE spare 0 PWL")])
+        self.assertNotIn("ml_settle_mv", figures)
+        self.assertNotIn("refs_settle_mv", figures)
+        self.assertIn("dv_kick_mv", figures)
 
 
 if __name__ == "__main__":
