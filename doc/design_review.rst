@@ -153,13 +153,15 @@ but S3 held for the plan as written.
      - A key launched on valid reaches the search lines after slen has
        risen, and the old key can empty ML first.
      - Serious
-     - KEY and MASK must be stable from 1.0 to 4.0 ns of their search. A
-       sequencer output, key_request, is high when idle and from 3.0 to
-       4.0 ns. The channel bench launches every key in that window.
-     - make late-key-check (keys launched 1.1 ns into their search): the
-       all-match search after the all-miss ones reads as a miss at both
-       levels (2 and 1 wrong flags), and key_timing counts 10 launches. Row
-       key_timing (edges outside the window): 0 at every corner. The
+     - The search-line drivers hold KEY and MASK from the rise of slen to
+       the end of the search. A sequencer output, key_request, is high when
+       idle and from 2.0 to 4.0 ns, and the channel bench launches every key
+       in that window, two of them 50 ps after it opens.
+     - make late-key-check (keys launched 1.1 ns into their search), run
+       before the hold was added: the all-match search after the all-miss
+       ones read as a miss at both levels (2 and 1 wrong flags), and
+       key_timing counted 10 launches. It has not been rerun with the hold.
+       Row key_timing (edges outside the window): 0 at every corner. The
        sequencer bench checks key_request.
    * - S3
      - If every reset of the offset search drew new mismatch, the search

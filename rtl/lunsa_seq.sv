@@ -139,8 +139,10 @@ module lunsa_seq (
             // first period after a decision
             valid_rise <= search_phase[3];
 
-            // 3.0 to 4.0 ns, and all of an idle frame
-            key_request_rise <= !(search_start || search_phase[0] || search_phase[1]);
+            // 2.0 to 4.0 ns, and all of an idle frame. The search-line
+            // drivers hold KEY and MASK from slen's rise at 1.0 ns, so the
+            // next key may come while this one is still being sensed.
+            key_request_rise <= !(search_start || search_phase[0]);
         end
 
     // ------------------------------------------------------------------------

@@ -395,7 +395,7 @@ module lunsa_seq_tb;
             expected[PRE]   = is_search && i == 1;
             expected[SLEN]  = is_search && i >= 2;
             expected[SCLK]  = is_search && i >= 2 + expected_halves;
-            expected[KEYRQ] = !is_search || i >= 6;
+            expected[KEYRQ] = !is_search || i >= 4;
             expected[VALID] = after_search && i < 2;
             for (int b = 0; b < 5; b++)
                 if (sampled[fh + i][b] !== expected[b])

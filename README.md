@@ -33,9 +33,13 @@ core draws 108 to 124 nA from VDDA 1 ns after resolution over the five common mo
 cut gate defeated on a copy (`make cut-defeated`) it draws 2.6, 19.2, 72.1, 144.1 and 211.2 uA
 at 1.0, 0.8, 0.55, 0.3 and 0.05 V (sense bench, schematic).
 
-The search interface is timed by the sequencer. KEY and MASK of a search must be stable from
-1.0 to 4.0 ns of that search, and are launched while key_request is high (idle, and 3.0 to
-4.0 ns of every search). The table below gives the sequencer's ports.
+The search interface is timed by the sequencer. The search-line drivers take KEY and MASK
+while slen is low and hold them from its rise at 1.0 ns to the end of the search, so the next
+key can be launched while a flag is still being sensed. KEY, MASK and sdly of a search are
+launched while key_request is high in the search before (2.0 to 4.0 ns) or in an idle frame,
+and must not change again before key_request rises in their own search. sdly[0] is sampled
+at 3.5 ns of the search before, so a later change of sdly can give the next search the
+evaluate time of a mixed setting. The table below gives the sequencer's ports.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -47,7 +51,7 @@ The search interface is timed by the sequencer. KEY and MASK of a search must be
 | slen | out | search-line enable, 1.0 to 4.0 ns |
 | sclk | out | sense clock, 1.0 + d to 4.0 ns |
 | valid | out | flag of the previous search valid, 0 to 1.0 ns |
-| key_request | out | next KEY and MASK may be launched |
+| key_request | out | next KEY, MASK and sdly may be launched, 2.0 to 4.0 ns and all of an idle frame |
 
 The word is written through lunsa's write-data inputs (two bits a cell) and bl_driver, which
 drives the bit lines inside lunsa.
@@ -93,6 +97,7 @@ show what one design choice buys. The patches are never applied to the product.
 | `make cut-defeated` | DONE held low, so the PMOS tail is never cut | sense, i_resid_na |
 | `make clock-load-check` | 25 fF more on the amplifier clock | channel, i_search_ua |
 | `make late-key-check` | keys launched 1.1 ns into their search | channel, flags and key_timing_errors |
+| `make key-hold-check` | search-line drivers without the KEY and MASK hold | channel, flags of the early-launch searches |
 | `make csp-hold-check` | PMOS common source held at VDDA in reset | sense, i_reset_na |
 
 The targets below run outside CI and fail only when a figure is missing.
