@@ -29,11 +29,10 @@ RESET_NS       = 6.25     # rst_n released a quarter period after an edge
 # two edges after release, and the first search starts on the edge after.
 FIRST_SEARCH_NS = 9.0
 # KEY, MASK and sdly of search k change 3.25 ns into search k-1, inside the
-# key_request window (3.0 to 4.0 ns), so they are stable from 1.0 to 4.0 ns.
-# An early launch comes 50 ps after key_request rises, while the flag of
-# search k-1 may still be sensed.
+# key_request window (2.0 to 4.0 ns). An early launch comes 50 ps after
+# key_request rises, while the flag of search k-1 is still being sensed.
 KEY_LEAD_NS    = 0.75
-EARLY_LEAD_NS  = 0.95
+EARLY_LEAD_NS  = 1.95
 # VPRE and REF step in the reset phase (0 to 0.5 ns) of the first vpre search.
 STEP_NS        = 0.1
 

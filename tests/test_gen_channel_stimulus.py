@@ -67,15 +67,15 @@ class Schedule(unittest.TestCase):
         self.assertIn(f"{gen.key_change(1) + 0.05:.3f}n {{vdd}}", line1)
 
     def test_early_launch(self):
-        # search 3 is launched 3.05 ns into search 2, 50 ps after key_request
+        # search 3 is launched 2.05 ns into search 2, 50 ps after key_request
         # rises; search 4 at the normal 3.25 ns
         first = gen.FIRST_SEARCH_NS
-        self.assertAlmostEqual(gen.key_change(2, "early"), first + 7.05)
+        self.assertAlmostEqual(gen.key_change(2, "early"), first + 6.05)
         self.assertAlmostEqual(gen.key_change(3, "normal"), first + 11.25)
         line = next(l for l in self.text.splitlines() if l.startswith("Vkey_0 "))
-        self.assertIn(f"{first + 7.05:.3f}n 0 {first + 7.10:.3f}n {{vdd}}", line)
+        self.assertIn(f"{first + 6.05:.3f}n 0 {first + 6.10:.3f}n {{vdd}}", line)
         self.assertIn(".csparam early_bits   = 4\n", self.text)
-        self.assertIn(".csparam early_lead   = 0.95e-9\n", self.text)
+        self.assertIn(".csparam early_lead   = 1.95e-9\n", self.text)
 
     def test_expected_flags_and_current_window(self):
         # flags 1, 0, 0, 0, 0: only bit 0 set
