@@ -157,12 +157,17 @@ but S3 held for the plan as written.
        the end of the search. A sequencer output, key_request, is high when
        idle and from 2.0 to 4.0 ns, and the channel bench launches every key
        in that window, two of them 50 ps after it opens.
-     - make late-key-check (keys launched 1.1 ns into their search), run
-       before the hold was added: the all-match search after the all-miss
-       ones read as a miss at both levels (2 and 1 wrong flags), and
-       key_timing counted 10 launches. It has not been rerun with the hold.
-       Row key_timing (edges outside the window): 0 at every corner. The
-       sequencer bench checks key_request.
+     - make key-hold-check (drivers without the hold, channel bench at tt,
+       schematic): the matches at sdly 1 and 3 that are followed by an
+       all-miss key launched 50 ps after key_request rises read as misses,
+       2 wrong flags at each level, against none with the hold. Rows
+       keys_corners and key_timing: 0 at tt, ss_cold and ff_hot with the
+       hold, and at sf_cold in the 0.3 V run (``signoff sim`` of the
+       channel bench; fs_hot not run). make late-key-check (keys launched 1.1 ns into their search)
+       was run before the hold was added: the all-match search after the
+       all-miss ones read as a miss at both levels (2 and 1 wrong flags),
+       and key_timing counted 10 launches. The sequencer bench checks
+       key_request.
    * - S3
      - If every reset of the offset search drew new mismatch, the search
        would report too small a sigma.
