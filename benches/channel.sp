@@ -60,9 +60,9 @@ Xload_matchb matchb_l matchb vlog 0 sg13g2_inv_1
 .csparam vdd_c = {vdd}
 
 * The maximum step would default to the 5 ps print step. At 20 ps the run
-* takes a third less CPU time, and no printed figure moved by more than
+* takes a quarter less CPU time, and no figure of a row moved by more than
 * 0.2 mV or 0.06 uA at tt. KLU saves a little more and leaves every figure
-* unchanged; this deck has no .noise, which KLU would break.
+* unchanged. This deck has no .noise, which KLU would break.
 .option klu
 .tran 5p {t_stop} 0 20p
 
