@@ -163,10 +163,10 @@ but S3 held for the plan as written.
        2 wrong flags at each level, against none with the hold. Rows
        keys_corners and key_timing: 0 at tt, ss_cold and ff_hot with the
        hold, and at sf_cold in the 0.3 V run (``signoff sim`` of the
-       channel bench; fs_hot not run). make late-key-check (keys launched 1.1 ns into their search)
-       was run before the hold was added: the all-match search after the
-       all-miss ones read as a miss at both levels (2 and 1 wrong flags),
-       and key_timing counted 10 launches. The sequencer bench checks
+       channel bench; fs_hot not run). make late-key-check (keys launched
+       1.1 ns into their search, after the hold has closed): every search
+       runs on the key before it, 10 wrong flags at each level, and
+       key_timing counts all 12 launches. The sequencer bench checks
        key_request.
    * - S3
      - If every reset of the offset search drew new mismatch, the search
