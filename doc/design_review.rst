@@ -165,7 +165,8 @@ but S3 held for the plan as written.
        hold, and at sf_cold in the 0.3 V run (``signoff sim`` of the
        channel bench; fs_hot not run). make late-key-check (keys launched
        1.1 ns into their search, after the hold has closed): every search
-       runs on the key before it, 10 wrong flags at each level, and
+       after the first runs on the key of the one before, 10 wrong flags
+       at each level, and
        key_timing counts all 12 launches. The sequencer bench checks
        key_request.
    * - S3
