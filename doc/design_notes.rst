@@ -145,32 +145,101 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sat 9 to 14 mV below REFS. PREB now switches one inverter after the NMOS
    gate, so the NMOS is off first. The residue is +2 to +6 mV.
 
-4.4 Mid-rail decisions at ss_cold go the wrong way (open)
+4.4 Mid-rail decisions at ss_cold went the wrong way
    At 1.08 V and -40 C with the inputs near 0.55 V, both devices of each
-   precharge switch have little overdrive. With the switches as they are
-   (1 um NMOS, 2 um PMOS), ML and REFS still sit 63 and 118 mV above their
-   sources after the 0.5 ns of precharge that follows a decision, so a 50 mV
-   match meets the amplifier as -5 mV: first as a 1564 ps decision, and once
-   the bench ramped its supplies, as a wrong one.
+   precharge switch have little overdrive. With 1 um NMOS and 2 um PMOS
+   switches, their wells on VDD, ML and REFS still sat 63 and 118 mV above
+   their sources after the 0.5 ns of precharge that follows a decision, so
+   a 50 mV match met the amplifier as -5 mV and was decided wrongly.
 
    Attempt 1 widened the switches to 2.5 um and 5 um and halved the
-   amplifier's clock buffer to keep the search current. The decision was
-   then right (1004 ps), but the search current rose to 69.3 uA, the tt
-   delay to 560 ps, the ff_hot residual current to 411 nA and the offset
-   sigma at vcm 1.0 to 12.05 mV, over its limit, since wider switches inject
-   more mismatched charge. It was taken back. The switch must settle
-   mid-rail levels without adding gate charge on VDDA, which is left to the
-   corner work on the sense core.
+   amplifier's clock buffer. The decision was right (1004 ps), but the
+   search current rose to 69.3 uA and the offset sigma at vcm 1.0 to
+   12.05 mV. It was taken back.
 
-4.5 ss_cold decisions too slow (open)
-   Apart from 4.4, ss_cold takes about 1000 ps at 0.3 V and 800 ps at 0.05 V
-   against 600 ps. The PMOS pair has about 0.5 V of source-gate voltage there
-   and the fold mirrors are the only pull-down at low levels. The pair sizes,
-   fold current and tail are still the first cut, chosen at tt.
+   Attempt 2 gave each PMOS switch its own n-well tied to its source (VPRE
+   or REF), which removes its body effect at mid-rail, with 2 um NMOS and
+   4 um PMOS devices. REF is now sampled onto REFS for the whole time SLEN
+   is low (1.5 ns) by its own switch (ref_sample), not in the 0.5 ns of
+   precharge. Every decision is now right, and ss_cold at vcm 0.55 took
+   653 ps. ML still ends the precharge 26.7 mV and REFS 9.0 mV away from
+   their sources there (sense bench), against 10 and 5 mV.
 
-4.6 ff_hot residual current over the limit (open)
-   One nanosecond after resolution the sense core draws 381 to 401 nA at
-   ff_hot, against 400 nA, and it is leakage of the devices on VDDA: the
-   NMOS tail, the clock buffer, the output inverters and the PMOS switches,
-   whose wells sit on VDDA. Longer or stacked devices there are the likely
-   remedy.
+   Attempt 3 doubled the switches again (4 um and 8 um). ML then settled
+   and vcm 0.55 took 596 ps, but the switches' drivers and gates added
+   about 6 uA of VDDA current a search, over the 60 uA target, and it was
+   taken back. The settling rows stay open at ss_cold, vcm 0.55. A switch
+   that settles mid-rail at the slow cold corner needs a gate driven above
+   VDDA or below VSS, which the sense core does not have.
+
+4.5 ss_cold decisions too slow
+   The first cut took 998 ps at ss_cold, vcm 0.3, and 782 ps at vcm 0.05.
+   The fold nodes started each decision at ground and needed about 230 ps
+   to reach the mirrors' threshold, while the NMOS pair is off there.
+
+   Attempt 1 made the fold integrating: the fold diodes are 0.15 um by
+   0.5 um, so the PMOS pair's current charges the fold nodes quickly past
+   the mirrors' threshold. Attempt 2 starts the PMOS tail from SCLK, one
+   buffer ahead of the amplifier clock, and drives the flag latch in one
+   stage from the amplifier outputs and the latch nodes behind them (a NOR
+   latch needed two stages, 190 ps at ss_cold). Attempt 3 sized the NMOS
+   tail, the PMOS tail and the cut gate together (tail 4 um with a 3 um
+   NAND helped vcm 0.3 but drew more current). These gave 498, 582, 653,
+   483 and 538 ps at ss_cold (vcm 0.05 to 1.0) with the first-cut device
+   sizes of the pairs and latch.
+
+   The devices then grew for the offset (4.7), and vcm 0.3 at ss_cold went
+   back over the limit: {SS_E3}. The larger fold mirrors load the fold
+   nodes, which the PMOS pair alone charges at 0.3 V when cold. The row
+   stays open there with this figure.
+
+4.6 ff_hot residual current over the limit
+   One nanosecond after resolution the first cut drew 381 to 401.8 nA at
+   ff_hot. At -40 C it still drew 95 to 105 nA, so most of it was not
+   leakage but displacement current: the floating PMOS common source CSP
+   drifted down by about 30 mV/ns, and the PMOS tail's gate driver carried
+   that charge. A small NMOS (XMN_PARK, gate PTG) now pulls CSP to ground
+   once the tail is cut, which took ff_hot to 271 to 276 nA and the cold
+   corners to 2 to 25 nA.
+
+   With the larger devices of 4.7 the leakage at ff_hot rose again, to
+   375.7 to 387.7 nA with a 4 um PMOS tail and a 2 um latch PMOS. The tail
+   is back at 3 um and the latch PMOS at 1 um (its offset share is small),
+   which gives {FF_E3}.
+
+   Parking the fold nodes with the tail (the fold resets driven by PTG in
+   place of the inverted clock) was tried and taken back. The fold nodes
+   then fall at once, their mirrors' gate-drain capacitance pulls DP and DN
+   below ground, and these recover so slowly that the supply current 1 ns
+   later was -202 nA at tt and -567 nA at ss_cold (current returned to
+   VDDA), and 474 nA at ff_hot.
+
+4.7 Offset over its budget
+   With the sizes of 4.5 the offset sigma at vcm 1.0 was 23.2 mV (ten
+   samples), against 12 mV. `make offset-shares` split it by device group,
+   and a sensitivity run moved one device at a time (a 10 mV source in
+   series with its gate, or 2 nm on its length) on the nominal core. At
+   vcm 1.0 a 10 mV step on a latch NMOS gate moved the flip point by
+   12 mV, more than the same step on an input device (9 mV): the NMOS
+   pair's pre-gain at 1.0 V of common mode is below one. At vcm 0.05 the
+   fold mirror's gate counts 1:1, and 2 nm of length on a 0.15 um PMOS
+   input device moved it by 4.5 mV. The kit's mismatch model draws 2 nm of
+   length and 4 nm of width per device independent of area, so devices at
+   minimum length match poorly whatever their width.
+
+   The table below gives the sizing steps, with the offset sigma from 30
+   samples at tt (schematic, `signoff sim signoff/lunsa.toml offset
+   --corner tt --schematic --samples 30`).
+
+   ======================================================  =========  =========  ==============
+   Sizes                                                   vcm 0.05   vcm 1.0    ss_cold, worst
+   ======================================================  =========  =========  ==============
+   latch NMOS 3 um/0.15, PMOS 2 um/0.15                               13.2 mV    720 ps
+   and NMOS pair 6 um/0.3                                             11.4 mV    610 ps
+   and PMOS pair 6 um/0.25, fold mirrors 4 um/0.4,                    5.9 mV     9.2 mV     783 ps
+   latch NMOS 4 um/0.2
+   and NMOS tail 2 um                                                 9.2 mV
+   fold mirrors 3 um/0.3, PMOS tail 4 um                   7.1 mV     9.6 mV     692 ps
+   PMOS tail 3 um, latch PMOS 1 um/0.13 (kept)             {OFF05}    {OFF10}    {SSW}
+   ======================================================  =========  =========  ==============
+

@@ -25,8 +25,8 @@ XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=6.0u l=0.25u   $ at 0.15 um, 2 nm of
 
 XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
 XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
-XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=4.0u l=0.4u   $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
-XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=4.0u l=0.4u
+XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u   $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
+XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u
 
 XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
@@ -37,8 +37,8 @@ XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
 * ---------------------------------------------------------------------------
 XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u   $ its Vt counts 1.2:1 at vcm 1.0, where pre-gain is low
 XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u
-XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=2.0u l=0.15u
-XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=2.0u l=0.15u
+XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
+XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 
 XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
