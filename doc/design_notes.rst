@@ -67,6 +67,23 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    latch node is taken on that side, and only the flag delay needs both
    decisions right. The bench prints wrong_decisions.
 
+1.10 The next key could corrupt a search still being sensed
+   With sdly 2 or 3, key_request rose together with sclk, and the search
+   lines followed KEY and MASK while SLEN was high. An all-miss key launched
+   3.05 ns into an all-match search at sdly 3 took ML below REFS before the
+   decision, and MATCH read 0 (tt, 0.3 V). Every sl_driver now holds KEY
+   and MASK in a latch that is transparent while SLEN is low, and
+   key_request rises at 2.0 ns. The channel bench launches the key after a
+   match at sdly 1 and at sdly 3 50 ps after key_request rises. Without the
+   hold (`make key-hold-check`) both matches read as misses.
+
+1.11 Kick read outside the decision
+   The channel read the change of ML less REFS 100 ps after sclk, after the
+   latch had decided on a large input, and the sense bench timed its window
+   from the SCLK pin, which the clock buffer inside mlsa delays by 50 to
+   103 ps. Both now read the change from just before the amplifier's own
+   clock edge (xdut.clk) to the first output crossing.
+
 2 Sequencer
 -----------
 

@@ -194,3 +194,96 @@ but S3 held for the plan as written.
      - A klayout.db script of the project's own measures both rules on the
        finished mlsa layout, held to zero violations by a row.
      - Not built yet: the layout is not drawn (pending).
+
+3 Review of the first-cut channel
+---------------------------------
+
+The first-cut channel was reviewed from the sense bench's internal nodes at
+tt and ss_cold, a device-by-device split of the supply current, channel runs
+and a reading of the netlists. The table below lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 20 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R11
+     - At ss_cold, vcm 0.55, both precharge switches barely conduct, ML and
+       REFS keep the last decision's kick, and the 50 mV match is decided
+       wrongly. The robust mode's REF of 0.45 V sits in the same band.
+     - Serious
+     - Each PMOS switch in its own n-well on its source, 2 um and 4 um
+       devices, and REF sampled onto REFS by a switch of its own for the
+       whole time SLEN is low. CSP parked to ground once the tail is cut.
+     - Rows ml_precharge_settle_sense and refs_sample_settle_sense (sense
+       bench, every corner and common mode), ml_precharge_settle and
+       refs_sample_settle (channel bench, both levels, the robust REF
+       included), clock_to_flag at ss_cold, vcm 0.55.
+     - {R11}
+   * - R12
+     - The fold nodes start at ground and take about 230 ps to reach the
+       mirrors' threshold, so ss_cold takes 998 ps at vcm 0.3.
+     - Serious
+     - Integrating fold (0.15 um by 0.5 um diodes), the PMOS tail started
+       from SCLK ahead of the amplifier clock, and a flag latch driven in
+       one stage.
+     - clock_to_flag at every corner and common mode.
+     - {R12}
+   * - R13
+     - The residual current is mostly displacement current of the floating
+       CSP, which drifts by about 30 mV/ns after the cut.
+     - Moderate
+     - CSP parked to ground by a device on PTG once the tail is cut.
+     - residual_current and its stretch row at every corner and common mode.
+     - {R13}
+   * - R14
+     - The offset meets its row with 3 % margin, before the drawn core's
+       share.
+     - Serious
+     - Devices sized from a sensitivity run: pairs and fold mirrors at
+       0.25 to 0.3 um length, latch NMOS 4 um by 0.2 um.
+     - offset_sigma on the extracted core. make offset-shares, recorded in
+       the design notes.
+     - {R14}
+   * - R15
+     - The search current meets its row with 3 % margin, before the drawn
+       core's wiring.
+     - Moderate
+     - VDDA, VPRE and REF printed apart. Clock buffer and switch drivers
+       kept at their first sizes while the pairs grew.
+     - search_current on the extracted core (at most 60 uA on the schematic
+       as the target).
+     - {R15}
+   * - R16
+     - The kick figures were read after resolution in the channel and before
+       the amplifier's own clock edge in the sense bench.
+     - Moderate
+     - Both benches read the change of the input difference from just
+       before the amplifier's own clock edge (xdut.clk) to the first output
+       crossing.
+     - Rows kickback (sense bench) and channel_kickback (channel bench).
+     - {R16}
+   * - R17
+     - With sdly 2 or 3 the next key reaches the search lines while SLEN is
+       still high and can turn a match into a miss.
+     - Serious
+     - Every sl_driver holds KEY and MASK while SLEN is high.
+       key_request rises at 2.0 ns.
+     - Channel cases at sdly 1 and 3 in which a match is followed by an
+       all-miss key launched 50 ps after key_request rises. make
+       key-hold-check (drivers without the hold).
+     - {R17}
+   * - R18
+     - Only six nets of the sense core carried wire loads, and the PMOS
+       pair's n-well on CSP carried none.
+     - Moderate
+     - Every switched net of the schematic carries an estimated load and
+       CSP 9 fF for its well. The drawn cells' schematics lose them, since
+       the extraction replaces them.
+     - Every row on mlsa simulates the extracted core.
+     - {R18}

@@ -20,8 +20,8 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u
 * at mid-rail. CSP is left floating in reset, because holding it at VDDA
 * opens a path through the pair into the held-low fold nodes.
 XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u   $ small gate: the cut gate drives it
-XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=6.0u l=0.25u
-XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=6.0u l=0.25u   $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV
+XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u
+XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u   $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
 
 XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
 XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
@@ -49,10 +49,10 @@ XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 * ---------------------------------------------------------------------------
 * Output inverters
 * ---------------------------------------------------------------------------
-XMN_OP   OUTP LP   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMP_OP   OUTP LP   VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
-XMN_ON   OUTN LN   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XMN_OP   OUTP LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMP_OP   OUTP LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
+XMN_ON   OUTN LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Cut gate
@@ -60,14 +60,14 @@ XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
 * DONEB = XNOR(OUTP, OUTN), with LP and LN as the complements. Both stacks
 * of the pull-up stay on while the latch nodes fall together, so a
 * metastable latch never reads as done.
-XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=1.0u l=0.13u
-XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
-XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=1.0u l=0.13u
-XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
 XMN_DN   DONE DONEB VSS VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
@@ -76,9 +76,9 @@ XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * The DONEB device sits on top, so the stack node is grounded after the cut
 * and draws no slow source-follower current from VDDA.
 XMP_G1   PTG  SCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
-XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=3.0u l=0.13u
-XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=3.0u l=0.13u
+XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
+XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=2.0u l=0.13u
+XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Keepers
