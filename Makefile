@@ -6,15 +6,17 @@ SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KLAYOUT     ?= klayout
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check
+.PHONY: all rtl stimulus stimulus-update gds layout-png rules sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check csp-hold-check
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-all: rtl stimulus
+all: rtl stimulus gds
 
 rtl: build/rtl/lunsa_seq.vvp
 
@@ -33,6 +35,23 @@ build/gen/channel_stimulus.inc: benches/gen_channel_stimulus.py tests/cases/stor
 
 stimulus-update: build/gen/channel_stimulus.inc
 	cp build/gen/channel_stimulus.inc benches/channel_stimulus.inc
+
+# ----------------------------------------------------------------------------
+# Layout of the sense core
+# ----------------------------------------------------------------------------
+# The script is rerun on every call, since the kit's PCells are not a
+# dependency that make can see.
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_RUN) -r layout/mlsa.py -rd output=build/gds/mlsa.gds
+
+# Picture for the datasheet, committed beside its generator
+layout-png: gds
+	$(KLAYOUT_RUN) -r layout/plot_layout.py -rd gds=build/gds/mlsa.gds -rd png=doc/mlsa_layout.png
+
+# The kit's latch-up tie distance and wide-metal spacing, measured on the GDS
+rules: gds
+	$(PYTHON) layout/check_rules.py build/gds/mlsa.gds
 
 # ----------------------------------------------------------------------------
 # Main job: the channel at the typical corner, with the flag of every search

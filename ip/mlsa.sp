@@ -33,10 +33,4 @@ XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=4.0u l=0.13u
 XAMP     CLK ML REFS OUTP OUTN LP LN PTG VDDA VSS sense_amp
 XFLAG    OUTP OUTN MATCH MATCHB VDD VSS sr_latch
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_ML    ML   VSS cparasitic c=2f
-XW_REFS  REFS VSS cparasitic c=2f
-
 .ends mlsa

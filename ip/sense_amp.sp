@@ -90,12 +90,4 @@ XMN_KP2  KP   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_KN1  LN   OUTN KN   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_KN2  KN   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_LP    LP   VSS cparasitic c=1f
-XW_LN    LN   VSS cparasitic c=1f
-XW_DP    DP   VSS cparasitic c=0.5f
-XW_DN    DN   VSS cparasitic c=0.5f
-
 .ends sense_amp
