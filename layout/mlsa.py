@@ -12,7 +12,8 @@ import klayout.db as db
 # are those of the instance's own subcircuit.
 SIZES = {
     # instance   type     w     l     ng  drain    gate     source
-    # mlsa: clock buffer
+    # mlsa: reference capacitor (top plate, bottom plate) and clock buffer
+    "XC_REFS":  ("cmim", 4.05, 4.05, 1,  "REFS",  None,    "VSS"),
     "XMN_CK1":  ("nmos", 1.0,  0.13, 1,  "SCLKB", "SCLK",  "VSS"),
     "XMP_CK1":  ("pmos", 2.0,  0.13, 1,  "SCLKB", "SCLK",  "VDDA"),
     "XMN_CK2":  ("nmos", 2.0,  0.13, 2,  "CLK",   "SCLKB", "VSS"),
@@ -76,12 +77,12 @@ SIZES = {
     # sr_latch
     "XMN_Q1":   ("nmos", 0.7,  0.13, 1,  "Q",     "R",     "VSS"),
     "XMN_Q2":   ("nmos", 0.7,  0.13, 1,  "Q",     "QB",    "VSS"),
-    "XMP_Q1":   ("pmos", 2.0,  0.13, 1,  "Q1",    "R",     "VDD"),
-    "XMP_Q2":   ("pmos", 2.0,  0.13, 1,  "Q",     "QB",    "Q1"),
+    "XMP_Q1":   ("pmos", 2.0,  0.13, 2,  "Q1",    "R",     "VDD"),
+    "XMP_Q2":   ("pmos", 2.0,  0.13, 2,  "Q",     "QB",    "Q1"),
     "XMN_QB1":  ("nmos", 0.7,  0.13, 1,  "QB",    "S",     "VSS"),
     "XMN_QB2":  ("nmos", 0.7,  0.13, 1,  "QB",    "Q",     "VSS"),
-    "XMP_QB1":  ("pmos", 2.0,  0.13, 1,  "QB1",   "S",     "VDD"),
-    "XMP_QB2":  ("pmos", 2.0,  0.13, 1,  "QB",    "Q",     "QB1"),
+    "XMP_QB1":  ("pmos", 2.0,  0.13, 2,  "QB1",   "S",     "VDD"),
+    "XMP_QB2":  ("pmos", 2.0,  0.13, 2,  "QB",    "Q",     "QB1"),
 }
 
 # Subcircuit instances of mlsa and the mlsa nets on their ports. Other nets
@@ -93,8 +94,6 @@ BLOCKS = {
     "XAMP":     ({"INP": "ML", "INN": "REFS"}, ""),
     "XFLAG":    ({"S": "OUTP", "R": "OUTN", "Q": "MATCH", "QB": "MATCHB"}, ""),
 }
-
-MIM_SIDE = 4.05
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -108,7 +107,7 @@ LAYERS = {
 TEXT_PURPOSE = 25
 
 LANE_PITCH = 0.42       # Metal2 lanes, and Metal3 risers
-UNIT_GAP   = 0.30       # Activ to Activ within a row
+UNIT_GAP   = 0.25       # Activ to Activ within a row
 CONTACT    = 0.16
 VIA        = 0.19
 GATE_LINE  = 0.33       # gate contact centre beyond the Activ edge
@@ -191,7 +190,7 @@ def net_of(block, local):
 class Unit:
     """One PCell: a whole device or one unit of a split device."""
 
-    def __init__(self, path, units=1, flip=False, dummy=None):
+    def __init__(self, path, units=1, mirror=False, dummy=None):
         block, _, instance = path.rpartition("/")
         kind, width, length, fingers, drain, gate, source = SIZES[instance]
         self.name = path
@@ -211,13 +210,13 @@ class Unit:
         self.pitch = length + 2 * 0.11 + CONTACT
         self.width = self.fingers * self.pitch + 0.30
         drain, gate, source = (net_of(block, net) for net in (drain, gate, source))
-        order = [source, drain] if not flip else [drain, source]
+        # A mirrored unit with an odd finger count has its drain on the left.
+        order = [drain, source] if mirror and self.fingers % 2 else [source, drain]
         self.stripe_nets = [order[i % 2] for i in range(self.fingers + 1)]
         self.gate_net = gate
-        self.dummy = dummy is not None
 
     def place(self, x, y, gate_up):
-        self.x, self.y, self.gate_up = x, y, gate_up
+        self.x = x
         pcell(self.kind, x, y, w=f"{self.finger_width * self.fingers:.3f}u", l=f"{self.length:.3f}u",
               ng=self.fingers)
         wf = self.finger_width
@@ -285,7 +284,7 @@ class Rail:
     """A tie strip under a Metal1 rail; terminals of its net run into it in Metal1."""
 
     def __init__(self, kind, net, y, x1, x2):
-        self.kind, self.net, self.y, self.x1, self.x2 = kind, net, y, x1, x2
+        self.net, self.y = net, y
         self.nets = [net]
         self.points = {net: []}
         height = 0.36
@@ -319,12 +318,6 @@ class Channel:
         self.lanes = [Lane(spec, y0 + i * LANE_PITCH) for i, spec in enumerate(self.specs)]
         return self.lanes
 
-    def find(self, net):
-        for lane in self.lanes:
-            if net in lane.nets:
-                return lane
-        return None
-
 
 class Row:
     def __init__(self, name, gate_up, slots, symmetric=True):
@@ -349,8 +342,8 @@ class Row:
         self.top = max(unit.top for unit in self.units)
 
 
-def M(path, units=1, flip=False):
-    return Unit(path, units, flip)
+def M(path, units=1, mirror=False):
+    return Unit(path, units, mirror)
 
 
 def DUMMY(path, net):
@@ -372,15 +365,15 @@ STACK = [
     ("row", Row("precharge_n", True, [
         "XPRE_ML/XMN_SW", "XPRE_ML/XMN_DRV3", "XPRE_ML/XMN_DRV2", "XPRE_ML/XMN_DRV1",
         "XMN_CK1", "XMN_CK2",
-        M("XPRE_REF/XMN_DRV1", flip=True), M("XPRE_REF/XMN_DRV2", flip=True),
-        M("XPRE_REF/XMN_DRV3", flip=True), M("XPRE_REF/XMN_SW", flip=True)], symmetric=False)),
+        M("XPRE_REF/XMN_DRV1", mirror=True), M("XPRE_REF/XMN_DRV2", mirror=True),
+        M("XPRE_REF/XMN_DRV3", mirror=True), M("XPRE_REF/XMN_SW", mirror=True)], symmetric=False)),
     ("channel", Channel("C1", ["PRE", "PRE1_ML PRE1_REF", "PREN_ML SCLKB PREN_REF", "PREB_ML SCLK PREB_REF"])),
     ("well", "VDDA"),
     ("row", Row("precharge_p", False, [
         "XPRE_ML/XMP_SW", "XPRE_ML/XMP_DRV3", "XPRE_ML/XMP_DRV2", "XPRE_ML/XMP_DRV1",
         "XMP_CK1", "XMP_CK2",
-        M("XPRE_REF/XMP_DRV1", flip=True), M("XPRE_REF/XMP_DRV2", flip=True),
-        M("XPRE_REF/XMP_DRV3", flip=True), M("XPRE_REF/XMP_SW", flip=True)], symmetric=False)),
+        M("XPRE_REF/XMP_DRV1", mirror=True), M("XPRE_REF/XMP_DRV2", mirror=True),
+        M("XPRE_REF/XMP_DRV3", mirror=True), M("XPRE_REF/XMP_SW", mirror=True)], symmetric=False)),
     ("channel", Channel("C2", ["VPRE PREB_ML PRE1_ML SCLKB PRE1_REF PREB_REF REF",
                                "ML PREN_ML CLK PREN_REF REFS"], below=2)),
     ("rail", "n", "VDDA"),
@@ -390,58 +383,65 @@ STACK = [
     ("row", Row("input_n", False, [
         M("XAMP/XMN_TAIL", 2), DUMMY("XAMP/XMN_INP", "VSS"),
         M("XAMP/XMN_INP", 2), M("XAMP/XMN_INN", 2),
-        M("XAMP/XMN_INN", 2, flip=True), M("XAMP/XMN_INP", 2, flip=True),
+        M("XAMP/XMN_INN", 2, mirror=True), M("XAMP/XMN_INP", 2, mirror=True),
         DUMMY("XAMP/XMN_INN", "VSS"), M("XAMP/XMN_TAIL", 2)])),
-    ("channel", Channel("C4", ["TAIL*a", "DP*b", "DN*b", "TAIL*a", "VSS", "DP DN", "FP FN"])),
+    ("channel", Channel("C4", ["TAIL*a", "DP*b", "DN*b", "TAIL*a", "VSS", "FP FN"])),
     ("row", Row("fold", True, [
         "XAMP/XMN_FRP", "XAMP/XMN_FDP", "XAMP/XMN_FMP",
-        "XAMP/XMN_FMN", M("XAMP/XMN_FDN", flip=True), M("XAMP/XMN_FRN", flip=True)])),
-    ("channel", Channel("C5", ["CLKB*a", "FP", "LP", "LN", "FN", "CLKB*a", "DONE", "OUTP DONEB CLK OUTN"])),
-    ("row", Row("latch_n", False, [
-        M("XAMP/XMN_OP", flip=True), "XAMP/XMN_KP2", M("XAMP/XMN_KP1", flip=True), "XAMP/XMN_LP",
-        "XAMP/XMN_DN", M("XAMP/XMN_CKB", flip=True),
-        "XAMP/XMN_LN", "XAMP/XMN_KN1", M("XAMP/XMN_KN2", flip=True), "XAMP/XMN_ON"])),
-    ("channel", Channel("C6", ["DP DN", "LP LN", "KP KN", "OUTP DONE CLKB OUTN"], below=1)),
-    ("rail", "p", "VSS"),
-    ("channel", Channel("C7", ["DONEB", "MATCHB GS XD2", "XD1 PTG MATCH"], above=2)),
-    ("row", Row("cut_n", True, [
-        "XFLAG/XMN_QB1", M("XFLAG/XMN_QB2", flip=True), "XAMP/XMN_X1", M("XAMP/XMN_X2", flip=True),
-        "XAMP/XMN_G1", M("XAMP/XMN_G2", flip=True),
-        "XAMP/XMN_X4", M("XAMP/XMN_X3", flip=True), "XFLAG/XMN_Q2", M("XFLAG/XMN_Q1", flip=True)])),
-    ("channel", Channel("C8", ["OUTP DONEB OUTN", "MATCH", "LP", "LN", "MATCHB", "CLK", "PTG"])),
-    ("well", "VDDA"),
-    ("row", Row("latch_p", False, [
-        "XAMP/XMP_OP", "XAMP/XMP_RDP", "XAMP/XMP_RLP", M("XAMP/XMP_LP", flip=True),
-        "XAMP/XMP_TAIL",
-        "XAMP/XMP_LN", M("XAMP/XMP_RLN", flip=True), M("XAMP/XMP_RDN", flip=True), "XAMP/XMP_ON"])),
-    ("channel", Channel("C9", ["OUTP DP LP CSP LN DN OUTN"], below=1)),
-    ("rail", "n", "VDDA"),
-    ("channel", Channel("C10", ["XU2", "XU1", "PTG", "DONEB", "DONE CLKB"], above=1)),
-    ("row", Row("cut_p", True, [
-        "XAMP/XMP_X3", "XAMP/XMP_X1", "XAMP/XMP_G1", "XAMP/XMP_DN",
-        "XAMP/XMP_CKB", "XAMP/XMP_G2", M("XAMP/XMP_X2", flip=True), M("XAMP/XMP_X4", flip=True)])),
-    ("end",),
-    ("channel", Channel("C11", ["LP LN", "OUTP CLK OUTN", "DONEB", "VSS*b", "ML*a", "REFS*a", "VSS*b", "CSP"],
-                        gap=2.42)),
+        "XAMP/XMN_FMN", M("XAMP/XMN_FDN", mirror=True), M("XAMP/XMN_FRN", mirror=True)])),
+    ("channel", Channel("C5", ["CLKB", "CSP*c", "FP*b", "FN*b", "FP*b", "FN*b", "CSP*c"])),
     ("well", "CSP"),
-    ("row", Row("input_p", False, [
+    ("row", Row("input_p", True, [
         Tie("CSP"), DUMMY("XAMP/XMP_INP", "CSP"),
         M("XAMP/XMP_INP", 2), M("XAMP/XMP_INN", 2),
-        M("XAMP/XMP_INN", 2, flip=True), M("XAMP/XMP_INP", 2, flip=True),
+        M("XAMP/XMP_INN", 2, mirror=True), M("XAMP/XMP_INP", 2, mirror=True),
         DUMMY("XAMP/XMP_INN", "CSP"), Tie("CSP")])),
     ("end",),
-    ("channel", Channel("C12", ["CSP*b", "FP*a", "FN*a", "CSP*b", "OUTP OUTN", "MATCH", "MATCHB"],
-                        gap=2.42, below=3)),
+    ("channel", Channel("C6", ["CSP", "VSS*b", "ML*a", "REFS*a", "VSS*b", "LP", "LN", "VSS*b", "CLK", "PTG"],
+                        gap=2.42)),
+    ("well", "VDDA"),
+    ("row", Row("latch_p", False, [
+        "XAMP/XMP_OP", "XAMP/XMP_RDP", "XAMP/XMP_RLP", M("XAMP/XMP_LP", mirror=True),
+        "XAMP/XMP_TAIL",
+        "XAMP/XMP_LN", M("XAMP/XMP_RLN", mirror=True), M("XAMP/XMP_RDN", mirror=True), "XAMP/XMP_ON"])),
+    ("channel", Channel("C7", ["OUTP DP LP CSP LN DN OUTN"], below=1)),
+    ("rail", "n", "VDDA"),
+    ("end",),
+    ("rail", "p", "VSS"),
+    ("channel", Channel("C8", ["OUTP DONE CLKB OUTN", "KP KN", "LP LN", "DP DN"], above=1)),
+    ("row", Row("latch_n", True, [
+        M("XAMP/XMN_OP", mirror=True), "XAMP/XMN_KP2", M("XAMP/XMN_KP1", mirror=True), "XAMP/XMN_LP",
+        "XAMP/XMN_DN", M("XAMP/XMN_CKB", mirror=True),
+        "XAMP/XMN_LN", "XAMP/XMN_KN1", M("XAMP/XMN_KN2", mirror=True), "XAMP/XMN_ON"])),
+    ("channel", Channel("C9", ["OUTP DONEB OUTN", "MATCH", "LP", "LN", "MATCHB", "DONE", "CLK"])),
+    ("row", Row("cut_n", False, [
+        "XFLAG/XMN_QB1", M("XFLAG/XMN_QB2", mirror=True), "XAMP/XMN_X1", M("XAMP/XMN_X2", mirror=True),
+        "XAMP/XMN_G1", M("XAMP/XMN_G2", mirror=True),
+        "XAMP/XMN_X4", M("XAMP/XMN_X3", mirror=True), "XFLAG/XMN_Q2", M("XFLAG/XMN_Q1", mirror=True)])),
+    ("channel", Channel("C10", ["DONEB", "PTG", "MATCHB XD1 GS XD2 MATCH"], below=1)),
+    ("rail", "p", "VSS"),
+    ("well", "VDDA"),
+    ("rail", "n", "VDDA"),
+    ("channel", Channel("C11", ["PTG", "DONE CLKB", "DONEB", "XU2", "XU1"], above=1)),
+    # X1 and X2 sit side by side on the axis so that the stack node XU1,
+    # which drifts once DONE has risen, stays short.
+    ("row", Row("cut_p", True, [
+        "XAMP/XMP_G1", "XAMP/XMP_DN", "XAMP/XMP_X3", "XAMP/XMP_X1",
+        "XAMP/XMP_X2", "XAMP/XMP_X4", "XAMP/XMP_CKB", "XAMP/XMP_G2"])),
+    ("end",),
+    ("channel", Channel("C12", ["CLK", "DONEB", "LP LN", "OUTP OUTN", "MATCH", "MATCHB"], gap=2.42)),
     ("well", "VDD"),
     ("row", Row("flag_p", False, [
         Tie("VDD"), "XFLAG/XMP_QB1", "XFLAG/XMP_QB2",
-        M("XFLAG/XMP_Q2", flip=True), M("XFLAG/XMP_Q1", flip=True), Tie("VDD")])),
+        M("XFLAG/XMP_Q2", mirror=True), M("XFLAG/XMP_Q1", mirror=True), Tie("VDD")])),
     ("end",),
     ("channel", Channel("C13", ["QB1 Q1", "MATCHB MATCH", "VDD"], below=3)),
 ]
 
-# Metal3 risers join every lane (and rail) of their net. The supply spines
-# sit outside the rows.
+# Metal3 risers join the lanes of their net in the channels named. The
+# drifting nodes (CSP, FP, FN) run short and away from nets that VDDA holds
+# high once the amplifier has decided. PTG, which falls with the clock, has
+# a riser on each side so that it couples into LP and LN alike.
 RISERS = [
     # net         x       channels
     ("SCLKB",    -0.42,  "C0:C2"),
@@ -449,18 +449,20 @@ RISERS = [
     ("PREN_ML",  -2.775, "C0:C2"),  ("PREN_REF",  2.775, "C0:C2"),
     ("PREB_ML",  -3.885, "C0:C2"),  ("PREB_REF",  3.885, "C0:C2"),
     ("VPRE",     -5.505, "C0:C2"),  ("REF",       5.505, "C0:C2"),
-    ("ML",       -4.995, "C0:C11"), ("REFS",      4.995, "C0:C11"),
-    ("CLK",       0.0,   "C0:C8"),
-    ("CLK",      -1.26,  "C8:C11"), ("CLK",       1.26,  "C8:C11"),
-    ("TAIL",     -0.42,  "C4"),
-    ("DONE",     -0.42,  "C5:C10"), ("CLKB",      0.42,  "C5:C10"),
-    ("DONEB",    -0.84,  "C5:C11"), ("PTG",       0.84,  "C7:C10"),
-    ("CSP",       0.0,   "C9:C12"),
-    ("LP",       -1.68,  "C5:C11"), ("LN",        1.68,  "C5:C11"),
-    ("MATCHB",   -2.10,  "C7:C13"), ("MATCH",     2.10,  "C7:C13"),
-    ("FP",       -2.52,  "C4:C12"), ("FN",        2.52,  "C4:C12"),
-    ("DP",       -2.94,  "C4:C9"),  ("DN",        2.94,  "C4:C9"),
-    ("OUTP",     -4.56,  "C5:C12"), ("OUTN",      4.56,  "C5:C12"),
+    ("ML",       -4.56,  "C0:C6"),  ("REFS",      4.56,  "C0:C6"),
+    ("CLK",       0.84,  "C0:C3"),
+    ("CLK",      -5.5,   "C3:C12"), ("CLK",       5.5,   "C3:C12"),
+    ("TAIL",      0.0,   "C4"),
+    ("FP",       -2.52,  "C4:C5"),  ("FN",        2.52,  "C4:C5"),
+    ("DP",       -3.36,  "C4:C8"),  ("DN",        3.36,  "C4:C8"),
+    ("CSP",       0.0,   "C5:C7"),
+    ("CLKB",      0.42,  "C5:C11"),
+    ("PTG",      -0.84,  "C6:C11"), ("PTG",       0.84,  "C6:C11"),
+    ("LP",       -1.68,  "C6:C12"), ("LN",        1.68,  "C6:C12"),
+    ("OUTP",     -4.14,  "C7:C12"), ("OUTN",      4.14,  "C7:C12"),
+    ("DONE",     -0.42,  "C8:C11"),
+    ("DONEB",     0.0,   "C9:C12"),
+    ("MATCHB",   -4.74,  "C9:C13"), ("MATCH",     4.74,  "C9:C13"),
 ]
 
 
@@ -472,10 +474,12 @@ def half_width():
     return max(sum(unit.width for unit in row.units) + UNIT_GAP * (len(row.units) - 1) for row in rows) / 2
 
 
-CORE = grid(half_width() + 0.3)        # rows and signal risers inside +-CORE
+# The supply spines run just outside the outermost risers, and the rails
+# and rail wells reach just past the spines.
 SPINE_WIDTH = 0.5
-SPINES = {"VDDA": -(CORE + 0.6), "VSS": CORE + 0.6}
-EDGE = grid(CORE + 0.95)               # rails and wells reach +-EDGE
+SPINE = grid(max(abs(x) for _, x, _ in RISERS) + 0.1 + 0.24 + SPINE_WIDTH / 2)
+SPINES = {"VDDA": -SPINE, "VSS": SPINE}
+EDGE = grid(max(half_width() + 0.31, SPINE + 0.36))
 
 
 def build():
@@ -536,7 +540,7 @@ ITEMS, WELLS = build()
 # holds the well's own capacitance (CSP's) down.
 for net, first, last in WELLS:
     low, high = ITEMS[first], ITEMS[last]
-    bottom = low.bottom - 0.31
+    bottom = low.bottom - (0.24 if isinstance(low, Rail) else 0.31)
     top = high.top + (0.24 if isinstance(high, Rail) else 0.31)
     if any(isinstance(item, Rail) for item in ITEMS[first:last + 1]):
         left, right = -EDGE - 0.24, EDGE + 0.24
@@ -683,14 +687,15 @@ for item in ITEMS:
 # above the plate, straight over the REFS riser, so that no REFS wire runs
 # under the plate.
 def capacitor():
-    side = MIM_SIDE
+    side = SIZES["XC_REFS"][1]
+    assert SIZES["XC_REFS"][2] == side, "the MIM is drawn square"
     plate = 0.6                                     # Metal5 beyond the MIM
     riser = [x for net, x, *_ in RISERS if net == "REFS"][0]
-    x = grid(riser + 0.82 - 3.915)
+    x = grid(riser + 0.63 - 3.915)
     y = grid(ITEMS[0].top + 1.0)
     pcell("cmim", x, y, w=f"{side:.2f}u", l=f"{side:.2f}u")
     island = grid(y + side + plate + 0.3 + 0.31)
-    rect("TopMetal1", riser - 0.82, y + 3.4, riser + 0.82, island + 0.63)
+    rect("TopMetal1", x + 3.915 - 1.64, y + 3.4, x + 3.915, island + 0.63)
     square("TopVia1", riser, island, 0.42)
     square("Metal5", riser, island, 0.62)
     via4(riser, island)
