@@ -99,12 +99,13 @@ clean:
 # ----------------------------------------------------------------------------
 # Each runs one bench at tt on the copy and prints the figures it is about.
 # The copy is meant to miss rows, so only a figure that is not printed at all
-# fails the target.
+# fails the target. The patches change schematics, so the copy simulates the
+# schematic of the sense core and not its drawn layout.
 define experiment
 	rm -rf build/$(1) && mkdir -p build/$(1)
-	cp -r Makefile ip benches rtl signoff tests build/$(1)/
+	cp -r Makefile ip benches rtl signoff tests layout build/$(1)/
 	cd build/$(1) && patch -p1 < tests/experiments/$(1).patch && $(MAKE) -s all stimulus-update
-	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt > sim.log 2>&1; \
+	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt --schematic > sim.log 2>&1; \
 	    tail -n 12 sim.log
 	@grep -H '$(3)' build/$(1)/build/signoff/lunsa.sim.$(2)/spec/$(2)/*/run.log
 endef

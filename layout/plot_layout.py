@@ -9,7 +9,7 @@ import klayout.lay as lay
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 GDS = globals().get("gds", os.path.join(ROOT, "build", "gds", "mlsa.gds"))
 PNG = globals().get("png", os.path.join(ROOT, "doc", "mlsa_layout.png"))
-WIDTH = int(globals().get("width", 480))
+WIDTH = int(globals().get("width", 320))
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # Layers shown, bottom to top

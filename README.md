@@ -84,9 +84,12 @@ everything that failed is on the pending list.
 |---|---|
 | `make sim` | Builds the sequencer for d_cosim and runs the channel bench at the typical corner, printing the flag of every search |
 | `make test` | Builds everything, runs `signoff run` on every configuration in `signoff/`, runs the unit tests and prints `signoff/pending` |
+| `make gds` | Draws the sense core from `layout/mlsa.py` with the kit's PCells into `build/gds/mlsa.gds` (part of `make all`) |
+| `make layout-png` | Draws the core again and renders `doc/mlsa_layout.png` |
+| `make rules` | Measures the latch-up tie distance (LU.b) and the wide-metal spacing on the drawn core |
 
-Each of the targets below runs one bench at tt on a copy patched from `tests/experiments/`, to
-show what one design choice buys. The patches are never applied to the product.
+Each of the targets below runs one bench at tt on a copy patched from `tests/experiments/`, with
+the sense core as its schematic, to show what one design choice buys. The patches are never applied to the product.
 
 | Command | Patched copy | Bench and figure |
 |---|---|---|
