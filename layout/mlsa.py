@@ -690,21 +690,27 @@ def capacitor():
     side = SIZES["XC_REFS"][1]
     assert SIZES["XC_REFS"][2] == side, "the MIM is drawn square"
     plate = 0.6                                     # Metal5 beyond the MIM
+    inset = 0.135                                   # TopMetal1 inside the MIM
     riser = [x for net, x, *_ in RISERS if net == "REFS"][0]
-    x = grid(riser + 0.63 - 3.915)
+    x = grid(riser + 0.63 - (side - inset))
     y = grid(ITEMS[0].top + 1.0)
     pcell("cmim", x, y, w=f"{side:.2f}u", l=f"{side:.2f}u")
+
+    # top plate
     island = grid(y + side + plate + 0.3 + 0.31)
-    rect("TopMetal1", x + 3.915 - 1.64, y + 3.4, x + 3.915, island + 0.63)
+    right = x + side - inset
+    rect("TopMetal1", right - 1.64, y + side - inset - 0.5, right, island + 0.63)
     square("TopVia1", riser, island, 0.42)
     square("Metal5", riser, island, 0.62)
     via4(riser, island)
     via3(riser, island)
     square("Metal4", riser, island, 0.62)
 
+    # bottom plate
     spine = SPINES["VSS"]
     low = y - plate + 0.4
-    for i in range(4):
+    count = int((side + 2 * plate - 1.2) / 1.2) + 1
+    for i in range(count):
         via4(x - plate + 0.6 + i * 1.2, low)
     rect("Metal4", x - plate + 0.455, low - 0.10, spine + 0.145, low + 0.10)
     via3(spine, low)
