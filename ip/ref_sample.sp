@@ -1,0 +1,28 @@
+* ref_sample
+* ===========================================================================
+* ref_sample.sp  Reference sampling switch, open while SLEN is high
+* ===========================================================================
+.subckt ref_sample SLEN REF REFS VDD VSS
+
+* ---------------------------------------------------------------------------
+* Gate drivers
+* ---------------------------------------------------------------------------
+* Two stages from SLEN against three from PRE in ml_precharge, so both
+* switches open at nearly the same instant, and the NMOS opens first in
+* both.
+XMN_DRV1 SLN  SLEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_DRV1 SLN  SLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_DRV2 SLP  SLN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_DRV2 SLP  SLN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Switch
+* ---------------------------------------------------------------------------
+* Same devices as the precharge switch, so both inputs take the same
+* injection as they are released.
+XMN_SW   REFS SLN  REF VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.15 V level
+XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u  $ own n-well on REF, as in ml_precharge
+
+* Wire loads come from the extraction of the drawn layout.
+
+.ends ref_sample
