@@ -2,98 +2,132 @@
 # mlsa.py  Layout of the mlsa sense core
 # ============================================================================
 import os
+import re
 
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Device sizes, keyed by schematic instance
+# Device sizes
 # ----------------------------------------------------------------------------
-# w and l in um, ng is the finger count over all units of the device. Nets
-# are those of the instance's own subcircuit.
+# w and l in um as in the schematic; fingers counts all units of the device.
 SIZES = {
-    # instance   type     w     l     ng  drain    gate     source
-    # mlsa: reference capacitor (top plate, bottom plate) and clock buffer
-    "XC_REFS":  ("cmim", 4.05, 4.05, 1,  "REFS",  None,    "VSS"),
-    "XMN_CK1":  ("nmos", 1.0,  0.13, 1,  "SCLKB", "SCLK",  "VSS"),
-    "XMP_CK1":  ("pmos", 2.0,  0.13, 1,  "SCLKB", "SCLK",  "VDDA"),
-    "XMN_CK2":  ("nmos", 2.0,  0.13, 2,  "CLK",   "SCLKB", "VSS"),
-    "XMP_CK2":  ("pmos", 4.0,  0.13, 2,  "CLK",   "SCLKB", "VDDA"),
-    # sense_amp: input stages and fold
-    "XMN_TAIL": ("nmos", 4.0,  0.13, 4,  "TAIL",  "CLK",   "VSS"),
-    "XMN_INP":  ("nmos", 3.0,  0.30, 2,  "DP",    "INP",   "TAIL"),
-    "XMN_INN":  ("nmos", 3.0,  0.30, 2,  "DN",    "INN",   "TAIL"),
-    "XMP_TAIL": ("pmos", 2.0,  0.13, 2,  "CSP",   "PTG",   "VDDA"),
-    "XMP_INP":  ("pmos", 4.0,  0.20, 4,  "FP",    "INP",   "CSP"),
-    "XMP_INN":  ("pmos", 4.0,  0.20, 4,  "FN",    "INN",   "CSP"),
-    "XMN_FDP":  ("nmos", 1.5,  0.25, 1,  "FP",    "FP",    "VSS"),
-    "XMN_FDN":  ("nmos", 1.5,  0.25, 1,  "FN",    "FN",    "VSS"),
-    "XMN_FMP":  ("nmos", 3.0,  0.25, 2,  "DP",    "FN",    "TAIL"),
-    "XMN_FMN":  ("nmos", 3.0,  0.25, 2,  "DN",    "FP",    "TAIL"),
-    "XMN_FRP":  ("nmos", 0.3,  0.13, 1,  "FP",    "CLKB",  "VSS"),
-    "XMN_FRN":  ("nmos", 0.3,  0.13, 1,  "FN",    "CLKB",  "VSS"),
-    # sense_amp: latch, resets, output inverters
-    "XMN_LP":   ("nmos", 1.5,  0.13, 2,  "LP",    "LN",    "DP"),
-    "XMN_LN":   ("nmos", 1.5,  0.13, 2,  "LN",    "LP",    "DN"),
-    "XMP_LP":   ("pmos", 1.0,  0.13, 1,  "LP",    "LN",    "VDDA"),
-    "XMP_LN":   ("pmos", 1.0,  0.13, 1,  "LN",    "LP",    "VDDA"),
-    "XMP_RLP":  ("pmos", 0.4,  0.13, 1,  "LP",    "CLK",   "VDDA"),
-    "XMP_RLN":  ("pmos", 0.4,  0.13, 1,  "LN",    "CLK",   "VDDA"),
-    "XMP_RDP":  ("pmos", 0.4,  0.13, 1,  "DP",    "CLK",   "VDDA"),
-    "XMP_RDN":  ("pmos", 0.4,  0.13, 1,  "DN",    "CLK",   "VDDA"),
-    "XMN_CKB":  ("nmos", 0.3,  0.13, 1,  "CLKB",  "CLK",   "VSS"),
-    "XMP_CKB":  ("pmos", 0.6,  0.13, 1,  "CLKB",  "CLK",   "VDDA"),
-    "XMN_OP":   ("nmos", 0.7,  0.13, 1,  "OUTP",  "LP",    "VSS"),
-    "XMP_OP":   ("pmos", 1.4,  0.13, 2,  "OUTP",  "LP",    "VDDA"),
-    "XMN_ON":   ("nmos", 0.7,  0.13, 1,  "OUTN",  "LN",    "VSS"),
-    "XMP_ON":   ("pmos", 1.4,  0.13, 2,  "OUTN",  "LN",    "VDDA"),
-    # sense_amp: cut gate and keepers
-    "XMP_X1":   ("pmos", 0.5,  0.13, 1,  "XU1",   "OUTP",  "VDDA"),
-    "XMP_X2":   ("pmos", 0.5,  0.13, 1,  "DONEB", "OUTN",  "XU1"),
-    "XMP_X3":   ("pmos", 0.5,  0.13, 1,  "XU2",   "LP",    "VDDA"),
-    "XMP_X4":   ("pmos", 0.5,  0.13, 1,  "DONEB", "LN",    "XU2"),
-    "XMN_X1":   ("nmos", 0.5,  0.13, 1,  "DONEB", "OUTP",  "XD1"),
-    "XMN_X2":   ("nmos", 0.5,  0.13, 1,  "XD1",   "LN",    "VSS"),
-    "XMN_X3":   ("nmos", 0.5,  0.13, 1,  "DONEB", "OUTN",  "XD2"),
-    "XMN_X4":   ("nmos", 0.5,  0.13, 1,  "XD2",   "LP",    "VSS"),
-    "XMN_DN":   ("nmos", 0.3,  0.13, 1,  "DONE",  "DONEB", "VSS"),
-    "XMP_DN":   ("pmos", 0.6,  0.13, 1,  "DONE",  "DONEB", "VDDA"),
-    "XMP_G1":   ("pmos", 0.5,  0.13, 1,  "PTG",   "CLK",   "VDDA"),
-    "XMP_G2":   ("pmos", 0.5,  0.13, 1,  "PTG",   "DONEB", "VDDA"),
-    "XMN_G1":   ("nmos", 1.0,  0.13, 1,  "PTG",   "DONEB", "GS"),
-    "XMN_G2":   ("nmos", 1.0,  0.13, 1,  "GS",    "CLK",   "VSS"),
-    "XMN_KP1":  ("nmos", 0.3,  0.13, 1,  "LP",    "OUTP",  "KP"),
-    "XMN_KP2":  ("nmos", 0.3,  0.13, 1,  "KP",    "DONE",  "VSS"),
-    "XMN_KN1":  ("nmos", 0.3,  0.13, 1,  "LN",    "OUTN",  "KN"),
-    "XMN_KN2":  ("nmos", 0.3,  0.13, 1,  "KN",    "DONE",  "VSS"),
-    # ml_precharge
-    "XMN_DRV1": ("nmos", 0.5,  0.13, 1,  "PRE1",  "PRE",   "VSS"),
-    "XMP_DRV1": ("pmos", 1.0,  0.13, 1,  "PRE1",  "PRE",   "VDD"),
-    "XMN_DRV2": ("nmos", 1.0,  0.13, 1,  "PREN",  "PRE1",  "VSS"),
-    "XMP_DRV2": ("pmos", 2.0,  0.13, 1,  "PREN",  "PRE1",  "VDD"),
-    "XMN_DRV3": ("nmos", 1.0,  0.13, 1,  "PREB",  "PREN",  "VSS"),
-    "XMP_DRV3": ("pmos", 2.0,  0.13, 1,  "PREB",  "PREN",  "VDD"),
-    "XMN_SW":   ("nmos", 1.0,  0.13, 1,  "ML",    "PREN",  "VPRE"),
-    "XMP_SW":   ("pmos", 2.0,  0.13, 1,  "ML",    "PREB",  "VPRE"),
-    # sr_latch
-    "XMN_Q1":   ("nmos", 0.7,  0.13, 1,  "Q",     "R",     "VSS"),
-    "XMN_Q2":   ("nmos", 0.7,  0.13, 1,  "Q",     "QB",    "VSS"),
-    "XMP_Q1":   ("pmos", 2.0,  0.13, 2,  "Q1",    "R",     "VDD"),
-    "XMP_Q2":   ("pmos", 2.0,  0.13, 2,  "Q",     "QB",    "Q1"),
-    "XMN_QB1":  ("nmos", 0.7,  0.13, 1,  "QB",    "S",     "VSS"),
-    "XMN_QB2":  ("nmos", 0.7,  0.13, 1,  "QB",    "Q",     "VSS"),
-    "XMP_QB1":  ("pmos", 2.0,  0.13, 2,  "QB1",   "S",     "VDD"),
-    "XMP_QB2":  ("pmos", 2.0,  0.13, 2,  "QB",    "Q",     "QB1"),
+    # instance            w     l     fingers  units
+    "XMN_CK1":           (1.0,  0.13, 1,       1),
+    "XMP_CK1":           (2.0,  0.13, 2,       1),
+    "XMN_CK2":           (1.5,  0.13, 1,       1),
+    "XMP_CK2":           (3.0,  0.13, 2,       1),
+    "XC_REFS":           (4.05, 4.05, 1,       1),
+
+    "XAMP/XMN_TAIL":     (3.0,  0.13, 2,       1),
+    "XAMP/XMN_INP":      (3.0,  0.3,  2,       2),
+    "XAMP/XMN_INN":      (3.0,  0.3,  2,       2),
+    "XAMP/XMP_TAIL":     (3.0,  0.13, 2,       1),
+    "XAMP/XMP_INP":      (4.0,  0.15, 4,       2),
+    "XAMP/XMP_INN":      (4.0,  0.15, 4,       2),
+    "XAMP/XMN_FDP":      (0.15, 0.5,  1,       1),
+    "XAMP/XMN_FDN":      (0.15, 0.5,  1,       1),
+    "XAMP/XMN_FMP":      (2.0,  0.2,  2,       1),
+    "XAMP/XMN_FMN":      (2.0,  0.2,  2,       1),
+    "XAMP/XMN_FRP":      (0.3,  0.13, 1,       1),
+    "XAMP/XMN_FRN":      (0.3,  0.13, 1,       1),
+    "XAMP/XMN_PARK":     (1.0,  0.13, 2,       1),
+    "XAMP/XMN_LP":       (1.5,  0.13, 2,       1),
+    "XAMP/XMN_LN":       (1.5,  0.13, 2,       1),
+    "XAMP/XMP_LP":       (1.0,  0.13, 1,       1),
+    "XAMP/XMP_LN":       (1.0,  0.13, 1,       1),
+    "XAMP/XMP_RLP":      (0.4,  0.13, 1,       1),
+    "XAMP/XMP_RLN":      (0.4,  0.13, 1,       1),
+    "XAMP/XMP_RDP":      (0.4,  0.13, 1,       1),
+    "XAMP/XMP_RDN":      (0.4,  0.13, 1,       1),
+    "XAMP/XMN_OP":       (0.7,  0.13, 1,       1),
+    "XAMP/XMP_OP":       (1.4,  0.13, 2,       1),
+    "XAMP/XMN_ON":       (0.7,  0.13, 1,       1),
+    "XAMP/XMP_ON":       (1.4,  0.13, 2,       1),
+    "XAMP/XMP_X1":       (0.5,  0.13, 1,       1),
+    "XAMP/XMP_X2":       (0.5,  0.13, 1,       1),
+    "XAMP/XMP_X3":       (0.5,  0.13, 1,       1),
+    "XAMP/XMP_X4":       (0.5,  0.13, 1,       1),
+    "XAMP/XMN_X1":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_X2":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_X3":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_X4":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_DN":       (0.3,  0.13, 1,       1),
+    "XAMP/XMP_DN":       (0.6,  0.13, 1,       1),
+    "XAMP/XMP_G1":       (0.5,  0.13, 2,       2),
+    "XAMP/XMP_G2":       (2.0,  0.13, 2,       2),
+    "XAMP/XMN_G1":       (3.0,  0.13, 2,       2),
+    "XAMP/XMN_G2":       (3.0,  0.13, 2,       2),
+    "XAMP/XMN_KP1":      (0.3,  0.13, 1,       1),
+    "XAMP/XMN_KP2":      (0.3,  0.13, 1,       1),
+    "XAMP/XMN_KN1":      (0.3,  0.13, 1,       1),
+    "XAMP/XMN_KN2":      (0.3,  0.13, 1,       1),
+
+    "XPRE_ML/XMN_DRV1":  (0.5,  0.13, 1,       1),
+    "XPRE_ML/XMP_DRV1":  (1.0,  0.13, 1,       1),
+    "XPRE_ML/XMN_DRV2":  (0.6,  0.13, 1,       1),
+    "XPRE_ML/XMP_DRV2":  (1.2,  0.13, 1,       1),
+    "XPRE_ML/XMN_DRV3":  (0.6,  0.13, 1,       1),
+    "XPRE_ML/XMP_DRV3":  (1.2,  0.13, 1,       1),
+    "XPRE_ML/XMN_SW":    (2.0,  0.13, 2,       1),
+    "XPRE_ML/XMP_SW":    (4.0,  0.13, 4,       1),
+    "XPRE_REF/XMN_DRV1": (0.6,  0.13, 1,       1),
+    "XPRE_REF/XMP_DRV1": (1.2,  0.13, 1,       1),
+    "XPRE_REF/XMN_DRV2": (0.6,  0.13, 1,       1),
+    "XPRE_REF/XMP_DRV2": (1.2,  0.13, 1,       1),
+    "XPRE_REF/XMN_SW":   (2.0,  0.13, 2,       1),
+    "XPRE_REF/XMP_SW":   (4.0,  0.13, 4,       1),
+
+    "XFLAG/XMP_QS":      (1.0,  0.13, 1,       1),
+    "XFLAG/XMN_QR":      (0.7,  0.13, 1,       1),
+    "XFLAG/XMP_BR":      (1.0,  0.13, 1,       1),
+    "XFLAG/XMN_BS":      (0.7,  0.13, 1,       1),
+    "XFLAG/XMN_KQ":      (0.15, 0.5,  1,       1),
+    "XFLAG/XMP_KQ":      (0.15, 0.5,  1,       1),
+    "XFLAG/XMN_KB":      (0.15, 0.5,  1,       1),
+    "XFLAG/XMP_KB":      (0.15, 0.5,  1,       1),
 }
 
-# Subcircuit instances of mlsa and the mlsa nets on their ports. Other nets
-# of a subcircuit keep their own name plus the suffix.
-BLOCKS = {
-    "":         ({}, ""),
-    "XPRE_ML":  ({"PRE": "PRE", "VPRE": "VPRE", "ML": "ML", "VDD": "VDDA", "VSS": "VSS"}, "_ML"),
-    "XPRE_REF": ({"PRE": "PRE", "VPRE": "REF", "ML": "REFS", "VDD": "VDDA", "VSS": "VSS"}, "_REF"),
-    "XAMP":     ({"INP": "ML", "INN": "REFS"}, ""),
-    "XFLAG":    ({"S": "OUTP", "R": "OUTN", "Q": "MATCH", "QB": "MATCHB"}, ""),
-}
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+OUTPUT = globals().get("output", os.path.join(ROOT, "build", "gds", "mlsa.gds"))
+
+
+# ----------------------------------------------------------------------------
+# Schematic connectivity
+# ----------------------------------------------------------------------------
+# Terminal nets are read from the schematic, flattened one level. A net
+# inside a block keeps its own name, which must not clash with another.
+def read_subckts(path, found):
+    text = open(path).read().replace("\n+", " ")
+    for include in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        read_subckts(os.path.join(os.path.dirname(path), include), found)
+    for name, ports, body in re.findall(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
+        lines = [line.split("$")[0].split() for line in body.splitlines()]
+        instances = [[word for word in line if "=" not in word] for line in lines if line and line[0][0] in "Xx"]
+        found[name] = (ports.split(), instances)
+    return found
+
+
+def flatten():
+    subckts = read_subckts(os.path.join(ROOT, "ip", "mlsa.sp"), {})
+    devices, owner = {}, {}
+    for words in subckts["mlsa"][1]:
+        instance, nets, model = words[0], words[1:-1], words[-1]
+        if model not in subckts:
+            devices[instance] = (model, nets)
+            continue
+        ports, body = subckts[model]
+        mapping = dict(zip(ports, nets))
+        for inner in body:
+            local = [mapping.get(net) or net for net in inner[1:-1]]
+            for net in inner[1:-1]:
+                if net not in mapping:
+                    assert owner.setdefault(net, instance) == instance, f"net {net} in {owner[net]} and {instance}"
+            devices[f"{instance}/{inner[0]}"] = (inner[-1], local)
+    return devices
+
+
+DEVICES = flatten()
+assert set(DEVICES) == set(SIZES), f"size table and schematic differ: {set(DEVICES) ^ set(SIZES)}"
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -106,633 +140,457 @@ LAYERS = {
 }
 TEXT_PURPOSE = 25
 
-LANE_PITCH = 0.42       # Metal2 lanes, and Metal3 risers
-UNIT_GAP   = 0.25       # Activ to Activ within a row
-CONTACT    = 0.16
-VIA        = 0.19
-GATE_LINE  = 0.33       # gate contact centre beyond the Activ edge
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-OUTPUT = globals().get("output", os.path.join(ROOT, "build", "gds", "mlsa.gds"))
+PITCH      = 0.42       # Metal2 tracks
+GAP        = 0.25       # Activ to Activ within a row
+WELL_GAP   = 2.42       # Activ to Activ across wells of two nets (NW.b1 and NW.c)
+SD_CLEAR   = 0.30       # drain or source edge to the first track centre
+GATE_CLEAR = 0.75       # gate edge to the first track centre
+RISER      = 0.20
+SPINE      = 0.50
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-mlsa = layout.create_cell("mlsa")
+top = layout.create_cell("mlsa")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METAL1 = []             # (box, net) of every routed Metal1 shape, for the spacing check
 
 
 def grid(value):
     return round(value / 0.005) * 0.005
 
 
-def rect(name, x1, y1, x2, y2):
-    mlsa.shapes(layer[name]).insert(db.DBox(grid(min(x1, x2)), grid(min(y1, y2)),
-                                           grid(max(x1, x2)), grid(max(y1, y2))))
+def rect(name, x1, y1, x2, y2, net=None):
+    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+    top.shapes(layer[name]).insert(box)
+    if name == "Metal1" and net:
+        METAL1.append((box, net))
 
 
-def square(name, x, y, side):
-    rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+def square(name, x, y, side, net=None):
+    rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
 
 
-def label(metal, text, x, y):
-    number = LAYERS[metal][0]
-    mlsa.shapes(layout.layer(number, TEXT_PURPOSE)).insert(db.DText(text, db.DTrans(grid(x), grid(y))))
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    mlsa.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
-    return cell
-
-
-# ----------------------------------------------------------------------------
-# Vias
-# ----------------------------------------------------------------------------
-# Metal1 pads are drawn wide along the lanes, so that pads on neighbouring
-# lanes keep the Metal1 space at one lane pitch.
-def via1(x, y):
-    square("Via1", x, y, VIA)
-    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    rect("Metal2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
+def via1(x, y, net):
+    square("Via1", x, y, 0.19)
+    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
 
 
 def via2(x, y):
-    square("Via2", x, y, VIA)
+    square("Via2", x, y, 0.19)
     rect("Metal2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
-    rect("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
 def via3(x, y):
-    square("Via3", x, y, VIA)
+    square("Via3", x, y, 0.19)
     rect("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
     rect("Metal4", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
 
 
 def via4(x, y):
-    square("Via4", x, y, VIA)
+    square("Via4", x, y, 0.19)
     rect("Metal4", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
     rect("Metal5", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
 # ----------------------------------------------------------------------------
-# Devices
+# Kit devices
 # ----------------------------------------------------------------------------
-def net_of(block, local):
-    ports, suffix = BLOCKS[block]
-    if local in ports:
-        return ports[local]
-    if local in ("VSS", "VDDA", "VDD") and block in ("", "XAMP", "XFLAG"):
-        return local
-    return local + suffix
+# Each PCell variant is read once for its Activ outline, contact stripes and
+# gate fingers, so that the wiring follows whatever the kit draws.
+VARIANTS = {}
+
+
+def variant(kind, width, length, fingers):
+    key = (kind, width, length, fingers)
+    if key not in VARIANTS:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)})
+        activ = cell.dbbox_per_layer(layer["Activ"])
+        stripes = sorted({round(shape.dbox.center().x, 3) for shape in cell.shapes(layer["Metal1"]).each()})
+        poly = sorted((shape.dbox for shape in cell.shapes(layer["GatPoly"]).each()), key=lambda box: box.left)
+        assert len(stripes) == fingers + 1 and len(poly) >= fingers, f"{kind} {key}: contacts not drawn"
+        VARIANTS[key] = (cell, activ, stripes, (poly[0].left, poly[-1].right))
+    return VARIANTS[key]
 
 
 class Unit:
-    """One PCell: a whole device or one unit of a split device."""
+    """One PCell: a whole device, one unit of a split device, or a dummy."""
 
-    def __init__(self, path, units=1, mirror=False, dummy=None):
-        block, _, instance = path.rpartition("/")
-        kind, width, length, fingers, drain, gate, source = SIZES[instance]
+    def __init__(self, path, dummy=None):
+        model, nets = DEVICES[path]
+        width, length, fingers, units = SIZES[path]
+        assert fingers % units == 0, f"{path}: {fingers} fingers in {units} units"
         self.name = path
-        self.kind = kind
-        self.length = length
+        self.kind = "pmos" if "pmos" in model else "nmos"
+        self.fingers = fingers // units
+        finger_width = grid(width / fingers)
+        assert finger_width >= 0.3 or round(finger_width * 100, 6) % 1 == 0, f"{path}: finger off the 10 nm grid"
+        drain, gate, source, body = nets
         if dummy:
-            self.fingers = 1
-            self.finger_width = grid(width / fingers)
             drain = gate = source = dummy
-            block = ""
-        else:
-            assert fingers % units == 0, f"{path}: {fingers} fingers in {units} units"
-            self.fingers = fingers // units
-            self.finger_width = grid(width / fingers)
-        assert self.finger_width >= 0.3 - 1e-9, f"{path}: finger under 0.3 um draws no contacts"
-        assert abs(self.finger_width * 100 - round(self.finger_width * 100)) < 1e-6, f"{path}: finger off the 10 nm grid"
-        self.pitch = length + 2 * 0.11 + CONTACT
-        self.width = self.fingers * self.pitch + 0.30
-        drain, gate, source = (net_of(block, net) for net in (drain, gate, source))
-        # A mirrored unit with an odd finger count has its drain on the left.
-        order = [drain, source] if mirror and self.fingers % 2 else [source, drain]
-        self.stripe_nets = [order[i % 2] for i in range(self.fingers + 1)]
-        self.gate_net = gate
+        self.well = body if self.kind == "pmos" else None
+        self.nets = (drain, gate, source)
+        self.cell, activ, self.stripes, self.poly = variant(self.kind, grid(finger_width * self.fingers), length,
+                                                            self.fingers)
+        self.width, self.height = activ.width(), activ.height()
 
-    def place(self, x, y, gate_up):
+    def arrange(self, x):
+        """Stripes run source first from the left on the left of the axis, mirrored on the right."""
+        drain, gate, source = self.nets
         self.x = x
-        pcell(self.kind, x, y, w=f"{self.finger_width * self.fingers:.3f}u", l=f"{self.length:.3f}u",
-              ng=self.fingers)
-        wf = self.finger_width
-        first = x + 0.34
-        last = x + 0.34 + (self.fingers - 1) * self.pitch + self.length
-        centre = x + self.width / 2
-        if gate_up:
-            bar, line = (y + wf + 0.14, y + wf + 0.50), y + wf + GATE_LINE
-        else:
-            bar, line = (y - 0.50, y - 0.14), y - GATE_LINE
-        rect("GatPoly", first, bar[0], last, bar[1])
+        order = [source, drain] if x + self.width / 2 <= 1e-6 else [drain, source][::1 if self.fingers % 2 else -1]
+        self.terminals = [(x + stripe, order[i % 2]) for i, stripe in enumerate(self.stripes)]
+        self.gate = (x + self.width / 2, gate)
+
+    def place(self, edge, gate_up):
+        """edge: the Activ edge on the drain and source side."""
+        y = edge if gate_up else edge - self.height
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.x, y)))
+        side = 1 if gate_up else -1
+        outer = y + self.height if gate_up else y
+        centre = self.gate[0]
+        bar = (outer + side * 0.08, outer + side * 0.48)
+        rect("GatPoly", self.x + self.poly[0], bar[0], self.x + self.poly[1], bar[1])
         rect("GatPoly", centre - 0.15, bar[0], centre + 0.15, bar[1])
-        square("Cont", centre, line, CONTACT)
-        rect("Metal1", centre - 0.18, line - 0.13, centre + 0.18, line + 0.13)
-        self.gate = (centre, line)
-        self.stripes = [x + 0.15 + i * self.pitch for i in range(self.fingers + 1)]
-        self.top = y + wf
-        self.bottom = y
+        square("Cont", centre, outer + side * 0.31, 0.16)
+        square("Metal1", centre, outer + side * 0.31, 0.26, self.gate[1])
+        return outer + side * 0.31, outer
 
 
 class Tie:
-    """A well tie at the end of a row, wired like a source stripe."""
+    """A substrate or well tie, wired like a source stripe."""
 
-    def __init__(self, net, height=0.6):
-        self.name = f"tie {net}"
-        self.width = 0.46
-        self.finger_width = height
-        self.stripe_nets = [net]
-        self.gate_net = None
+    def __init__(self, net, kind):
+        self.name, self.nets, self.kind = f"tie {net}", (net,), kind
+        self.well = net if kind == "n" else None
+        self.width, self.height = 0.36, 0.62
+        self.gate = None
 
-    def place(self, x, y, gate_up):
-        height = self.finger_width
-        rect("Activ", x, y, x + self.width, y + height)
-        count = max(1, int((height - 0.14 + 0.18) / 0.34))
-        for i in range(count):
-            square("Cont", x + self.width / 2, y + height / 2 + (i - (count - 1) / 2) * 0.34, CONTACT)
-        rect("Metal1", x + self.width / 2 - 0.08, y, x + self.width / 2 + 0.08, y + height)
+    def arrange(self, x):
         self.x = x
-        self.stripes = [x + self.width / 2]
-        self.top, self.bottom = y + height, y
+        self.terminals = [(x + self.width / 2, self.nets[0])]
+
+    def place(self, edge, gate_up):
+        y = edge if gate_up else edge - self.height
+        x = self.x
+        rect("Activ", x, y, x + self.width, y + self.height)
+        if self.kind == "p":
+            rect("pSD", x - 0.03, y - 0.03, x + self.width + 0.03, y + self.height + 0.03)
+        centre = x + self.width / 2
+        for offset in (-0.17, 0.17):
+            square("Cont", centre, y + self.height / 2 + offset, 0.16)
+        rect("Metal1", centre - 0.08, y + 0.07, centre + 0.08, y + self.height - 0.07)
+        return None, (y + self.height if gate_up else y)
 
 
-# ----------------------------------------------------------------------------
-# Rows, lanes, rails and risers
-# ----------------------------------------------------------------------------
-class Lane:
-    """A Metal2 lane. A net written NET*G spans, with every other starred net
-    of group G in its channel, the same width on both sides of the axis."""
+class Gap:
+    """Space between two wells of different nets."""
 
-    def __init__(self, nets, y):
-        tokens = [token.partition("*") for token in nets.split()]
-        self.nets = [net for net, _, _ in tokens]
-        self.groups = {net: group for net, star, group in tokens if star}
-        self.y = y
-        self.points = {net: [] for net in self.nets}
-        self.terminals = {net: [] for net in self.nets}
-
-    def add(self, net, x, terminal=False):
-        self.points[net].append(x)
-        if terminal:
-            self.terminals[net].append(x)
+    def __init__(self, width):
+        self.width, self.well, self.name = width - 2 * GAP, None, "gap"
 
 
-class Rail:
-    """A tie strip under a Metal1 rail; terminals of its net run into it in Metal1."""
+class Space(Gap):
+    """Space that lines a group up with the row next to it."""
 
-    def __init__(self, kind, net, y, x1, x2):
-        self.net, self.y = net, y
-        self.nets = [net]
-        self.points = {net: []}
-        height = 0.36
-        self.bottom, self.top = y - height / 2, y + height / 2
-        if kind == "p":
-            pcell("ptap1", x1, self.bottom, w=f"{x2 - x1:.3f}u", l=f"{height:.3f}u")
-        else:
-            # ntap1 brings a buried n-layer and a generic well label, so the
-            # well ties are drawn here.
-            rect("Activ", x1, self.bottom, x2, self.top)
-            count = int((x2 - x1 - 0.30) / 0.36) + 1
-            start = (x1 + x2) / 2 - (count - 1) * 0.36 / 2
-            for i in range(count):
-                square("Cont", start + i * 0.36, y, CONTACT)
-        rect("Metal1", x1, y - 0.15, x2, y + 0.15)
-
-    def add(self, net, x, terminal=False):
-        self.points[net].append(x)
+    def __init__(self, width):
+        self.width, self.well, self.name = width, None, "space"
 
 
-class Channel:
-    def __init__(self, name, lanes, gap=0.0, below=0, above=0):
-        self.name = name
-        self.specs = lanes
-        self.gap = gap
-        self.below = below
-        self.above = above
-        self.lanes = []
-
-    def build(self, y0):
-        self.lanes = [Lane(spec, y0 + i * LANE_PITCH) for i, spec in enumerate(self.specs)]
-        return self.lanes
-
-
-class Row:
-    def __init__(self, name, gate_up, slots, symmetric=True):
-        self.name = name
-        self.gate_up = gate_up
-        self.symmetric = symmetric
-        self.units = [slot if isinstance(slot, (Unit, Tie)) else Unit(slot) for slot in slots]
-
-    def place(self, bottom):
-        """bottom: the Activ bottom of the row's widest finger."""
-        total = sum(unit.width for unit in self.units) + UNIT_GAP * (len(self.units) - 1)
-        widths = [round(unit.width, 3) for unit in self.units]
-        assert not self.symmetric or widths == widths[::-1], f"row {self.name} is not symmetric: {widths}"
-        x = -total / 2
-        tallest = max(unit.finger_width for unit in self.units)
-        for unit in self.units:
-            y = bottom + tallest - unit.finger_width if self.gate_up else bottom
-            unit.place(grid(x), grid(y), self.gate_up)
-            x += unit.width + UNIT_GAP
-        self.x1, self.x2 = -total / 2, total / 2
-        self.bottom = min(unit.bottom for unit in self.units)
-        self.top = max(unit.top for unit in self.units)
-
-
-def M(path, units=1, mirror=False):
-    return Unit(path, units, mirror)
-
-
-def DUMMY(path, net):
+def D(path, net):
     return Unit(path, dummy=net)
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Rows of devices, bottom to top, mirror-symmetric about x = 0 (the pairs'
-# axis) with ML's side on the left. A row faces one channel with its gates
-# and the other with its sources and drains, and every terminal runs
-# straight to the lane or rail of its net. Lanes are listed bottom to top;
-# nets that share a lane take disjoint spans.
-STACK = [
-    ("rail", "p", "VSS"),
-    ("channel", Channel("C0", ["VPRE PREB_ML PRE1_ML SCLKB PRE1_REF PREB_REF REF",
-                               "ML PREN_ML CLK PREN_REF REFS"], above=2, gap=0.36)),
-    ("row", Row("precharge_n", True, [
-        "XPRE_ML/XMN_SW", "XPRE_ML/XMN_DRV3", "XPRE_ML/XMN_DRV2", "XPRE_ML/XMN_DRV1",
-        "XMN_CK1", "XMN_CK2",
-        M("XPRE_REF/XMN_DRV1", mirror=True), M("XPRE_REF/XMN_DRV2", mirror=True),
-        M("XPRE_REF/XMN_DRV3", mirror=True), M("XPRE_REF/XMN_SW", mirror=True)], symmetric=False)),
-    ("channel", Channel("C1", ["PRE", "PRE1_ML PRE1_REF", "PREN_ML SCLKB PREN_REF", "PREB_ML SCLK PREB_REF"])),
-    ("well", "VDDA"),
-    ("row", Row("precharge_p", False, [
-        "XPRE_ML/XMP_SW", "XPRE_ML/XMP_DRV3", "XPRE_ML/XMP_DRV2", "XPRE_ML/XMP_DRV1",
-        "XMP_CK1", "XMP_CK2",
-        M("XPRE_REF/XMP_DRV1", mirror=True), M("XPRE_REF/XMP_DRV2", mirror=True),
-        M("XPRE_REF/XMP_DRV3", mirror=True), M("XPRE_REF/XMP_SW", mirror=True)], symmetric=False)),
-    ("channel", Channel("C2", ["VPRE PREB_ML PRE1_ML SCLKB PRE1_REF PREB_REF REF",
-                               "ML PREN_ML CLK PREN_REF REFS"], below=2)),
-    ("rail", "n", "VDDA"),
-    ("end",),
-    ("rail", "p", "VSS"),
-    ("channel", Channel("C3", ["CLK", "VSS*b", "ML*a", "REFS*a", "VSS*b"])),
-    ("row", Row("input_n", False, [
-        M("XAMP/XMN_TAIL", 2), DUMMY("XAMP/XMN_INP", "VSS"),
-        M("XAMP/XMN_INP", 2), M("XAMP/XMN_INN", 2),
-        M("XAMP/XMN_INN", 2, mirror=True), M("XAMP/XMN_INP", 2, mirror=True),
-        DUMMY("XAMP/XMN_INN", "VSS"), M("XAMP/XMN_TAIL", 2)])),
-    ("channel", Channel("C4", ["TAIL*a", "DP*b", "DN*b", "TAIL*a", "VSS", "FP FN"])),
-    ("row", Row("fold", True, [
-        "XAMP/XMN_FRP", "XAMP/XMN_FDP", "XAMP/XMN_FMP",
-        "XAMP/XMN_FMN", M("XAMP/XMN_FDN", mirror=True), M("XAMP/XMN_FRN", mirror=True)])),
-    ("channel", Channel("C5", ["CLKB", "CSP*c", "FP*b", "FN*b", "FP*b", "FN*b", "CSP*c"])),
-    ("well", "CSP"),
-    ("row", Row("input_p", True, [
-        Tie("CSP"), DUMMY("XAMP/XMP_INP", "CSP"),
-        M("XAMP/XMP_INP", 2), M("XAMP/XMP_INN", 2),
-        M("XAMP/XMP_INN", 2, mirror=True), M("XAMP/XMP_INP", 2, mirror=True),
-        DUMMY("XAMP/XMP_INN", "CSP"), Tie("CSP")])),
-    ("end",),
-    ("channel", Channel("C6", ["CSP", "VSS*b", "ML*a", "REFS*a", "VSS*b", "LP", "LN", "VSS*b", "CLK", "PTG"],
-                        gap=2.42)),
-    ("well", "VDDA"),
-    ("row", Row("latch_p", False, [
-        "XAMP/XMP_OP", "XAMP/XMP_RDP", "XAMP/XMP_RLP", M("XAMP/XMP_LP", mirror=True),
-        "XAMP/XMP_TAIL",
-        "XAMP/XMP_LN", M("XAMP/XMP_RLN", mirror=True), M("XAMP/XMP_RDN", mirror=True), "XAMP/XMP_ON"])),
-    ("channel", Channel("C7", ["OUTP DP LP CSP LN DN OUTN"], below=1)),
-    ("rail", "n", "VDDA"),
-    ("end",),
-    ("rail", "p", "VSS"),
-    ("channel", Channel("C8", ["OUTP DONE CLKB OUTN", "KP KN", "LP LN", "DP DN"], above=1)),
-    ("row", Row("latch_n", True, [
-        M("XAMP/XMN_OP", mirror=True), "XAMP/XMN_KP2", M("XAMP/XMN_KP1", mirror=True), "XAMP/XMN_LP",
-        "XAMP/XMN_DN", M("XAMP/XMN_CKB", mirror=True),
-        "XAMP/XMN_LN", "XAMP/XMN_KN1", M("XAMP/XMN_KN2", mirror=True), "XAMP/XMN_ON"])),
-    ("channel", Channel("C9", ["OUTP DONEB OUTN", "MATCH", "LP", "LN", "MATCHB", "DONE", "CLK"])),
-    ("row", Row("cut_n", False, [
-        "XFLAG/XMN_QB1", M("XFLAG/XMN_QB2", mirror=True), "XAMP/XMN_X1", M("XAMP/XMN_X2", mirror=True),
-        "XAMP/XMN_G1", M("XAMP/XMN_G2", mirror=True),
-        "XAMP/XMN_X4", M("XAMP/XMN_X3", mirror=True), "XFLAG/XMN_Q2", M("XFLAG/XMN_Q1", mirror=True)])),
-    ("channel", Channel("C10", ["DONEB", "PTG", "MATCHB XD1 GS XD2 MATCH"], below=1)),
-    ("rail", "p", "VSS"),
-    ("well", "VDDA"),
-    ("rail", "n", "VDDA"),
-    ("channel", Channel("C11", ["PTG", "DONE CLKB", "DONEB", "XU2", "XU1"], above=1)),
-    # X1 and X2 sit side by side on the axis so that the stack node XU1,
-    # which drifts once DONE has risen, stays short.
-    ("row", Row("cut_p", True, [
-        "XAMP/XMP_G1", "XAMP/XMP_DN", "XAMP/XMP_X3", "XAMP/XMP_X1",
-        "XAMP/XMP_X2", "XAMP/XMP_X4", "XAMP/XMP_CKB", "XAMP/XMP_G2"])),
-    ("end",),
-    ("channel", Channel("C12", ["CLK", "DONEB", "LP LN", "OUTP OUTN", "MATCH", "MATCHB"], gap=2.42)),
-    ("well", "VDD"),
-    ("row", Row("flag_p", False, [
-        Tie("VDD"), "XFLAG/XMP_QB1", "XFLAG/XMP_QB2",
-        M("XFLAG/XMP_Q2", mirror=True), M("XFLAG/XMP_Q1", mirror=True), Tie("VDD")])),
-    ("end",),
-    ("channel", Channel("C13", ["QB1 Q1", "MATCHB MATCH", "VDD"], below=3)),
+# Rows from the bottom up, each as (left, centre, right): the centre group is
+# centred on the axis of the input pairs, the left group grows to the left
+# and the right group to the right. A row with its gates up has its drains
+# and sources in the channel below. Channels list their Metal2 tracks from the
+# bottom up; nets written on one track must not overlap along it.
+def units(*paths):
+    return [Unit(path) for path in paths]
+
+
+A = "XAMP/"
+ROWS = [
+    ("tail_p", "p", True,
+     [Space(2.30), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
+     units(A + "XMP_G1", A + "XMP_G2", A + "XMP_TAIL", A + "XMP_G2", A + "XMP_G1"),
+     [Space(2.30), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
+    ("fold", "n", False,
+     [Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"), Unit("XPRE_ML/XMN_SW"),
+      Tie("VSS", "p")],
+     units(A + "XMN_FRP", A + "XMN_FDP", A + "XMN_G2", A + "XMN_G1", A + "XMN_PARK", A + "XMN_G1", A + "XMN_G2",
+           A + "XMN_FDN", A + "XMN_FRN"),
+     [Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
+    ("input_p", "p", True,
+     [Gap(WELL_GAP), Unit("XPRE_ML/XMP_SW"), Tie("VPRE", "n")],
+     [Tie("CSP", "n"), D(A + "XMP_INP", "CSP")] + units(A + "XMP_INP", A + "XMP_INN", A + "XMP_INN", A + "XMP_INP")
+     + [D(A + "XMP_INN", "CSP"), Tie("CSP", "n")],
+     [Gap(WELL_GAP), Unit("XPRE_REF/XMP_SW"), Tie("REF", "n")]),
+    ("input_n", "n", False,
+     [Tie("VSS", "p")],
+     [Unit(A + "XMN_FMP"), D(A + "XMN_INP", "VSS")] + units(A + "XMN_INP", A + "XMN_INN", A + "XMN_INN", A + "XMN_INP")
+     + [D(A + "XMN_INN", "VSS"), Unit(A + "XMN_FMN")],
+     [Tie("VSS", "p")]),
+    ("latch_n", "n", True,
+     [Tie("VSS", "p")],
+     units(A + "XMN_OP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN", A + "XMN_ON"),
+     [Unit("XMN_CK2"), Unit("XMN_CK1"), Tie("VSS", "p")]),
+    ("latch_p", "p", False,
+     [Tie("VDDA", "n")],
+     units(A + "XMP_OP", A + "XMP_RLP", A + "XMP_LP", A + "XMP_RDP", A + "XMP_RDN", A + "XMP_LN", A + "XMP_RLN",
+           A + "XMP_ON"),
+     [Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
+    ("cut_n", "n", False,
+     [Tie("VSS", "p")],
+     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_X2", A + "XMN_X1", A + "XMN_DN", A + "XMN_X3", A + "XMN_X4",
+           A + "XMN_KN1", A + "XMN_KN2"),
+     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")]),
+    ("cut_p", "p", False,
+     [Tie("VDDA", "n")],
+     units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4"),
+     [Gap(WELL_GAP), Unit("XFLAG/XMP_BR"), Unit("XFLAG/XMP_KB"), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"),
+      Tie("VDD", "n")]),
 ]
 
-# Metal3 risers join the lanes of their net in the channels named. The
-# drifting nodes (CSP, FP, FN) run short and away from nets that VDDA holds
-# high once the amplifier has decided. PTG, which falls with the clock, has
-# a riser on each side so that it couples into LP and LN alike.
+
+# Metal3 risers join the tracks of one net from the first channel named to
+# the last. A riser stands at a number or at the stripe or gate of that net
+# on the device named.
 RISERS = [
-    # net         x       channels
-    ("SCLKB",    -0.42,  "C0:C2"),
-    ("PRE1_ML",  -1.665, "C0:C2"),  ("PRE1_REF",  1.665, "C0:C2"),
-    ("PREN_ML",  -2.775, "C0:C2"),  ("PREN_REF",  2.775, "C0:C2"),
-    ("PREB_ML",  -3.885, "C0:C2"),  ("PREB_REF",  3.885, "C0:C2"),
-    ("VPRE",     -5.505, "C0:C2"),  ("REF",       5.505, "C0:C2"),
-    ("ML",       -4.56,  "C0:C6"),  ("REFS",      4.56,  "C0:C6"),
-    ("CLK",       0.84,  "C0:C3"),
-    ("CLK",      -5.5,   "C3:C12"), ("CLK",       5.5,   "C3:C12"),
-    ("TAIL",      0.0,   "C4"),
-    ("FP",       -2.52,  "C4:C5"),  ("FN",        2.52,  "C4:C5"),
-    ("DP",       -3.36,  "C4:C8"),  ("DN",        3.36,  "C4:C8"),
-    ("CSP",       0.0,   "C5:C7"),
-    ("CLKB",      0.42,  "C5:C11"),
-    ("PTG",      -0.84,  "C6:C11"), ("PTG",       0.84,  "C6:C11"),
-    ("LP",       -1.68,  "C6:C12"), ("LN",        1.68,  "C6:C12"),
-    ("OUTP",     -4.14,  "C7:C12"), ("OUTN",      4.14,  "C7:C12"),
-    ("DONE",     -0.42,  "C8:C11"),
-    ("DONEB",     0.0,   "C9:C12"),
-    ("MATCHB",   -4.74,  "C9:C13"), ("MATCH",     4.74,  "C9:C13"),
+    # net        at                    channels
+    ("PREB",     "XPRE_ML/XMP_DRV3",   0, 3),
+    ("PREN",     "XPRE_ML/XMP_DRV2",   0, 2),
+    ("PRE1",     "XPRE_ML/XMP_DRV1",   0, 2),
+    ("SLN",      "XPRE_REF/XMP_DRV1",  0, 2),
+    ("SLP",      "XPRE_REF/XMP_DRV2",  0, 3),
+    ("CSP",      "XAMP/XMP_TAIL",      0, 3),
+    ("PTG",      "XAMP/XMP_G2",        0, 2),
+    ("FP",       "XAMP/XMN_FDP",       1, 3),
+    ("FN",       "XAMP/XMN_FDN",       1, 3),
+    ("ML",       "XPRE_ML/XMN_SW",     2, 3),
+    ("REFS",     "XPRE_REF/XMN_SW",    2, 3),
+    ("DP",       "XAMP/XMN_LP",        4, 6),
+    ("DN",       "XAMP/XMN_LN",        4, 6),
+    ("LP",       "XAMP/XMN_OP",        4, 8),
+    ("LN",       "XAMP/XMN_ON",        4, 8),
+    ("OUTP",     "XAMP/XMP_OP",        4, 8),
+    ("OUTN",     "XAMP/XMP_ON",        4, 8),
+    ("CLK",      "XMP_CK2",            4, 6),
+    ("SCLKB",    "XMP_CK1",            1, 6),
+    ("SCLK",     "XMN_CK1",            1, 5),
+    ("DONE",     "XAMP/XMN_DN",        6, 8),
+    ("DONEB",    "XAMP/XMP_DN",        1, 8),
+    ("MATCH",    "XFLAG/XMN_QR",       6, 8),
+    ("MATCHB",   "XFLAG/XMN_BS",       6, 8),
 ]
+SPINES = {"VDDA": -1, "VSS": 1}
 
 
 # ----------------------------------------------------------------------------
-# Stack builder
+# Placement along the rows
 # ----------------------------------------------------------------------------
-def half_width():
-    rows = [entry[1] for entry in STACK if entry[0] == "row"]
-    return max(sum(unit.width for unit in row.units) + UNIT_GAP * (len(row.units) - 1) for row in rows) / 2
-
-
-# The supply spines run just outside the outermost risers, and the rails
-# and rail wells reach just past the spines.
-SPINE_WIDTH = 0.5
-SPINE = grid(max(abs(x) for _, x, _ in RISERS) + 0.1 + 0.24 + SPINE_WIDTH / 2)
-SPINES = {"VDDA": -SPINE, "VSS": SPINE}
-EDGE = grid(max(half_width() + 0.31, SPINE + 0.36))
-
-
-def build():
+def arrange(row):
+    name, kind, gate_up, left, centre, right = row
+    total = sum(item.width for item in centre) + GAP * (len(centre) - 1)
+    widths = [round(item.width, 3) for item in centre]
+    assert widths == widths[::-1], f"row {name} is not symmetric: {widths}"
+    placed = []
+    x = -total / 2
+    for item in centre:
+        placed.append((item, x))
+        x += item.width + GAP
+    x = total / 2 + GAP
+    for item in right:
+        placed.append((item, x))
+        x += item.width + GAP
+    x = -total / 2 - GAP
+    for item in left:
+        x -= item.width
+        placed.append((item, x))
+        x -= GAP
     items = []
-    wells = []
-    previous = None
-    activ_top = None
-    for entry in STACK:
-        kind = entry[0]
-        if kind == "rail":
-            if previous is None:
-                centre = 0.21
-            elif isinstance(previous, Rail):
-                centre = previous.y + 0.84
-            else:
-                centre = max(previous.lanes[-1].y + 0.44, activ_top + 0.51)
-            item = Rail(entry[1], entry[2], grid(centre), -EDGE, EDGE)
-            activ_top = item.top
-        elif kind == "channel":
-            item = entry[1]
-            if isinstance(previous, Rail):
-                first = previous.y + 0.44
-            elif previous.gate_up:
-                first = previous.top + GATE_LINE
-            else:
-                first = max(previous.top + 0.105 - item.below * LANE_PITCH, previous.bottom + 0.145)
-            item.build(grid(first))
-        elif kind == "row":
-            item = entry[1]
-            lanes = previous.lanes
-            if not item.gate_up:
-                bottom = lanes[-1].y + GATE_LINE
-            elif previous.above:
-                bottom = lanes[-previous.above].y - 0.145
-            else:
-                bottom = lanes[-1].y + 0.105
-            bottom = max(bottom, activ_top + previous.gap)
-            item.place(grid(bottom))
-            activ_top = item.top
-        elif kind == "well":
-            wells.append([entry[1], len(items), None])
-            continue
-        else:
-            wells[-1][2] = len(items) - 1
-            continue
-        items.append(item)
-        previous = item
-    return items, wells
+    for item, x in sorted(placed, key=lambda pair: pair[1]):
+        if not isinstance(item, Gap):
+            item.arrange(grid(x))
+            items.append(item)
+    return items
 
 
-ITEMS, WELLS = build()
+ITEMS = [arrange(row) for row in ROWS]
+HALF = max(max(abs(item.x), abs(item.x + item.width)) for items in ITEMS for item in items)
+SPINE_X = {net: side * grid(HALF + 0.6) for net, side in SPINES.items()}
 
+
+def riser_x(net, at):
+    if not isinstance(at, str):
+        return at
+    for items in ITEMS:
+        for item in items:
+            if item.name == at:
+                for x, other in item.terminals + [item.gate]:
+                    if other == net:
+                        return x
+    raise AssertionError(f"riser {net}: no {net} on {at}")
+
+
+RISER_X = [(net, riser_x(net, at), first, last) for net, at, first, last in RISERS]
 
 # ----------------------------------------------------------------------------
-# Wells
+# Tracks
 # ----------------------------------------------------------------------------
-# A well with a rail spans the rows; one without keeps to its row, which
-# holds the well's own capacitance (CSP's) down.
-for net, first, last in WELLS:
-    low, high = ITEMS[first], ITEMS[last]
-    bottom = low.bottom - (0.24 if isinstance(low, Rail) else 0.31)
-    top = high.top + (0.24 if isinstance(high, Rail) else 0.31)
-    if any(isinstance(item, Rail) for item in ITEMS[first:last + 1]):
-        left, right = -EDGE - 0.24, EDGE + 0.24
-    else:
-        left = min(row.x1 for row in ITEMS[first:last + 1]) - 0.31
-        right = max(row.x2 for row in ITEMS[first:last + 1]) + 0.31
-    rect("NWell", left, bottom, right, top)
-
-
-# ----------------------------------------------------------------------------
-# Terminals to lanes and rails
-# ----------------------------------------------------------------------------
-def targets(index, step):
-    """Lanes and rails on one side of the row at ITEMS[index], nearest first."""
-    found = []
-    position = index + step
-    while 0 <= position < len(ITEMS) and not isinstance(ITEMS[position], Row):
-        item = ITEMS[position]
-        if isinstance(item, Rail):
-            found.append(item)
-        else:
-            found += item.lanes if step > 0 else item.lanes[::-1]
-        position += step
+# Every drain, source, tie and gate runs in Metal1 straight to a Metal2 track
+# of its net in the channel beside it. Nets share a track where they do not
+# overlap, and a stub from the row above must stop above any stub from the
+# row below that it would touch, which orders the tracks.
+def channel_stubs():
+    found = [[] for _ in range(len(ROWS) + 1)]
+    for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
+        sd, gates = (index, index + 1) if row[2] else (index + 1, index)
+        for item in items:
+            found[sd] += [(x, net, not row[2], item, "sd") for x, net in item.terminals]
+            if item.gate:
+                found[gates].append((item.gate[0], item.gate[1], row[2], item, "gate"))
     return found
 
 
-def run_to(net, x, start, candidates, where):
-    for target in candidates:
-        if net in target.nets:
-            reach = 0.105 if isinstance(target, Lane) else 0.0
-            end = target.y + (reach if target.y > start else -reach)
-            rect("Metal1", x - 0.08, start, x + 0.08, end)
-            target.add(net, x, terminal=True)
-            return
-    raise AssertionError(f"{where}: no lane or rail for {net}")
+STUBS = channel_stubs()
 
 
-for index, item in enumerate(ITEMS):
-    if not isinstance(item, Row):
-        continue
-    up, down = targets(index, 1), targets(index, -1)
-    gate_side, drain_side = (up, down) if item.gate_up else (down, up)
-    for unit in item.units:
-        if unit.gate_net:
-            x, line = unit.gate
-            run_to(unit.gate_net, x, line, gate_side, f"{unit.name} gate")
-        edge = unit.bottom if item.gate_up else unit.top
-        for x, net in zip(unit.stripes, unit.stripe_nets):
-            run_to(net, x, edge, drain_side, f"{unit.name} {net}")
+def spans(index):
+    points = {}
+    for x, net, _, _, _ in STUBS[index]:
+        points.setdefault(net, []).append(x)
+    for net, x, first, last in RISER_X:
+        if first <= index <= last and (net in points or index in (first, last)):
+            assert net in points, f"riser {net} ends in channel C{index}, where {net} has no terminal"
+            points[net].append(x)
+    for net in points:
+        if net in SPINE_X:
+            points[net].append(SPINE_X[net])
+    result = {}
+    for net, xs in points.items():
+        low, high = min(xs) - 0.145, max(xs) + 0.145
+        short = 0.72 - (high - low)
+        if short > 0:
+            low, high = low - short / 2, high + short / 2
+        result[net] = (low, high)
+    return result
+
+
+def assign(index):
+    extent = spans(index)
+    above = {}
+    for xa, net_a, below_a, _, _ in STUBS[index]:
+        for xb, net_b, below_b, _, _ in STUBS[index]:
+            if not below_a and below_b and net_a != net_b and abs(xa - xb) < 0.41:
+                above.setdefault(net_a, set()).add(net_b)
+                if globals().get("plan"):
+                    print(f"C{index}: {net_a} at {xa:.2f} over {net_b} at {xb:.2f}")
+    tracks, left = [], set(extent)
+    while left:
+        ready = sorted((net for net in left if not (above.get(net, set()) & left)), key=lambda net: extent[net][0])
+        assert ready, f"channel C{index}: stubs cross in a cycle among {sorted(left)}"
+        track, end = [], -1e9
+        for net in ready:
+            if extent[net][0] >= end + 0.21:
+                track.append(net)
+                end = extent[net][1]
+        tracks.append(track)
+        left -= set(track)
+    return tracks, extent
+
+
+TRACKS = [assign(index) for index in range(len(ROWS) + 1)]
 
 
 # ----------------------------------------------------------------------------
-# Risers and spines
+# Rows and channels from the bottom up
 # ----------------------------------------------------------------------------
-def lanes_of(net, span):
-    names = [item.name for item in ITEMS if isinstance(item, Channel)]
-    first, _, last = span.partition(":")
-    chosen = names[names.index(first):names.index(last or first) + 1] if span else names
-    found = []
-    for item in ITEMS:
-        if isinstance(item, Rail) and item.net == net and not span:
-            found.append(item)
-        elif isinstance(item, Channel) and item.name in chosen:
-            found += [lane for lane in item.lanes if net in lane.nets]
-    return found
+def stack():
+    edges, bases = [], []
+    first = 0.0
+    for index, row in enumerate(ROWS):
+        bases.append(first)
+        last = first + (max(len(TRACKS[index][0]), 1) - 1) * PITCH
+        tallest = max(item.height for item in ITEMS[index])
+        edge = grid(last + SD_CLEAR if row[2] else last + GATE_CLEAR + tallest)
+        edges.append(edge)
+        first = grid(edge + tallest + GATE_CLEAR if row[2] else edge + SD_CLEAR)
+    bases.append(first)
+    return edges, bases
 
 
+EDGES, BASES = stack()
+
+
+def track_y(index, net):
+    for number, nets in enumerate(TRACKS[index][0]):
+        if net in nets:
+            return BASES[index] + number * PITCH
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Devices, wells and stubs
+# ----------------------------------------------------------------------------
+for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
+    gate_up = row[2]
+    sd, gates = (index, index + 1) if gate_up else (index + 1, index)
+    inward = -0.1 if gate_up else 0.1
+    for item in items:
+        line, outer = item.place(EDGES[index], gate_up)
+        for x, net in item.terminals:
+            y = track_y(sd, net)
+            rect("Metal1", x - 0.08, EDGES[index] - inward, x + 0.08, y, net)
+            via1(x, y, net)
+        if item.gate:
+            x, net = item.gate
+            y = track_y(gates, net)
+            rect("Metal1", x - 0.08, line, x + 0.08, y, net)
+            via1(x, y, net)
+
+    # one well for each run of devices on one net
+    if row[1] == "p":
+        tallest = max(item.height for item in items)
+        low, high = (EDGES[index], EDGES[index] + tallest) if gate_up else (EDGES[index] - tallest, EDGES[index])
+        runs = []
+        for item in items:
+            if runs and runs[-1][0] == item.well and item.x - runs[-1][2] < GAP + 0.01:
+                runs[-1][2] = item.x + item.width
+            else:
+                runs.append([item.well, item.x, item.x + item.width])
+        for well, x1, x2 in runs:
+            assert well, f"row {row[0]}: an NMOS or a substrate tie among PMOS"
+            rect("NWell", x1 - 0.31, low - 0.31, x2 + 0.31, high + 0.31)
+
+# ----------------------------------------------------------------------------
+# Metal2 tracks, Metal3 risers and supply spines
+# ----------------------------------------------------------------------------
 WIRES = {}
-spans = []
-for net, x, span, width in [(*riser, 0.2) for riser in RISERS] + [(net, x, "", SPINE_WIDTH) for net, x in SPINES.items()]:
-    stops = lanes_of(net, span)
-    assert len(stops) > 1, f"riser {net} at {x} reaches {len(stops)} lane"
-    low = min(stop.y for stop in stops) - 0.145
-    high = max(stop.y for stop in stops) + 0.145
-    for other, other_x, other_low, other_high, other_width in spans:
-        if other != net and abs(other_x - x) < (width + other_width) / 2 + 0.21 \
-                and low < other_high + 0.21 and other_low < high + 0.21:
-            raise AssertionError(f"risers {net} and {other} collide at x = {x}")
-    spans.append((net, x, low, high, width))
+for index, (tracks, extent) in enumerate(TRACKS):
+    for number, nets in enumerate(tracks):
+        y = BASES[index] + number * PITCH
+        for net in nets:
+            rect("Metal2", extent[net][0], y - 0.10, extent[net][1], y + 0.10)
+            WIRES.setdefault(net, ("Metal2", sum(extent[net]) / 2, y))
+
+verticals = [(net, x, first, last, RISER) for net, x, first, last in RISER_X]
+verticals += [(net, x, 0, len(ROWS), SPINE) for net, x in SPINE_X.items()]
+METAL3 = []
+for net, x, first, last, width in verticals:
+    ys = [track_y(index, net) for index in range(first, last + 1)]
+    ys = [y for y in ys if y is not None]
+    low, high = min(ys) - 0.145, max(ys) + 0.145
+    if high - low < 0.75:
+        low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+    for other, other_x, other_low, other_high, other_width in METAL3:
+        assert other == net or abs(other_x - x) >= (width + other_width) / 2 + 0.24 or low > other_high + 0.24 \
+            or other_low > high + 0.24, f"risers {net} and {other} collide at x = {x:.2f}"
+    METAL3.append((net, x, low, high, width))
     rect("Metal3", x - width / 2, low, x + width / 2, high)
-    WIRES.setdefault(net, []).append(("Metal3", x, (low + high) / 2))
-    for stop in stops:
-        if isinstance(stop, Rail):
-            via1(x, stop.y)
-            rect("Metal2", x - 0.36, stop.y - 0.10, x + 0.36, stop.y + 0.10)
-        via2(x, stop.y)
-        stop.add(net, x)
-
-
-# ----------------------------------------------------------------------------
-# Lanes
-# ----------------------------------------------------------------------------
-# A segment shorter than the Metal2 minimum area allows grows away from its
-# nearer neighbour. Terminals of one net that land closer than a via pitch
-# share a Metal1 bar and one via.
-MIN_SEGMENT = 0.72
-
-for item in ITEMS:
-    if not isinstance(item, Channel):
-        continue
-    reach = {}
-    for lane in item.lanes:
-        for net, group in lane.groups.items():
-            reach[group] = max([reach.get(group, 0)] + [abs(x) for x in lane.points[net]])
-    for lane in item.lanes:
-        segments = []
-        for net in lane.nets:
-            points = sorted(lane.points[net])
-            if net in lane.groups:
-                points += [-reach[lane.groups[net]], reach[lane.groups[net]]]
-            else:
-                assert len(points) > 1, f"{item.name}: {net} has one connection"
-            segments.append([min(points) - 0.145, max(points) + 0.145, net])
-            previous = last = None
-            for x in sorted(lane.terminals[net]):
-                if previous is not None and x - previous < 0.5:
-                    rect("Metal1", previous - 0.145, lane.y - 0.105, x + 0.145, lane.y + 0.105)
-                if last is None or x - last >= 0.41:
-                    via1(x, lane.y)
-                    last = x
-                previous = x
-        segments.sort()
-        for i, segment in enumerate(segments):
-            short = MIN_SEGMENT - (segment[1] - segment[0])
-            if short > 0:
-                left = segment[0] - segments[i - 1][1] if i else 99
-                right = segments[i + 1][0] - segment[1] if i + 1 < len(segments) else 99
-                if left > right:
-                    segment[0] -= short
-                else:
-                    segment[1] += short
-        for (_, right, net), (left, _, other) in zip(segments, segments[1:]):
-            assert left - right >= 0.21, f"{item.name}: {net} and {other} overlap"
-        for left, right, net in segments:
-            rect("Metal2", left, lane.y - 0.10, right, lane.y + 0.10)
-            WIRES.setdefault(net, []).append(("Metal2", (left + right) / 2, lane.y))
-
-
-# ----------------------------------------------------------------------------
-# Reference capacitor
-# ----------------------------------------------------------------------------
-# The MIM sits over the precharge rows on the REFS side, its Metal5 bottom
-# plate on VSS. The top plate leaves on TopMetal1 to a Metal5 island just
-# above the plate, straight over the REFS riser, so that no REFS wire runs
-# under the plate.
-def capacitor():
-    side = SIZES["XC_REFS"][1]
-    assert SIZES["XC_REFS"][2] == side, "the MIM is drawn square"
-    plate = 0.6                                     # Metal5 beyond the MIM
-    inset = 0.135                                   # TopMetal1 inside the MIM
-    riser = [x for net, x, *_ in RISERS if net == "REFS"][0]
-    x = grid(riser + 0.63 - (side - inset))
-    y = grid(ITEMS[0].top + 1.0)
-    pcell("cmim", x, y, w=f"{side:.2f}u", l=f"{side:.2f}u")
-
-    # top plate
-    island = grid(y + side + plate + 0.3 + 0.31)
-    right = x + side - inset
-    rect("TopMetal1", right - 1.64, y + side - inset - 0.5, right, island + 0.63)
-    square("TopVia1", riser, island, 0.42)
-    square("Metal5", riser, island, 0.62)
-    via4(riser, island)
-    via3(riser, island)
-    square("Metal4", riser, island, 0.62)
-
-    # bottom plate
-    spine = SPINES["VSS"]
-    low = y - plate + 0.4
-    count = int((side + 2 * plate - 1.2) / 1.2) + 1
-    for i in range(count):
-        via4(x - plate + 0.6 + i * 1.2, low)
-    rect("Metal4", x - plate + 0.455, low - 0.10, spine + 0.145, low + 0.10)
-    via3(spine, low)
-
-
-capacitor()
-
-
-# ----------------------------------------------------------------------------
-# Labels
-# ----------------------------------------------------------------------------
-# Ports, and the inner nets that the testbenches probe
-LABELS = ["PRE", "SCLK", "VPRE", "ML", "REF", "MATCH", "MATCHB", "VDD", "VDDA", "VSS",
-          "CLK", "REFS", "OUTP", "OUTN", "LP", "LN", "PTG"]
-
-for net in LABELS:
-    metal, x, y = WIRES[net][0]
-    label(metal, net, x, y)
-
-
-# ----------------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------------
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+    for y in ys:
+        via2(x, y)
