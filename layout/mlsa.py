@@ -153,27 +153,24 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("mlsa")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-METAL1 = []             # (box, net) of every routed Metal1 shape, for the spacing check
 
 
 def grid(value):
     return round(value / 0.005) * 0.005
 
 
-def rect(name, x1, y1, x2, y2, net=None):
+def rect(name, x1, y1, x2, y2):
     box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
     top.shapes(layer[name]).insert(box)
-    if name == "Metal1" and net:
-        METAL1.append((box, net))
 
 
-def square(name, x, y, side, net=None):
-    rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
+def square(name, x, y, side):
+    rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def via1(x, y, net):
+def via1(x, y):
     square("Via1", x, y, 0.19)
-    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105, net)
+    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
 
 
 def via2(x, y):
@@ -221,6 +218,7 @@ class Unit:
         width, length, fingers, units = SIZES[path]
         assert fingers % units == 0, f"{path}: {fingers} fingers in {units} units"
         self.name = path
+        self.dummy = bool(dummy)
         self.kind = "pmos" if "pmos" in model else "nmos"
         self.fingers = fingers // units
         finger_width = grid(width / fingers)
@@ -240,7 +238,7 @@ class Unit:
         self.x = x
         order = [source, drain] if x + self.width / 2 <= 1e-6 else [drain, source][::1 if self.fingers % 2 else -1]
         self.terminals = [(x + stripe, order[i % 2]) for i, stripe in enumerate(self.stripes)]
-        self.gate = (x + self.width / 2, gate)
+        self.gate = None if self.dummy else (x + self.width / 2, gate)
 
     def place(self, edge, gate_up):
         """edge: the Activ edge on the drain and source side."""
@@ -248,13 +246,20 @@ class Unit:
         top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.x, y)))
         side = 1 if gate_up else -1
         outer = y + self.height if gate_up else y
-        centre = self.gate[0]
+        centre = self.x + self.width / 2
+        line = outer + side * 0.31
         bar = (outer + side * 0.08, outer + side * 0.48)
         rect("GatPoly", self.x + self.poly[0], bar[0], self.x + self.poly[1], bar[1])
         rect("GatPoly", centre - 0.15, bar[0], centre + 0.15, bar[1])
-        square("Cont", centre, outer + side * 0.31, 0.16)
-        square("Metal1", centre, outer + side * 0.31, 0.26, self.gate[1])
-        return outer + side * 0.31, outer
+        square("Cont", centre, line, 0.16)
+        square("Metal1", centre, line, 0.26)
+
+        # dummy gate strapped to its outer stripe
+        if self.dummy:
+            stripe = self.terminals[0][0] if centre < 0 else self.terminals[-1][0]
+            rect("Metal1", stripe - 0.08, outer - side * 0.1, stripe + 0.08, line + side * 0.13)
+            rect("Metal1", stripe, line - 0.13, centre, line + 0.13)
+        return line
 
 
 class Tie:
@@ -263,7 +268,7 @@ class Tie:
     def __init__(self, net, kind):
         self.name, self.nets, self.kind = f"tie {net}", (net,), kind
         self.well = net if kind == "n" else None
-        self.width, self.height = 0.36, 0.62
+        self.width, self.height = 0.36, 0.64
         self.gate = None
 
     def arrange(self, x):
@@ -279,8 +284,8 @@ class Tie:
         centre = x + self.width / 2
         for offset in (-0.17, 0.17):
             square("Cont", centre, y + self.height / 2 + offset, 0.16)
-        rect("Metal1", centre - 0.08, y + 0.07, centre + 0.08, y + self.height - 0.07)
-        return None, (y + self.height if gate_up else y)
+        rect("Metal1", centre - 0.08, y + 0.02, centre + 0.08, y + self.height - 0.02)
+        return None
 
 
 class Gap:
@@ -297,6 +302,10 @@ class Space(Gap):
         self.width, self.well, self.name = width, None, "space"
 
 
+def units(*paths):
+    return [Unit(path) for path in paths]
+
+
 def D(path, net):
     return Unit(path, dummy=net)
 
@@ -305,20 +314,16 @@ def D(path, net):
 # Floorplan
 # ----------------------------------------------------------------------------
 # Rows from the bottom up, each as (left, centre, right): the centre group is
-# centred on the axis of the input pairs, the left group grows to the left
-# and the right group to the right. A row with its gates up has its drains
-# and sources in the channel below. Channels list their Metal2 tracks from the
-# bottom up; nets written on one track must not overlap along it.
-def units(*paths):
-    return [Unit(path) for path in paths]
-
-
+# centred on the axis of the input pairs with ML's side on the left, the left
+# group grows to the left and the right group to the right. A row with its
+# gates up has its drains and sources in the channel below.
 A = "XAMP/"
 ROWS = [
     ("tail_p", "p", True,
-     [Space(2.30), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
-     units(A + "XMP_G1", A + "XMP_G2", A + "XMP_TAIL", A + "XMP_G2", A + "XMP_G1"),
-     [Space(2.30), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
+     [Space(1.69), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
+     [Tie("VDDA", "n")] + units(A + "XMP_G1", A + "XMP_G2", A + "XMP_TAIL", A + "XMP_G2", A + "XMP_G1")
+     + [Tie("VDDA", "n")],
+     [Space(1.69), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
     ("fold", "n", False,
      [Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"), Unit("XPRE_ML/XMN_SW"),
       Tie("VSS", "p")],
@@ -356,8 +361,33 @@ ROWS = [
       Tie("VDD", "n")]),
 ]
 
+# Metal2 tracks of each channel, from the bottom up; nets on one track must
+# not overlap along it. A stub from the row below lands on the lowest track
+# of its net and a stub from the row above on the highest, and the stubs
+# must not meet, which orders the tracks. Two tracks of one net in a channel
+# are joined by a riser.
+CHANNELS = [
+    # C0
+    ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
+    # C1
+    ["PREN PRE SCLKB SLEN", "PRE1 SCLK", "FP PTG FN SLN", "DONEB"],
+    # C2
+    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML FP", "FN REFS", "CSP"],
+    # C3
+    ["PREB FN REFS", "ML FP SLP"],
+    # C4
+    ["DP", "DN", "TAIL", "VSS", "DP DN CLK SCLKB", "OUTP LP LN OUTN"],
+    # C5
+    ["LP SCLKB", "LN SCLK", "CLK"],
+    # C6
+    ["VDDA", "DP DN CLK", "LP DONEB LN SCLKB", "OUTP MATCHB", "OUTN", "LN", "LP MATCH", "DONE"],
+    # C7
+    ["VSS", "KP XD1 DONE XD2 KN MATCH", "DONEB MATCHB", "LP", "OUTP LN", "OUTN"],
+    # C8
+    ["VDDA MATCHB MATCH", "XU2 VDD", "XU1", "DONE", "DONEB"],
+]
 
-# Metal3 risers join the tracks of one net from the first channel named to
+# Metal3 risers join every track of one net from the first channel named to
 # the last. A riser stands at a number or at the stripe or gate of that net
 # on the device named.
 RISERS = [
@@ -367,25 +397,27 @@ RISERS = [
     ("PRE1",     "XPRE_ML/XMP_DRV1",   0, 2),
     ("SLN",      "XPRE_REF/XMP_DRV1",  0, 2),
     ("SLP",      "XPRE_REF/XMP_DRV2",  0, 3),
-    ("CSP",      "XAMP/XMP_TAIL",      0, 3),
-    ("PTG",      "XAMP/XMP_G2",        0, 2),
-    ("FP",       "XAMP/XMN_FDP",       1, 3),
-    ("FN",       "XAMP/XMN_FDN",       1, 3),
-    ("ML",       "XPRE_ML/XMN_SW",     2, 3),
-    ("REFS",     "XPRE_REF/XMN_SW",    2, 3),
-    ("DP",       "XAMP/XMN_LP",        4, 6),
-    ("DN",       "XAMP/XMN_LN",        4, 6),
-    ("LP",       "XAMP/XMN_OP",        4, 8),
-    ("LN",       "XAMP/XMN_ON",        4, 8),
-    ("OUTP",     "XAMP/XMP_OP",        4, 8),
-    ("OUTN",     "XAMP/XMP_ON",        4, 8),
-    ("CLK",      "XMP_CK2",            4, 6),
-    ("SCLKB",    "XMP_CK1",            1, 6),
-    ("SCLK",     "XMN_CK1",            1, 5),
-    ("DONE",     "XAMP/XMN_DN",        6, 8),
-    ("DONEB",    "XAMP/XMP_DN",        1, 8),
-    ("MATCH",    "XFLAG/XMN_QR",       6, 8),
-    ("MATCHB",   "XFLAG/XMN_BS",       6, 8),
+    ("CSP",      -0.50,                0, 2),
+    ("PTG",      1.06,                 0, 2),
+    ("FP",       -3.65,                1, 2),
+    ("FN",       3.65,                 1, 2),
+    ("FN",       -4.20,                2, 3),
+    ("FP",       4.20,                 2, 3),
+    ("ML",       -8.40,                2, 3),
+    ("REFS",     8.40,                 2, 3),
+    ("DONEB",    0.0,                  1, 8),
+    ("SCLK",     6.30,                 1, 5),
+    ("SCLKB",    4.93,                 1, 6),
+    ("CLK",      "XMN_CK2",            4, 6),
+    ("DP",       -1.06,                4, 6),
+    ("DN",       1.06,                 4, 6),
+    ("LP",       "XAMP/XMN_LP",        4, 7),
+    ("LN",       "XAMP/XMN_LN",        4, 7),
+    ("OUTP",     "XAMP/XMN_OP",        4, 7),
+    ("OUTN",     "XAMP/XMN_ON",        4, 7),
+    ("DONE",     -0.50,                6, 8),
+    ("MATCHB",   6.11,                 6, 8),
+    ("MATCH",    7.60,                 6, 8),
 ]
 SPINES = {"VDDA": -1, "VSS": 1}
 
@@ -431,7 +463,7 @@ def riser_x(net, at):
     for items in ITEMS:
         for item in items:
             if item.name == at:
-                for x, other in item.terminals + [item.gate]:
+                for x, other in item.terminals + ([item.gate] if item.gate else []):
                     if other == net:
                         return x
     raise AssertionError(f"riser {net}: no {net} on {at}")
@@ -439,72 +471,95 @@ def riser_x(net, at):
 
 RISER_X = [(net, riser_x(net, at), first, last) for net, at, first, last in RISERS]
 
+
 # ----------------------------------------------------------------------------
-# Tracks
+# Stubs and tracks
 # ----------------------------------------------------------------------------
 # Every drain, source, tie and gate runs in Metal1 straight to a Metal2 track
-# of its net in the channel beside it. Nets share a track where they do not
-# overlap, and a stub from the row above must stop above any stub from the
-# row below that it would touch, which orders the tracks.
+# of its net in the channel beside it.
 def channel_stubs():
     found = [[] for _ in range(len(ROWS) + 1)]
     for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
         sd, gates = (index, index + 1) if row[2] else (index + 1, index)
         for item in items:
-            found[sd] += [(x, net, not row[2], item, "sd") for x, net in item.terminals]
+            found[sd] += [(x, net, sd == index + 1) for x, net in item.terminals]
             if item.gate:
-                found[gates].append((item.gate[0], item.gate[1], row[2], item, "gate"))
+                found[gates].append((item.gate[0], item.gate[1], gates == index + 1))
     return found
 
 
 STUBS = channel_stubs()
 
 
-def spans(index):
+def landing(index, net, from_below):
+    numbers = [number for number, nets in enumerate(CHANNELS[index]) if net in nets.split()]
+    assert numbers, f"channel C{index}: no track for {net}"
+    return numbers[0] if from_below else numbers[-1]
+
+
+def track_points(index):
     points = {}
-    for x, net, _, _, _ in STUBS[index]:
-        points.setdefault(net, []).append(x)
-    for net, x, first, last in RISER_X:
-        if first <= index <= last and (net in points or index in (first, last)):
-            assert net in points, f"riser {net} ends in channel C{index}, where {net} has no terminal"
-            points[net].append(x)
-    for net in points:
-        if net in SPINE_X:
-            points[net].append(SPINE_X[net])
-    result = {}
-    for net, xs in points.items():
+    for x, net, from_below in STUBS[index]:
+        points.setdefault((net, landing(index, net, from_below)), []).append(x)
+    for number, nets in enumerate(CHANNELS[index]):
+        for net in nets.split():
+            for riser, x, first, last in RISER_X:
+                if riser == net and first <= index <= last:
+                    points.setdefault((net, number), []).append(x)
+            if net in SPINE_X:
+                points.setdefault((net, number), []).append(SPINE_X[net])
+    return points
+
+
+def check(index):
+    """Spans of each track, and the stubs that would meet."""
+    points = track_points(index)
+    spans = {}
+    for (net, number), xs in points.items():
         low, high = min(xs) - 0.145, max(xs) + 0.145
         short = 0.72 - (high - low)
         if short > 0:
             low, high = low - short / 2, high + short / 2
-        result[net] = (low, high)
-    return result
+        spans[(net, number)] = (low, high)
+    for number, nets in enumerate(CHANNELS[index]):
+        on_track = sorted((spans[(net, number)], net) for net in nets.split() if (net, number) in spans)
+        missing = [net for net in nets.split() if (net, number) not in spans]
+        assert not missing, f"C{index} track {number}: nothing reaches {missing}"
+        for ((_, end), net), ((start, _), other) in zip(on_track, on_track[1:]):
+            assert start - end >= 0.21, f"C{index} track {number}: {net} and {other} overlap"
+    for xa, net_a, below_a in STUBS[index]:
+        for xb, net_b, below_b in STUBS[index]:
+            if below_a and not below_b and net_a != net_b and abs(xa - xb) < 0.41:
+                low, high = landing(index, net_a, True), landing(index, net_b, False)
+                assert low < high, f"C{index}: {net_a} at {xa:.2f} from below meets {net_b} at {xb:.2f} from above"
+    for net, x, first, last in RISER_X:
+        if first <= index <= last:
+            listed = any(net in nets.split() for nets in CHANNELS[index])
+            assert listed or first < index < last, f"riser {net} ends in C{index}, which has no track for it"
+    return spans
 
 
-def assign(index):
-    extent = spans(index)
-    above = {}
-    for xa, net_a, below_a, _, _ in STUBS[index]:
-        for xb, net_b, below_b, _, _ in STUBS[index]:
-            if not below_a and below_b and net_a != net_b and abs(xa - xb) < 0.41:
-                above.setdefault(net_a, set()).add(net_b)
-                if globals().get("plan"):
-                    print(f"C{index}: {net_a} at {xa:.2f} over {net_b} at {xb:.2f}")
-    tracks, left = [], set(extent)
-    while left:
-        ready = sorted((net for net in left if not (above.get(net, set()) & left)), key=lambda net: extent[net][0])
-        assert ready, f"channel C{index}: stubs cross in a cycle among {sorted(left)}"
-        track, end = [], -1e9
-        for net in ready:
-            if extent[net][0] >= end + 0.21:
-                track.append(net)
-                end = extent[net][1]
-        tracks.append(track)
-        left -= set(track)
-    return tracks, extent
+def plan():
+    """Prints what each channel must carry, for writing the track lists."""
+    for index, stubs in enumerate(STUBS):
+        print(f"C{index}")
+        for side, name in ((True, "below"), (False, "above")):
+            nets = {}
+            for x, net, from_below in stubs:
+                if from_below == side:
+                    nets.setdefault(net, []).append(x)
+            print(f"  {name}: " + ", ".join(f"{net} {min(xs):.2f}..{max(xs):.2f}" for net, xs in sorted(nets.items())))
+        for xa, net_a, below_a in stubs:
+            for xb, net_b, below_b in stubs:
+                if below_a and not below_b and net_a != net_b and abs(xa - xb) < 0.41:
+                    print(f"  {net_a} at {xa:.2f} below {net_b} at {xb:.2f}")
 
 
-TRACKS = [assign(index) for index in range(len(ROWS) + 1)]
+if globals().get("plan_only"):
+    plan()
+    raise SystemExit(0)
+
+SPANS = [check(index) for index in range(len(ROWS) + 1)]
 
 
 # ----------------------------------------------------------------------------
@@ -515,7 +570,7 @@ def stack():
     first = 0.0
     for index, row in enumerate(ROWS):
         bases.append(first)
-        last = first + (max(len(TRACKS[index][0]), 1) - 1) * PITCH
+        last = first + (max(len(CHANNELS[index]), 1) - 1) * PITCH
         tallest = max(item.height for item in ITEMS[index])
         edge = grid(last + SD_CLEAR if row[2] else last + GATE_CLEAR + tallest)
         edges.append(edge)
@@ -527,31 +582,29 @@ def stack():
 EDGES, BASES = stack()
 
 
-def track_y(index, net):
-    for number, nets in enumerate(TRACKS[index][0]):
-        if net in nets:
-            return BASES[index] + number * PITCH
-    return None
+def track_y(index, number):
+    return BASES[index] + number * PITCH
 
 
 # ----------------------------------------------------------------------------
 # Devices, wells and stubs
 # ----------------------------------------------------------------------------
+LANDINGS = {}
 for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
     gate_up = row[2]
     sd, gates = (index, index + 1) if gate_up else (index + 1, index)
     inward = -0.1 if gate_up else 0.1
     for item in items:
-        line, outer = item.place(EDGES[index], gate_up)
+        line = item.place(EDGES[index], gate_up)
         for x, net in item.terminals:
-            y = track_y(sd, net)
-            rect("Metal1", x - 0.08, EDGES[index] - inward, x + 0.08, y, net)
-            via1(x, y, net)
+            y = track_y(sd, landing(sd, net, not gate_up))
+            rect("Metal1", x - 0.08, EDGES[index] - inward, x + 0.08, y)
+            LANDINGS.setdefault((net, y), []).append(x)
         if item.gate:
             x, net = item.gate
-            y = track_y(gates, net)
-            rect("Metal1", x - 0.08, line, x + 0.08, y, net)
-            via1(x, y, net)
+            y = track_y(gates, landing(gates, net, gate_up))
+            rect("Metal1", x - 0.08, line, x + 0.08, y)
+            LANDINGS.setdefault((net, y), []).append(x)
 
     # one well for each run of devices on one net
     if row[1] == "p":
@@ -567,24 +620,53 @@ for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
             assert well, f"row {row[0]}: an NMOS or a substrate tie among PMOS"
             rect("NWell", x1 - 0.31, low - 0.31, x2 + 0.31, high + 0.31)
 
+# Stubs of one net that land closer than a via pitch share a Metal1 bar and
+# one via.
+for (net, y), xs in LANDINGS.items():
+    xs = sorted(xs)
+    group = [xs[0]]
+    for x in xs[1:] + [None]:
+        if x is not None and x - group[-1] < 0.48:
+            group.append(x)
+            continue
+        rect("Metal1", group[0] - 0.145, y - 0.105, group[-1] + 0.145, y + 0.105)
+        via1(group[0], y)
+        group = [x]
+
 # ----------------------------------------------------------------------------
 # Metal2 tracks, Metal3 risers and supply spines
 # ----------------------------------------------------------------------------
+# The MIM's place is needed here, since the VSS spine reaches down to the
+# strap of its bottom plate.
+def capacitor_place():
+    side, length = SIZES["XC_REFS"][:2]
+    assert side == length, "the MIM is drawn square"
+    plate, inset = 0.6, 0.135
+    riser = [x for net, x, first, last in RISER_X if net == "REFS"][0]
+    island = track_y(3, landing(3, "REFS", True))
+    x = grid(riser + 0.63 - (side - inset))
+    y = grid(island - 0.31 - 0.3 - plate - side)
+    return side, plate, inset, riser, island, x, y, y - plate + 0.4
+
+
+CAPACITOR = capacitor_place()
+SPINE_REACH = {"VSS": [CAPACITOR[-1]]}
+
 WIRES = {}
-for index, (tracks, extent) in enumerate(TRACKS):
-    for number, nets in enumerate(tracks):
-        y = BASES[index] + number * PITCH
-        for net in nets:
-            rect("Metal2", extent[net][0], y - 0.10, extent[net][1], y + 0.10)
-            WIRES.setdefault(net, ("Metal2", sum(extent[net]) / 2, y))
+for index, spans in enumerate(SPANS):
+    for (net, number), (low, high) in sorted(spans.items()):
+        y = track_y(index, number)
+        rect("Metal2", low, y - 0.10, high, y + 0.10)
+        WIRES.setdefault(net, ("Metal2", (low + high) / 2, y))
 
 verticals = [(net, x, first, last, RISER) for net, x, first, last in RISER_X]
 verticals += [(net, x, 0, len(ROWS), SPINE) for net, x in SPINE_X.items()]
 METAL3 = []
 for net, x, first, last, width in verticals:
-    ys = [track_y(index, net) for index in range(first, last + 1)]
-    ys = [y for y in ys if y is not None]
-    low, high = min(ys) - 0.145, max(ys) + 0.145
+    ys = [track_y(index, number) for index in range(first, last + 1)
+          for number, nets in enumerate(CHANNELS[index]) if net in nets.split()]
+    reach = ys + (SPINE_REACH.get(net, []) if width == SPINE else [])
+    low, high = min(reach) - 0.145, max(reach) + 0.145
     if high - low < 0.75:
         low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
     for other, other_x, other_low, other_high, other_width in METAL3:
@@ -592,5 +674,56 @@ for net, x, first, last, width in verticals:
             or other_low > high + 0.24, f"risers {net} and {other} collide at x = {x:.2f}"
     METAL3.append((net, x, low, high, width))
     rect("Metal3", x - width / 2, low, x + width / 2, high)
+    WIRES.setdefault(net, ("Metal3", x, (low + high) / 2))
     for y in ys:
         via2(x, y)
+
+
+# ----------------------------------------------------------------------------
+# Reference capacitor
+# ----------------------------------------------------------------------------
+# The MIM sits over the REFS side of the fold and PMOS input rows, its Metal5
+# bottom plate on VSS. The top plate leaves on TopMetal1 to a Metal5 island
+# just above the plate, straight over the REFS riser, so that no REFS wire
+# runs under the plate.
+def capacitor():
+    side, plate, inset, riser, island, x, y, low = CAPACITOR
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.2f}u", "l": f"{side:.2f}u"})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    # top plate
+    right = x + side - inset
+    rect("TopMetal1", right - 1.64, y + side - inset - 0.5, right, island + 0.63)
+    square("TopVia1", riser, island, 0.42)
+    square("Metal5", riser, island, 0.62)
+    via4(riser, island)
+    via3(riser, island)
+    square("Metal4", riser, island, 0.62)
+
+    # bottom plate
+    spine = SPINE_X["VSS"]
+    count = int((side + 2 * plate - 1.2) / 1.2) + 1
+    for i in range(count):
+        via4(x - plate + 0.6 + i * 1.2, low)
+    rect("Metal4", x - plate + 0.455, low - 0.10, spine + 0.145, low + 0.10)
+    via3(spine, low)
+
+
+capacitor()
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+# Ports, and the inner nets that the testbenches probe
+LABELS = ["PRE", "SLEN", "SCLK", "VPRE", "ML", "REF", "MATCH", "MATCHB", "VDD", "VDDA", "VSS",
+          "CLK", "REFS", "OUTP", "OUTN", "LP", "LN", "PTG"]
+
+for net in LABELS:
+    metal, x, y = WIRES[net]
+    top.shapes(layout.layer(LAYERS[metal][0], TEXT_PURPOSE)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
