@@ -346,19 +346,19 @@ ROWS = [
      [Unit("XMN_CK2"), Unit("XMN_CK1"), Tie("VSS", "p")]),
     ("latch_p", "p", False,
      [Tie("VDDA", "n")],
-     units(A + "XMP_OP", A + "XMP_RLP", A + "XMP_LP", A + "XMP_RDP", A + "XMP_RDN", A + "XMP_LN", A + "XMP_RLN",
-           A + "XMP_ON"),
+     units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_LP", A + "XMP_RDP", A + "XMP_RDN", A + "XMP_LN", A + "XMP_ON",
+           A + "XMP_RLN"),
      [Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
     ("cut_n", "n", False,
-     [Tie("VSS", "p")],
+     [Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")],
      units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_X2", A + "XMN_X1", A + "XMN_DN", A + "XMN_X3", A + "XMN_X4",
            A + "XMN_KN1", A + "XMN_KN2"),
-     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")]),
+     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Tie("VSS", "p")]),
     ("cut_p", "p", False,
-     [Tie("VDDA", "n")],
-     units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4"),
-     [Gap(WELL_GAP), Unit("XFLAG/XMP_BR"), Unit("XFLAG/XMP_KB"), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"),
-      Tie("VDD", "n")]),
+     [Gap(WELL_GAP), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"), Tie("VDD", "n")],
+     [Tie("VDDA", "n")] + units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4")
+     + [Tie("VDDA", "n")],
+     [Gap(WELL_GAP), Unit("XFLAG/XMP_BR"), Unit("XFLAG/XMP_KB"), Tie("VDD", "n")]),
 ]
 
 # Metal2 tracks of each channel, from the bottom up; nets on one track must
@@ -372,19 +372,19 @@ CHANNELS = [
     # C1
     ["PREN PRE SCLKB SLEN", "PRE1 SCLK", "FP PTG FN SLN", "DONEB"],
     # C2
-    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML FP", "FN REFS", "CSP"],
+    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML FP FN REFS", "FP", "CSP", "FN"],
     # C3
-    ["PREB FN REFS", "ML FP SLP"],
+    ["PREB FN SLP", "ML", "REFS", "FP"],
     # C4
-    ["DP", "DN", "TAIL", "VSS", "DP DN CLK SCLKB", "OUTP LP LN OUTN"],
+    ["DP", "DN", "VSS", "TAIL", "VSS", "DP DN CLK SCLKB", "OUTP LP LN OUTN"],
     # C5
-    ["LP SCLKB", "LN SCLK", "CLK"],
+    ["SCLKB", "LP SCLK", "CLK", "LN"],
     # C6
-    ["VDDA", "DP DN CLK", "LP DONEB LN SCLKB", "OUTP MATCHB", "OUTN", "LN", "LP MATCH", "DONE"],
+    ["VDDA", "DP DN CLK", "LP DONEB LN SCLKB", "OUTP", "OUTN", "MATCHB LN MATCH", "LP", "DONE"],
     # C7
-    ["VSS", "KP XD1 DONE XD2 KN MATCH", "DONEB MATCHB", "LP", "OUTP LN", "OUTN"],
+    ["VSS", "KP XD1 DONE XD2 KN", "MATCH", "MATCHB", "LP DONEB LN", "OUTP OUTN"],
     # C8
-    ["VDDA MATCHB MATCH", "XU2 VDD", "XU1", "DONE", "DONEB"],
+    ["VDD", "VDDA", "MATCH XU2 MATCHB", "XU1", "DONE", "DONEB"],
 ]
 
 # Metal3 risers join every track of one net from the first channel named to
@@ -399,10 +399,8 @@ RISERS = [
     ("SLP",      "XPRE_REF/XMP_DRV2",  0, 3),
     ("CSP",      -0.50,                0, 2),
     ("PTG",      1.06,                 0, 2),
-    ("FP",       -3.65,                1, 2),
-    ("FN",       3.65,                 1, 2),
-    ("FN",       -4.20,                2, 3),
-    ("FP",       4.20,                 2, 3),
+    ("FP",       -3.65,                1, 3),
+    ("FN",       3.65,                 1, 3),
     ("ML",       -8.40,                2, 3),
     ("REFS",     8.40,                 2, 3),
     ("DONEB",    0.0,                  1, 8),
@@ -416,8 +414,10 @@ RISERS = [
     ("OUTP",     "XAMP/XMN_OP",        4, 7),
     ("OUTN",     "XAMP/XMN_ON",        4, 7),
     ("DONE",     -0.50,                6, 8),
-    ("MATCHB",   6.11,                 6, 8),
-    ("MATCH",    7.60,                 6, 8),
+    ("MATCHB",   "XFLAG/XMN_KQ",       6, 7),
+    ("MATCH",    "XFLAG/XMN_KB",       6, 7),
+    ("MATCH",    -6.11,                7, 8),
+    ("MATCHB",   6.11,                 7, 8),
 ]
 SPINES = {"VDDA": -1, "VSS": 1}
 
