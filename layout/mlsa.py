@@ -19,8 +19,8 @@ SIZES = {
     "XC_REFS":           (4.05, 4.05, 1,       1),
 
     "XAMP/XMN_TAIL":     (3.0,  0.13, 2,       1),
-    "XAMP/XMN_INP":      (3.0,  0.3,  2,       2),
-    "XAMP/XMN_INN":      (3.0,  0.3,  2,       2),
+    "XAMP/XMN_INP":      (3.0,  0.3,  4,       2),
+    "XAMP/XMN_INN":      (3.0,  0.3,  4,       2),
     "XAMP/XMP_TAIL":     (3.0,  0.13, 2,       1),
     "XAMP/XMP_INP":      (4.0,  0.15, 4,       2),
     "XAMP/XMP_INN":      (4.0,  0.15, 4,       2),
@@ -320,71 +320,84 @@ def D(path, net):
 A = "XAMP/"
 ROWS = [
     ("tail_p", "p", True,
-     [Space(1.69), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
+     [Space(3.40), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
      [Tie("VDDA", "n")] + units(A + "XMP_G1", A + "XMP_G2", A + "XMP_TAIL", A + "XMP_G2", A + "XMP_G1")
      + [Tie("VDDA", "n")],
-     [Space(1.69), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
+     [Space(4.46), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
     ("fold", "n", False,
      [Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"), Unit("XPRE_ML/XMN_SW"),
       Tie("VSS", "p")],
-     units(A + "XMN_FRP", A + "XMN_FDP", A + "XMN_G2", A + "XMN_G1", A + "XMN_PARK", A + "XMN_G1", A + "XMN_G2",
-           A + "XMN_FDN", A + "XMN_FRN"),
-     [Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
+     units(A + "XMN_G2", A + "XMN_G1", A + "XMN_FRP", A + "XMN_FDP", A + "XMN_FMP", A + "XMN_PARK", A + "XMN_FMN",
+           A + "XMN_FDN", A + "XMN_FRN", A + "XMN_G1", A + "XMN_G2"),
+     [Space(0.81), Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
     ("input_p", "p", True,
      [Gap(WELL_GAP), Unit("XPRE_ML/XMP_SW"), Tie("VPRE", "n")],
      [Tie("CSP", "n"), D(A + "XMP_INP", "CSP")] + units(A + "XMP_INP", A + "XMP_INN", A + "XMP_INN", A + "XMP_INP")
      + [D(A + "XMP_INN", "CSP"), Tie("CSP", "n")],
      [Gap(WELL_GAP), Unit("XPRE_REF/XMP_SW"), Tie("REF", "n")]),
     ("input_n", "n", False,
-     [Tie("VSS", "p")],
-     [Unit(A + "XMN_FMP"), D(A + "XMN_INP", "VSS")] + units(A + "XMN_INP", A + "XMN_INN", A + "XMN_INN", A + "XMN_INP")
-     + [D(A + "XMN_INN", "VSS"), Unit(A + "XMN_FMN")],
-     [Tie("VSS", "p")]),
+     [],
+     [Tie("VSS", "p"), D(A + "XMN_INP", "VSS")] + units(A + "XMN_INP", A + "XMN_INN", A + "XMN_INN", A + "XMN_INP")
+     + [D(A + "XMN_INN", "VSS"), Tie("VSS", "p")],
+     []),
     ("latch_n", "n", True,
      [Tie("VSS", "p")],
-     units(A + "XMN_OP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN", A + "XMN_ON"),
+     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_OP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN", A + "XMN_ON",
+           A + "XMN_KN1", A + "XMN_KN2"),
      [Unit("XMN_CK2"), Unit("XMN_CK1"), Tie("VSS", "p")]),
     ("latch_p", "p", False,
      [Tie("VDDA", "n")],
-     units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_LP", A + "XMP_RDP", A + "XMP_RDN", A + "XMP_LN", A + "XMP_ON",
+     units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_RDP", A + "XMP_LP", A + "XMP_LN", A + "XMP_RDN", A + "XMP_ON",
            A + "XMP_RLN"),
      [Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
-    ("cut_n", "n", False,
-     [Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")],
-     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_X2", A + "XMN_X1", A + "XMN_DN", A + "XMN_X3", A + "XMN_X4",
-           A + "XMN_KN1", A + "XMN_KN2"),
-     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Tie("VSS", "p")]),
     ("cut_p", "p", False,
      [Gap(WELL_GAP), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"), Tie("VDD", "n")],
      [Tie("VDDA", "n")] + units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4")
      + [Tie("VDDA", "n")],
      [Gap(WELL_GAP), Unit("XFLAG/XMP_BR"), Unit("XFLAG/XMP_KB"), Tie("VDD", "n")]),
+    ("cut_n", "n", False,
+     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Tie("VSS", "p")],
+     units(A + "XMN_X4", A + "XMN_X1", A + "XMN_DN", A + "XMN_X3", A + "XMN_X2"),
+     [Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")]),
 ]
 
 # Metal2 tracks of each channel, from the bottom up; nets on one track must
 # not overlap along it. A stub from the row below lands on the lowest track
 # of its net and a stub from the row above on the highest, and the stubs
 # must not meet, which orders the tracks. Two tracks of one net in a channel
-# are joined by a riser.
+# are joined by a riser. A net marked * is a VSS shield that runs alone on its
+# track across the whole cell.
 CHANNELS = [
     # C0
     ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
     # C1
-    ["PREN PRE SCLKB SLEN", "PRE1 SCLK", "FP PTG FN SLN", "DONEB"],
+    ["SCLKB", "PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "DONEB", "VSS*", "FP", "FN", "VSS*"],
     # C2
-    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML FP FN REFS", "FP", "CSP", "FN"],
+    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML DP DN REFS", "TAIL", "VSS*", "FN", "FP", "VSS*",
+     "CSP"],
     # C3
-    ["PREB FN SLP", "ML", "REFS", "FP"],
+    ["PREB SLP", "VSS*", "ML", "REFS", "VSS*"],
     # C4
-    ["DP", "DN", "VSS", "TAIL", "VSS", "DP DN CLK SCLKB", "OUTP LP LN OUTN"],
+    ["VSS", "DN", "TAIL", "DP", "VSS", "DP DN", "KP OUTP OUTN KN CLK SCLKB", "LP LN"],
     # C5
-    ["SCLKB", "LP SCLK", "CLK", "LN"],
+    ["DONE SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
     # C6
-    ["VDDA", "DP DN CLK", "LP DONEB LN SCLKB", "OUTP", "OUTN", "MATCHB LN MATCH", "LP", "DONE"],
+    ["VDDA", "DP DN CLK", "LP LN", "OUTP OUTN SCLKB", "MATCHB DONEB MATCH"],
     # C7
-    ["VSS", "KP XD1 DONE XD2 KN", "MATCH", "MATCHB", "LP DONEB LN", "OUTP OUTN"],
+    ["VDD", "VDDA", "MATCH", "MATCHB", "XU2", "XU1", "DONE", "DONEB", "OUTP OUTN", "LP LN"],
     # C8
-    ["VDD", "VDDA", "MATCH XU2 MATCHB", "XU1", "DONE", "DONEB"],
+    ["VSS", "XD1", "XD2", "DONE", "DONEB", "MATCHB MATCH"],
+]
+
+# Tracks drawn as mirror images of each other about the axis, in pairs taken
+# from the bottom up; a net paired with itself is made symmetric
+MIRRORED = [
+    (1, "FP", "FN"),
+    (2, "FP", "FN"),
+    (3, "ML", "REFS"),
+    (4, "DP", "DN"),
+    (5, "LP", "LN"),
+    (5, "CLK", "CLK"),
 ]
 
 # Metal3 risers join every track of one net from the first channel named to
@@ -397,27 +410,29 @@ RISERS = [
     ("PRE1",     "XPRE_ML/XMP_DRV1",   0, 2),
     ("SLN",      "XPRE_REF/XMP_DRV1",  0, 2),
     ("SLP",      "XPRE_REF/XMP_DRV2",  0, 3),
-    ("CSP",      -0.50,                0, 2),
-    ("PTG",      1.06,                 0, 2),
-    ("FP",       -3.65,                1, 3),
-    ("FN",       3.65,                 1, 3),
+    ("CSP",      -3.60,                0, 2),
+    ("CSP",      3.60,                 0, 2),
+    ("PTG",      -0.50,                0, 2),
+    ("FP",       "XAMP/XMN_FDP",       1, 2),
+    ("FN",       "XAMP/XMN_FDN",       1, 2),
     ("ML",       -8.40,                2, 3),
     ("REFS",     8.40,                 2, 3),
+    ("REFS",     0.60,                 3, 3),
+    ("DP",       "XAMP/XMN_FMP",       2, 6),
+    ("DN",       "XAMP/XMN_FMN",       2, 6),
+    ("TAIL",     -2.30,                2, 4),
+    ("TAIL",     2.30,                 2, 4),
     ("DONEB",    0.0,                  1, 8),
-    ("SCLK",     6.30,                 1, 5),
-    ("SCLKB",    4.93,                 1, 6),
+    ("SCLK",     10.40,                1, 5),
+    ("SCLKB",    12.00,                1, 6),
     ("CLK",      "XMN_CK2",            4, 6),
-    ("DP",       -1.06,                4, 6),
-    ("DN",       1.06,                 4, 6),
-    ("LP",       "XAMP/XMN_LP",        4, 7),
-    ("LN",       "XAMP/XMN_LN",        4, 7),
-    ("OUTP",     "XAMP/XMN_OP",        4, 7),
-    ("OUTN",     "XAMP/XMN_ON",        4, 7),
-    ("DONE",     -0.50,                6, 8),
-    ("MATCHB",   "XFLAG/XMN_KQ",       6, 7),
-    ("MATCH",    "XFLAG/XMN_KB",       6, 7),
-    ("MATCH",    -6.11,                7, 8),
-    ("MATCHB",   6.11,                 7, 8),
+    ("LP",       -2.20,                4, 7),
+    ("LN",       2.20,                 4, 7),
+    ("OUTP",     -3.45,                4, 7),
+    ("OUTN",     3.45,                 4, 7),
+    ("DONE",     -0.80,                5, 8),
+    ("MATCH",    "XFLAG/XMP_KB",       6, 8),
+    ("MATCHB",   "XFLAG/XMP_KQ",       6, 8),
 ]
 SPINES = {"VDDA": -1, "VSS": 1}
 
@@ -491,8 +506,12 @@ def channel_stubs():
 STUBS = channel_stubs()
 
 
+def names(nets):
+    return [net.rstrip("*") for net in nets.split()]
+
+
 def landing(index, net, from_below):
-    numbers = [number for number, nets in enumerate(CHANNELS[index]) if net in nets.split()]
+    numbers = [number for number, nets in enumerate(CHANNELS[index]) if net in names(nets)]
     assert numbers, f"channel C{index}: no track for {net}"
     return numbers[0] if from_below else numbers[-1]
 
@@ -502,7 +521,7 @@ def track_points(index):
     for x, net, from_below in STUBS[index]:
         points.setdefault((net, landing(index, net, from_below)), []).append(x)
     for number, nets in enumerate(CHANNELS[index]):
-        for net in nets.split():
+        for net in names(nets):
             for riser, x, first, last in RISER_X:
                 if riser == net and first <= index <= last:
                     points.setdefault((net, number), []).append(x)
@@ -521,9 +540,23 @@ def check(index):
         if short > 0:
             low, high = low - short / 2, high + short / 2
         spans[(net, number)] = (low, high)
+
+    # shields and mirrored pairs
     for number, nets in enumerate(CHANNELS[index]):
-        on_track = sorted((spans[(net, number)], net) for net in nets.split() if (net, number) in spans)
-        missing = [net for net in nets.split() if (net, number) not in spans]
+        if nets.endswith("*"):
+            assert len(nets.split()) == 1, f"C{index} track {number}: a shield shares its track"
+            spans[(nets[:-1], number)] = (-SPINE_X["VSS"] - 0.145, SPINE_X["VSS"] + 0.145)
+    for channel, left, right in MIRRORED:
+        if channel == index:
+            pairs = zip(sorted(key for key in spans if key[0] == left), sorted(key for key in spans if key[0] == right))
+            for a, b in pairs:
+                (a_low, a_high), (b_low, b_high) = spans[a], spans[b]
+                spans[a] = (min(a_low, -b_high), max(a_high, -b_low))
+                spans[b] = (min(b_low, -a_high), max(b_high, -a_low))
+
+    for number, nets in enumerate(CHANNELS[index]):
+        on_track = sorted((spans[(net, number)], net) for net in names(nets) if (net, number) in spans)
+        missing = [net for net in names(nets) if (net, number) not in spans]
         assert not missing, f"C{index} track {number}: nothing reaches {missing}"
         for ((_, end), net), ((start, _), other) in zip(on_track, on_track[1:]):
             assert start - end >= 0.21, f"C{index} track {number}: {net} and {other} overlap"
@@ -534,7 +567,7 @@ def check(index):
                 assert low < high, f"C{index}: {net_a} at {xa:.2f} from below meets {net_b} at {xb:.2f} from above"
     for net, x, first, last in RISER_X:
         if first <= index <= last:
-            listed = any(net in nets.split() for nets in CHANNELS[index])
+            listed = any(net in names(nets) for nets in CHANNELS[index])
             assert listed or first < index < last, f"riser {net} ends in C{index}, which has no track for it"
     return spans
 
@@ -642,9 +675,9 @@ def capacitor_place():
     side, length = SIZES["XC_REFS"][:2]
     assert side == length, "the MIM is drawn square"
     plate, inset = 0.6, 0.135
-    riser = [x for net, x, first, last in RISER_X if net == "REFS"][0]
+    riser, = [x for net, x, first, last in RISER_X if net == "REFS" and first == last == 3]
     island = track_y(3, landing(3, "REFS", True))
-    x = grid(riser + 0.63 - (side - inset))
+    x = grid(-side / 2)
     y = grid(island - 0.31 - 0.3 - plate - side)
     return side, plate, inset, riser, island, x, y, y - plate + 0.4
 
@@ -664,7 +697,7 @@ verticals += [(net, x, 0, len(ROWS), SPINE) for net, x in SPINE_X.items()]
 METAL3 = []
 for net, x, first, last, width in verticals:
     ys = [track_y(index, number) for index in range(first, last + 1)
-          for number, nets in enumerate(CHANNELS[index]) if net in nets.split()]
+          for number, nets in enumerate(CHANNELS[index]) if net in names(nets)]
     reach = ys + (SPINE_REACH.get(net, []) if width == SPINE else [])
     low, high = min(reach) - 0.145, max(reach) + 0.145
     if high - low < 0.75:
@@ -682,18 +715,17 @@ for net, x, first, last, width in verticals:
 # ----------------------------------------------------------------------------
 # Reference capacitor
 # ----------------------------------------------------------------------------
-# The MIM sits over the REFS side of the fold and PMOS input rows, its Metal5
-# bottom plate on VSS. The top plate leaves on TopMetal1 to a Metal5 island
-# just above the plate, straight over the REFS riser, so that no REFS wire
-# runs under the plate.
+# The MIM is centred on the axis over the fold and PMOS input rows, so that
+# its Metal5 bottom plate on VSS covers both halves alike. The top plate
+# leaves on TopMetal1 to a Metal5 island just above the plate, over a short
+# REFS riser that lands on the input channel's REFS track.
 def capacitor():
     side, plate, inset, riser, island, x, y, low = CAPACITOR
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.2f}u", "l": f"{side:.2f}u"})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
     # top plate
-    right = x + side - inset
-    rect("TopMetal1", right - 1.64, y + side - inset - 0.5, right, island + 0.63)
+    rect("TopMetal1", riser - 0.85, y + side - inset - 0.5, riser + 0.85, island + 0.63)
     square("TopVia1", riser, island, 0.42)
     square("Metal5", riser, island, 0.62)
     via4(riser, island)
