@@ -382,9 +382,9 @@ CHANNELS = [
     # C5
     ["DONE SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
     # C6
-    ["VDDA", "DP DN CLK", "LP LN", "OUTP OUTN SCLKB", "MATCHB DONEB MATCH"],
+    ["CLK", "VDDA", "DP DN", "LP LN", "OUTP OUTN SCLKB", "MATCHB DONEB MATCH"],
     # C7
-    ["VDD", "VDDA", "MATCH", "MATCHB", "XU2", "XU1", "DONE", "DONEB", "OUTP OUTN", "LP LN"],
+    ["MATCH", "VDD", "MATCHB", "VDDA", "XU2", "XU1", "DONE", "DONEB", "OUTP OUTN", "LP LN"],
     # C8
     ["VSS", "XD1", "XD2", "DONE", "DONEB", "MATCHB MATCH"],
 ]
