@@ -13,7 +13,7 @@ RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl stimulus stimulus-update gds layout-png rules sim array sequencer-bench unit test clean cut-defeated \
-        clock-load-check late-key-check csp-hold-check offset-shares crossings
+        clock-load-check late-key-check key-hold-check csp-hold-check offset-shares crossings
 
 # ----------------------------------------------------------------------------
 # Build
@@ -123,6 +123,10 @@ clock-load-check: all
 # Keys launched after slen has risen corrupt the search
 late-key-check: all
 	$(call experiment,late_key,channel,^search \|_errors =)
+
+# Without the drivers' key latches an early key corrupts the running search
+key-hold-check: all
+	$(call experiment,no_key_hold,channel,^search \|_errors =)
 
 # Holding the PMOS common source at VDDA in reset draws current
 csp-hold-check: all

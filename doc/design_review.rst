@@ -153,14 +153,22 @@ but S3 held for the plan as written.
      - A key launched on valid reaches the search lines after slen has
        risen, and the old key can empty ML first.
      - Serious
-     - KEY and MASK must be stable from 1.0 to 4.0 ns of their search. A
-       sequencer output, key_request, is high when idle and from 3.0 to
-       4.0 ns. The channel bench launches every key in that window.
-     - make late-key-check (keys launched 1.1 ns into their search): the
-       all-match search after the all-miss ones reads as a miss at both
-       levels (2 and 1 wrong flags), and key_timing counts 10 launches. Row
-       key_timing (edges outside the window): 0 at every corner. The
-       sequencer bench checks key_request.
+     - The search-line drivers hold KEY and MASK from the rise of slen to
+       the end of the search. A sequencer output, key_request, is high when
+       idle and from 2.0 to 4.0 ns, and the channel bench launches every key
+       in that window, two of them 50 ps after it opens.
+     - make key-hold-check (drivers without the hold, channel bench at tt,
+       schematic): the matches at sdly 1 and 3 that are followed by an
+       all-miss key launched 50 ps after key_request rises read as misses,
+       2 wrong flags at each level, against none with the hold. Rows
+       keys_corners and key_timing: 0 at tt, ss_cold and ff_hot with the
+       hold, and at sf_cold in the 0.3 V run (``signoff sim`` of the
+       channel bench; fs_hot not run). make late-key-check (keys launched
+       1.1 ns into their search, after the hold has closed): every search
+       after the first runs on the key of the one before, 10 wrong flags
+       at each level, and
+       key_timing counts all 12 launches. The sequencer bench checks
+       key_request.
    * - S3
      - If every reset of the offset search drew new mismatch, the search
        would report too small a sigma.
