@@ -7,16 +7,18 @@ IVERILOG ?= iverilog
 JOBS     ?= 2
 
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KLAYOUT     ?= klayout
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus stimulus-update sim array sequencer-bench unit test clean cut-defeated clock-load-check late-key-check key-hold-check csp-hold-check \
-        offset-shares crossings
+.PHONY: all rtl stimulus stimulus-update gds layout-png rules sim array sequencer-bench unit test clean cut-defeated \
+        clock-load-check late-key-check key-hold-check csp-hold-check offset-shares crossings
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-all: rtl stimulus
+all: rtl stimulus gds
 
 rtl: build/rtl/lunsa_seq.vvp
 
@@ -35,6 +37,23 @@ build/gen/channel_stimulus.inc: benches/gen_channel_stimulus.py tests/cases/stor
 
 stimulus-update: build/gen/channel_stimulus.inc
 	cp build/gen/channel_stimulus.inc benches/channel_stimulus.inc
+
+# ----------------------------------------------------------------------------
+# Layout of the sense core
+# ----------------------------------------------------------------------------
+# The script is rerun on every call, since the kit's PCells are not a
+# dependency that make can see.
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_RUN) -r layout/mlsa.py -rd output=build/gds/mlsa.gds
+
+# Picture for the datasheet, committed beside its generator
+layout-png: gds
+	$(KLAYOUT_RUN) -r layout/plot_layout.py -rd gds=build/gds/mlsa.gds -rd png=doc/mlsa_layout.png
+
+# The kit's latch-up tie distance and wide-metal spacing, measured on the GDS
+rules: gds
+	$(PYTHON) layout/check_rules.py build/gds/mlsa.gds
 
 # ----------------------------------------------------------------------------
 # Main job: the channel at the typical corner, with the flag of every search
@@ -82,12 +101,13 @@ clean:
 # ----------------------------------------------------------------------------
 # Each runs one bench at tt on the copy and prints the figures it is about.
 # The copy is meant to miss rows, so only a figure that is not printed at all
-# fails the target.
+# fails the target. The patches change schematics, so the copy simulates the
+# schematic of the sense core and not its drawn layout.
 define experiment
 	rm -rf build/$(1) && mkdir -p build/$(1)
-	cp -r Makefile ip benches rtl signoff tests build/$(1)/
+	cp -r Makefile ip benches rtl signoff tests layout build/$(1)/
 	cd build/$(1) && patch -p1 < tests/experiments/$(1).patch && $(MAKE) -s all stimulus-update
-	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt > sim.log 2>&1; \
+	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt --schematic > sim.log 2>&1; \
 	    tail -n 12 sim.log
 	@grep -H '$(3)' build/$(1)/build/signoff/lunsa.sim.$(2)/spec/$(2)/*/run.log
 endef

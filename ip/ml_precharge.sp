@@ -26,11 +26,6 @@ XMN_SW   ML   PREN VPRE VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.3 V le
 * body effect left both devices off at 0.5 to 0.6 V when slow and cold.
 XMP_SW   ML   PREB VPRE VPRE sg13_lv_pmos w=4.0u l=0.13u  $ carries the 0.9 V and mid-rail levels
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_PRE1  PRE1 VSS cparasitic c=0.3f
-XW_PREN  PREN VSS cparasitic c=1f
-XW_PREB  PREB VSS cparasitic c=1f
+* Wire loads come from the extraction of the drawn layout.
 
 .ends ml_precharge

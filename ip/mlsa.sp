@@ -36,13 +36,6 @@ XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u
 XAMP     CLK SCLKB SCLK ML REFS OUTP OUTN LP LN PTG VDDA VSS sense_amp
 XFLAG    OUTP LP OUTN LN MATCH MATCHB VDD VSS sr_latch
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_ML    ML   VSS cparasitic c=2f
-XW_REFS  REFS VSS cparasitic c=2f
-XW_PRE   PRE  VSS cparasitic c=1f
-XW_SLEN  SLEN VSS cparasitic c=1f
-XW_SCLKB SCLKB VSS cparasitic c=1f
+* Wire loads come from the extraction of the drawn layout.
 
 .ends mlsa

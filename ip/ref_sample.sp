@@ -23,10 +23,6 @@ XMP_DRV2 SLP  SLN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMN_SW   REFS SLN  REF VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.15 V level
 XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u  $ own n-well on REF, as in ml_precharge
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_SLN   SLN  VSS cparasitic c=0.5f
-XW_SLP   SLP  VSS cparasitic c=0.5f
+* Wire loads come from the extraction of the drawn layout.
 
 .ends ref_sample

@@ -89,26 +89,6 @@ XMN_KP2  KP   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_KN1  LN   OUTN KN   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_KN2  KN   DONE VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-XW_LP    LP   VSS cparasitic c=1f
-XW_LN    LN   VSS cparasitic c=1f
-XW_DP    DP   VSS cparasitic c=0.5f
-XW_DN    DN   VSS cparasitic c=0.5f
-XW_FP    FP   VSS cparasitic c=0.5f
-XW_FN    FN   VSS cparasitic c=0.5f
-XW_TAIL  TAIL VSS cparasitic c=1f
-XW_OUTP  OUTP VSS cparasitic c=1f     $ to the flag latch and cut gate
-XW_OUTN  OUTN VSS cparasitic c=1f
-XW_PTG   PTG  VSS cparasitic c=1f
-XW_DONE  DONE VSS cparasitic c=0.5f
-XW_DONEB DONEB VSS cparasitic c=0.5f
-XW_CLK   CLK  VSS cparasitic c=2f     $ across the amplifier to five gates
-XW_CLKB  CLKB VSS cparasitic c=0.5f
-XW_SCLK  SCLK VSS cparasitic c=1f
-* The PMOS pair's own n-well hangs on CSP: about 30 um2 of well and 24 um
-* of edge, taken as 8 fF, with 1 fF of wire.
-XW_CSP   CSP  VSS cparasitic c=9f
+* Wire loads come from the extraction of the drawn layout.
 
 .ends sense_amp
