@@ -22,8 +22,8 @@ SIZES = {
     "XAMP/XMN_INP":      (6.0,  0.3,  4,       2),
     "XAMP/XMN_INN":      (6.0,  0.3,  4,       2),
     "XAMP/XMP_TAIL":     (3.0,  0.13, 2,       1),
-    "XAMP/XMP_INP":      (6.0,  0.25, 4,       2),
-    "XAMP/XMP_INN":      (6.0,  0.25, 4,       2),
+    "XAMP/XMP_INP":      (4.0,  0.25, 4,       2),
+    "XAMP/XMP_INN":      (4.0,  0.25, 4,       2),
     "XAMP/XMN_FDP":      (0.15, 0.5,  1,       1),
     "XAMP/XMN_FDN":      (0.15, 0.5,  1,       1),
     "XAMP/XMN_FMP":      (3.0,  0.3,  2,       1),
@@ -39,24 +39,24 @@ SIZES = {
     "XAMP/XMP_RLN":      (0.4,  0.13, 1,       1),
     "XAMP/XMP_RDP":      (0.4,  0.13, 1,       1),
     "XAMP/XMP_RDN":      (0.4,  0.13, 1,       1),
-    "XAMP/XMN_OP":       (0.7,  0.13, 1,       1),
-    "XAMP/XMP_OP":       (1.4,  0.13, 2,       1),
-    "XAMP/XMN_ON":       (0.7,  0.13, 1,       1),
-    "XAMP/XMP_ON":       (1.4,  0.13, 2,       1),
-    "XAMP/XMP_X1":       (0.5,  0.13, 1,       1),
-    "XAMP/XMP_X2":       (0.5,  0.13, 1,       1),
-    "XAMP/XMP_X3":       (0.5,  0.13, 1,       1),
-    "XAMP/XMP_X4":       (0.5,  0.13, 1,       1),
-    "XAMP/XMN_X1":       (1.0,  0.13, 1,       1),
-    "XAMP/XMN_X2":       (1.0,  0.13, 1,       1),
-    "XAMP/XMN_X3":       (1.0,  0.13, 1,       1),
-    "XAMP/XMN_X4":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_OP":       (0.5,  0.13, 1,       1),
+    "XAMP/XMP_OP":       (1.0,  0.13, 1,       1),
+    "XAMP/XMN_ON":       (0.5,  0.13, 1,       1),
+    "XAMP/XMP_ON":       (1.0,  0.13, 1,       1),
+    "XAMP/XMP_X1":       (0.3,  0.13, 1,       1),
+    "XAMP/XMP_X2":       (0.3,  0.13, 1,       1),
+    "XAMP/XMP_X3":       (0.3,  0.13, 1,       1),
+    "XAMP/XMP_X4":       (0.3,  0.13, 1,       1),
+    "XAMP/XMN_X1":       (0.5,  0.13, 1,       1),
+    "XAMP/XMN_X2":       (0.5,  0.13, 1,       1),
+    "XAMP/XMN_X3":       (0.5,  0.13, 1,       1),
+    "XAMP/XMN_X4":       (0.5,  0.13, 1,       1),
     "XAMP/XMN_DN":       (0.3,  0.13, 1,       1),
     "XAMP/XMP_DN":       (0.6,  0.13, 1,       1),
     "XAMP/XMP_G1":       (0.5,  0.13, 2,       2),
-    "XAMP/XMP_G2":       (2.0,  0.13, 2,       2),
-    "XAMP/XMN_G1":       (3.0,  0.13, 2,       2),
-    "XAMP/XMN_G2":       (3.0,  0.13, 2,       2),
+    "XAMP/XMP_G2":       (1.5,  0.13, 2,       2),
+    "XAMP/XMN_G1":       (2.0,  0.13, 2,       2),
+    "XAMP/XMN_G2":       (2.0,  0.13, 2,       2),
     "XAMP/XMN_KP1":      (0.3,  0.13, 1,       1),
     "XAMP/XMN_KP2":      (0.3,  0.13, 1,       1),
     "XAMP/XMN_KN1":      (0.3,  0.13, 1,       1),
@@ -349,7 +349,7 @@ ROWS = [
      [Tie("VDDA", "n")],
      units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_RDP", A + "XMP_LP", A + "XMP_LN", A + "XMP_RDN", A + "XMP_ON",
            A + "XMP_RLN"),
-     [Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
+     [Space(0.30), Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
     ("cut_p", "p", False,
      [Gap(WELL_GAP), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"), Tie("VDD", "n")],
      [Tie("VDDA", "n")] + units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4")
@@ -382,7 +382,7 @@ CHANNELS = [
     # C5
     ["DONE SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
     # C6
-    ["CLK", "VDDA", "DP DN", "LP LN", "OUTP OUTN SCLKB", "MATCHB DONEB MATCH"],
+    ["CLK", "VDDA", "DP DN", "OUTP OUTN SCLKB", "LP LN", "MATCHB DONEB MATCH"],
     # C7
     ["MATCH", "VDD", "MATCHB", "VDDA", "XU2", "XU1", "DONE", "DONEB", "OUTP OUTN", "LP LN"],
     # C8
@@ -645,7 +645,7 @@ for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
         low, high = (EDGES[index], EDGES[index] + tallest) if gate_up else (EDGES[index] - tallest, EDGES[index])
         runs = []
         for item in items:
-            if runs and runs[-1][0] == item.well and item.x - runs[-1][2] < GAP + 0.01:
+            if runs and runs[-1][0] == item.well and item.x - runs[-1][2] < 1.3:
                 runs[-1][2] = item.x + item.width
             else:
                 runs.append([item.well, item.x, item.x + item.width])
