@@ -371,7 +371,7 @@ CHANNELS = [
     # C0
     ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
     # C1
-    ["PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "SCLKB", "DONEB", "VSS*", "FP", "FN", "VSS*"],
+    ["PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "VSS*", "SCLKB", "DONEB", "VSS*", "FP", "FN", "VSS*"],
     # C2
     ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML REFS", "VSS*", "FN", "FP", "VSS*", "CSP"],
     # C3
