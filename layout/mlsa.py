@@ -325,11 +325,11 @@ ROWS = [
      + [Tie("VDDA", "n")],
      [Space(4.46), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
     ("fold", "n", False,
-     [Space(1.36), Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"),
+     [Space(0.0), Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"),
       Unit("XPRE_ML/XMN_SW"), Tie("VSS", "p")],
-     units(A + "XMN_G2", A + "XMN_G1", A + "XMN_FRP", A + "XMN_FDP") + [Space(0.30), Unit(A + "XMN_PARK"), Space(0.30)]
-     + units(A + "XMN_FDN", A + "XMN_FRN", A + "XMN_G1", A + "XMN_G2"),
-     [Space(2.42), Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
+     units(A + "XMN_G2", A + "XMN_G1", A + "XMN_FRP", A + "XMN_FDP", A + "XMN_FMP", A + "XMN_PARK", A + "XMN_FMN",
+           A + "XMN_FDN", A + "XMN_FRN", A + "XMN_G1", A + "XMN_G2"),
+     [Space(1.06), Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
     ("input_p", "p", True,
      [Gap(WELL_GAP), Unit("XPRE_ML/XMP_SW"), Tie("VPRE", "n")],
      [Tie("CSP", "n"), D(A + "XMP_INP", "CSP")] + units(A + "XMP_INP", A + "XMP_INN", A + "XMP_INN", A + "XMP_INP")
@@ -342,14 +342,14 @@ ROWS = [
      []),
     ("latch_n", "n", True,
      [Tie("VSS", "p")],
-     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_OP", A + "XMN_FMP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN",
-           A + "XMN_FMN", A + "XMN_ON", A + "XMN_KN1", A + "XMN_KN2"),
+     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_OP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN", A + "XMN_ON",
+           A + "XMN_KN1", A + "XMN_KN2"),
      [Unit("XMN_CK2"), Unit("XMN_CK1"), Tie("VSS", "p")]),
     ("latch_p", "p", False,
      [Tie("VDDA", "n")],
      units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_RDP", A + "XMP_LP", A + "XMP_LN", A + "XMP_RDN", A + "XMP_ON",
            A + "XMP_RLN"),
-     [Space(1.90), Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
+     [Space(0.30), Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
     ("cut_p", "p", False,
      [Gap(WELL_GAP), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"), Tie("VDD", "n")],
      [Tie("VDDA", "n")] + units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4")
@@ -371,15 +371,16 @@ CHANNELS = [
     # C0
     ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
     # C1
-    ["PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "VSS*", "SCLKB", "DONEB", "VSS*", "FP", "FN", "VSS*"],
+    ["SCLKB", "PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "DONEB", "VSS*", "FP", "FN", "VSS*"],
     # C2
-    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML REFS", "VSS*", "FN", "FP", "VSS*", "CSP"],
+    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML DP DN REFS", "TAIL", "VSS*", "FN", "FP", "VSS*",
+     "CSP"],
     # C3
     ["PREB SLP", "VSS*", "ML", "REFS", "VSS*"],
     # C4
-    ["VSS", "TAIL", "DN", "DP", "TAIL", "VSS", "DP DN", "KP OUTP OUTN KN CLK SCLKB", "LP LN"],
+    ["VSS", "DN", "TAIL", "DP", "VSS", "DP DN", "KP OUTP OUTN KN CLK SCLKB", "LP LN"],
     # C5
-    ["DONE", "FN FP SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
+    ["DONE SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
     # C6
     ["CLK", "VDDA", "DP DN", "OUTP OUTN SCLKB", "LP LN", "MATCHB DONEB MATCH"],
     # C7
@@ -417,21 +418,19 @@ RISERS = [
     ("ML",       -9.00,                2, 3),
     ("REFS",     9.00,                 2, 3),
     ("REFS",     0.60,                 3, 3),
-    ("FN",       -1.15,                2, 5),
-    ("FP",       1.15,                 2, 5),
-    ("DP",       "XAMP/XMN_FMP",       4, 6),
-    ("DN",       "XAMP/XMN_FMN",       4, 6),
-    ("TAIL",     -2.00,                4, 4),
-    ("TAIL",     2.00,                 4, 4),
+    ("DP",       "XAMP/XMN_FMP",       2, 6),
+    ("DN",       "XAMP/XMN_FMN",       2, 6),
+    ("TAIL",     -2.30,                2, 4),
+    ("TAIL",     2.30,                 2, 4),
     ("DONEB",    0.0,                  1, 8),
     ("SCLK",     10.40,                1, 5),
     ("SCLKB",    12.00,                1, 6),
     ("CLK",      "XMN_CK2",            4, 6),
     ("LP",       -2.50,                4, 7),
     ("LN",       2.50,                 4, 7),
-    ("OUTP",     "XAMP/XMN_OP",        4, 7),
-    ("OUTN",     "XAMP/XMN_ON",        4, 7),
-    ("DONE",     -6.00,                5, 8),
+    ("OUTP",     -3.45,                4, 7),
+    ("OUTN",     3.45,                 4, 7),
+    ("DONE",     -0.80,                5, 8),
     ("MATCH",    "XFLAG/XMP_KB",       6, 8),
     ("MATCHB",   "XFLAG/XMP_KQ",       6, 8),
 ]
