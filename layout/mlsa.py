@@ -371,7 +371,7 @@ CHANNELS = [
     # C0
     ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
     # C1
-    ["SCLKB", "PREN SLEN", "PRE SLN", "SCLK", "PRE1 PTG", "DONEB", "VSS*", "FP", "FN", "VSS*"],
+    ["SCLKB", "PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "DONEB", "VSS*", "FP", "FN", "VSS*"],
     # C2
     ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML DP DN REFS", "TAIL", "VSS*", "FN", "FP", "VSS*",
      "CSP"],
