@@ -106,7 +106,7 @@ clean:
 define experiment
 	rm -rf build/$(1) && mkdir -p build/$(1)
 	cp -r Makefile ip benches rtl signoff tests layout build/$(1)/
-	cd build/$(1) && patch -p1 < tests/experiments/$(1).patch && $(MAKE) -s all stimulus-update
+	cd build/$(1) && patch -p1 < tests/experiments/$(1).patch && $(MAKE) -s rtl stimulus-update
 	cd build/$(1) && $(SIGNOFF) sim signoff/lunsa.toml $(2) --corner tt --schematic > sim.log 2>&1; \
 	    tail -n 12 sim.log
 	@grep -H '$(3)' build/$(1)/build/signoff/lunsa.sim.$(2)/spec/$(2)/*/run.log
@@ -165,7 +165,7 @@ crossings:
 	rm -rf build/crossings
 	@for corner in $(CROSSINGS); do for bench in sense array; do \
 	    mkdir -p build/crossings/$$corner; \
-	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --schematic -j $(JOBS) \
 	        --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
 	    echo "== $$corner $$bench"; grep '^row ' build/crossings/$$corner/$$bench.log || true; \
 	done; done

@@ -206,7 +206,8 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sizes of the pairs and latch.
 
    The devices then grew for the offset (4.7), and vcm 0.3 at ss_cold went
-   back over the limit: {SS_E3}. The larger fold mirrors load the fold
+   back over the limit: 726 ps at vcm 0.3 with the sizes kept (``signoff sim
+   signoff/lunsa.toml sense --corner ss_cold --schematic``). The larger fold mirrors load the fold
    nodes, which the PMOS pair alone charges at 0.3 V when cold. The row
    stays open there with this figure.
 
@@ -222,7 +223,7 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    With the larger devices of 4.7 the leakage at ff_hot rose again, to
    375.7 to 387.7 nA with a 4 um PMOS tail and a 2 um latch PMOS. The tail
    is back at 3 um and the latch PMOS at 1 um (its offset share is small),
-   which gives {FF_E3}.
+   which gave 270.8 to 378.2 nA at ff_hot (schematic).
 
    Parking the fold nodes with the tail (the fold resets driven by PTG in
    place of the inverted clock) was tried and taken back. The fold nodes
@@ -244,19 +245,79 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    length and 4 nm of width per device independent of area, so devices at
    minimum length match poorly whatever their width.
 
-   The table below gives the sizing steps, with the offset sigma from 30
-   samples at tt (schematic, `signoff sim signoff/lunsa.toml offset
-   --corner tt --schematic --samples 30`).
+   The table below gives the sizing steps, each on top of the row before,
+   with the offset sigma from 30 samples at tt and the slowest 50 mV
+   decision at ss_cold (schematic, ``signoff sim signoff/lunsa.toml offset
+   --corner tt --schematic --samples 30`` and ``signoff sim
+   signoff/lunsa.toml sense --corner ss_cold --schematic``). A blank cell
+   was not run.
 
-   ======================================================  =========  =========  ==============
-   Sizes                                                   vcm 0.05   vcm 1.0    ss_cold, worst
-   ======================================================  =========  =========  ==============
-   latch NMOS 3 um/0.15, PMOS 2 um/0.15                               13.2 mV    720 ps
-   and NMOS pair 6 um/0.3                                             11.4 mV    610 ps
-   and PMOS pair 6 um/0.25, fold mirrors 4 um/0.4,                    5.9 mV     9.2 mV     783 ps
-   latch NMOS 4 um/0.2
-   and NMOS tail 2 um                                                 9.2 mV
-   fold mirrors 3 um/0.3, PMOS tail 4 um                   7.1 mV     9.6 mV     692 ps
-   PMOS tail 3 um, latch PMOS 1 um/0.13 (kept)             {OFF05}    {OFF10}    {SSW}
-   ======================================================  =========  =========  ==============
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 12 12 14 10
+
+      * - Step
+        - vcm 0.05
+        - vcm 1.0
+        - ss_cold, worst
+        - VDDA, uA
+      * - latch NMOS 3 um by 0.15 um, latch PMOS 2 um by 0.15 um
+        -
+        - 13.2 mV
+        - 720 ps
+        -
+      * - NMOS pair 6 um by 0.3 um
+        -
+        - 11.4 mV
+        -
+        -
+      * - PMOS pair 6 um by 0.25 um, fold mirrors 4 um by 0.4 um, latch
+          NMOS 4 um by 0.2 um
+        - 5.9 mV
+        - 9.2 mV
+        - 783 ps
+        -
+      * - NMOS tail 2 um (taken back)
+        -
+        - 9.2 mV
+        -
+        -
+      * - fold mirrors 3 um by 0.3 um, PMOS tail 4 um
+        - 7.1 mV
+        - 9.6 mV
+        - 692 ps
+        -
+      * - PMOS tail back at 3 um, latch PMOS 1 um by 0.13 um
+        - 6.6 mV
+        - 9.4 mV
+        - 711 ps
+        - 72.6
+      * - PMOS pair 4 um by 0.25 um, smaller cut gate, XNOR and output
+          inverters (kept)
+        - 7.1 mV
+        - not rerun
+        - 726 ps
+        - 67.8
+
+   The last column is the VDDA current of the channel bench at tt
+   (all-miss, 0.3 V, schematic without junction areas). The sizes for the
+   offset cost about 13 uA of VDDA current against the first sizes
+   (59.9 uA), mostly gate charge of the larger pairs and latch devices,
+   which 4.8 takes up.
+
+
+4.8 Search current over its target
+   The channel's search current at tt was 63.6 uA with the first sizes
+   (VDDA 59.9 uA), over the 60 uA target, and 76.7 uA with the sizes of
+   4.7 (VDDA 72.6 uA), over the 70 uA limit. A split of the VDDA charge of
+   one decision in the sense bench (tt, vcm 0.3, schematic, an ammeter in
+   series with each device on VDDA) gave 288 fC in all: 74 fC through the
+   PMOS tail (the pair's channel and common source, charged every
+   decision), 75 fC through the latch and its resets, 48 fC for the gates
+   of the two switches and their drivers, 37 fC for the clock buffer and
+   42 fC for the cut gate, the XNOR and the output inverters.
+
+   Attempt 1 took the PMOS pair from 6 um to 4 um (at 0.25 um) and the cut
+   gate, XNOR and output inverters to about two thirds, which gave
+   71.6 uA (VDDA 67.8 uA). {SC_ATTEMPTS}
 

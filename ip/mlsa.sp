@@ -25,10 +25,10 @@ XC_REFS  REFS VSS cap_cmim w=4.05u l=4.05u
 * ---------------------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------------------
-XMN_CK1  SCLKB SCLK  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
-XMP_CK1  SCLKB SCLK  VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
-XMN_CK2  CLK   SCLKB VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u  $ drives the 4 um tail and resets
-XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u
+XMN_CK1  SCLKB SCLK  VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMP_CK1  SCLKB SCLK  VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XMN_CK2  CLK   SCLKB VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u  $ a third of the search current at 1.5 um
+XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Amplifier and flag latch
