@@ -319,5 +319,45 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
 
    Attempt 1 took the PMOS pair from 6 um to 4 um (at 0.25 um) and the cut
    gate, XNOR and output inverters to about two thirds, which gave
-   71.6 uA (VDDA 67.8 uA). {SC_ATTEMPTS}
+   71.6 uA (VDDA 67.8 uA). Attempt 2 cut the amplifier's clock buffer to
+   two thirds (0.7 um and 1.4 um, then 1.0 um and 2.0 um), which gave
+   62.8 uA (VDDA 59.0 uA) and, against expectation, earlier decisions
+   (tt 260 to 355 ps, ss_cold 667 ps at worst, schematic). The saving of
+   about 36 fC a search is as large as the buffer's whole charge in the
+   split above, so part of it must be current through the resets and the
+   tails while the clock edge passes; it was not split further.
+   {SC_ATTEMPTS}
+
+5 Drawn sense core
+------------------
+
+5.1 Extracted core twice as slow as the schematic
+   The first drawing placed the devices in eight rows with Metal2 channels
+   between them. It extracted to 139 fF of wiring (LP and LN 11.6 fF each,
+   CLK 7.2 fF, TAIL 9 fF, against 1 to 2 fF in the schematic's estimates),
+   and clock_to_flag at tt rose from 276 to 322 ps on the schematic to 461
+   to 642 ps. The latch nodes ran through four channels to the output
+   inverters, the XNOR and the flag latch.
+
+5.2 Wrong decisions from the drawing's own offset
+   The same drawing decided a 50 mV input wrongly at ss_cold (vcm 1.0) and
+   ff_hot (vcm 0.05 and 1.0), always towards OUTP. FN coupled 1.67 fF into
+   ML and FP 1.28 fF into REFS, so a fold node's swing of about 0.5 V moved
+   an input by tens of mV, and LN coupled 0.80 fF into OUTP against 0.23 fF
+   from LP into OUTN. The second drawing carries only ML and REFS in the
+   input channel, each between VSS shields with mirrored lengths, moves the
+   fold mirrors beside the fold diodes, gives every track of a pair a
+   mirrored twin, and places LP and LN between two CLK tracks. The coupling
+   from the fold nodes into the inputs fell to 0.01 fF, and no 50 mV
+   decision was wrong at any corner. With no mismatch, the flip point of
+   the extracted core lies within 3 mV of the schematic's at tt.
+
+5.3 Search current of the drawn core
+   {DRAWN_SC}
+
+5.4 Well of the PMOS pair not extracted
+   The extraction holds no capacitance or diode for the n-well of the PMOS
+   pair on CSP (18 um2 of well, 26 um of edge), nor for the other wells.
+   The schematic counted 9 fF for it. Every extracted figure is without
+   it.
 

@@ -16,15 +16,20 @@ from a 1 GHz system clock, four periods per search (250 MHz).
        ^ SLEN               D0/D1[15:0] -- bl_driver x32 -- bit lines --^            |
        |                                                                             |
   lunsa_seq (SV)                VPRE --[ml_precharge]---------------------------- ML +--> INP
-  clk rst_n en sdly[1:0]        REF  --[ml_precharge]-- REFS (cap_cmim) -------------+--> INN
+  clk rst_n en sdly[1:0]        REF  --[ref_sample]---- REFS (cap_cmim) -------------+--> INN
   -> pre slen sclk valid                                       sense_amp + cut --> sr_latch --> MATCH
      key_request                                               (SCLK buffered on VDDA)
-                          mlsa = two ml_precharge + cap_cmim + clock buffer + sense_amp + sr_latch
+                          mlsa = ml_precharge + ref_sample + cap_cmim + clock buffer + sense_amp + sr_latch
 ```
 
 Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file. The
 sequencer is `rtl/lunsa_seq.sv`. VDDA feeds the sense core (amplifier, cut gate, clock
 buffer, precharge switches and their drivers) and VDD the array, drivers and flag latch.
+ML is precharged to VPRE while pre is high. REF is sampled onto REFS by a switch of its own for
+the whole time slen is low, so both inputs float while the amplifier decides. Each PMOS switch
+sits in its own n-well tied to its source, which keeps it conducting at mid-rail. The sense
+core is drawn by `layout/mlsa.py` (`make gds`), and every row on mlsa is judged on its
+extracted netlist.
 
 The cut gate asserts DONE once exactly one latch output is high and the other low (an XNOR of
 the outputs against the latch nodes), so a latch near its flip point never reads as done. DONE
