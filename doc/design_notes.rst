@@ -361,3 +361,62 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    The schematic counted 9 fF for it. Every extracted figure is without
    it.
 
+6 Offset by device group
+------------------------
+
+The table below gives the offset sigma with mismatch left on one device
+group at a time (`make offset-shares SAMPLES=10 SHARE_VCM=0.05,1.0`, tt,
+schematic, on the sizes before the clock buffer was cut, whose devices are
+in "everything else"). Ten samples give each sigma a standard error of
+about 23 %, so the table ranks the groups and no more.
+
+============================  ==========  =========
+Group                         vcm 0.05 V  vcm 1.0 V
+============================  ==========  =========
+input pairs                   4.52 mV     4.26 mV
+fold mirrors                  4.16 mV     0.26 mV
+latch and keepers             2.16 mV     4.98 mV
+precharge switches            0.58 mV     1.14 mV
+everything else               0.86 mV     2.20 mV
+root-sum-square               6.60 mV     7.02 mV
+whole core                    6.83 mV     11.89 mV
+============================  ==========  =========
+
+At vcm 0.05 the groups add as root-sum-square. At vcm 1.0 the whole core is
+further above the root-sum-square than the sampling error explains, and the
+same held on every sizing step (for example 16.6 mV against 9.3 mV with the
+latch of 3 um by 0.15 um), while the input pairs and latch together gave
+their own root-sum-square (8.9 against 8.8 mV). The offset at 1.0 V
+therefore depends on the groups together, most likely through the latch's
+referral to the input, which sets in with the pair's current. It was not
+split further. The sigma that the row judges is the whole core's from 30
+samples.
+
+7 Corner crossings
+------------------
+
+`make crossings` ran the sense and array benches once at each crossing that
+the locked corners leave out, from the schematic with the sizes of the
+clock-buffer step of 4.8 (``signoff sim tests/crossings/lunsa_crossings.toml
+BENCH --corner C --schematic``). No 50 mV decision went the wrong way at
+any crossing, and every array figure stayed within its row. The table below
+gives the figures that missed a row or came near one.
+
+=============  =======================================================
+Crossing       Result
+=============  =======================================================
+ff_hot_1v08    every row met; clock_to_flag 350.6 ps at worst,
+               residual current 288.9 nA at worst
+ss_hot_1v08    every row met; clock_to_flag 563.5 ps (vcm 0.3); the
+               supply current 1 ns after resolution is -230.9 nA at
+               vcm 0.05 (current returned to VDDA, see 4.6); far-cell
+               miss 695.6 ps at 0.9 V
+ss_cold_bcs    clock_to_flag 682.9 ps at vcm 0.3 and the settling rows
+               at vcm 0.55 (ML 26.9 mV, REFS 11.7 mV) missed, as at
+               ss_cold
+ff_hot_wcs     every row met; residual current 332.9 nA at worst
+=============  =======================================================
+
+The misses at ss_cold_bcs are those of ss_cold (4.4 and 4.5) and are listed
+with them. No block stopped working at a crossing, so no row was added.
+
