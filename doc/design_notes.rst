@@ -225,6 +225,15 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    is back at 3 um and the latch PMOS at 1 um (its offset share is small),
    which gave 270.8 to 378.2 nA at ff_hot (schematic).
 
+   At vcm 0.05 the figure is negative with these sizes (-85 nA at tt,
+   -175 nA at ss_cold): 1 ns after resolution the core returns current to
+   VDDA. An ammeter on every VDDA device (tt, schematic) put 98 nA of it
+   through the latch PMOS on the high side, whose drain sat 0.46 mV above
+   VDDA while DP, DN and the low latch node recovered from a few mV below
+   ground. The source that lifts the high latch node was not found, so the
+   stretch row of 100 nA stays open and its figure is read by magnitude in
+   the pending list.
+
    Parking the fold nodes with the tail (the fold resets driven by PTG in
    place of the inverted clock) was tried and taken back. The fold nodes
    then fall at once, their mirrors' gate-drain capacitance pulls DP and DN
