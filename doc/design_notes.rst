@@ -206,7 +206,8 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sizes of the pairs and latch.
 
    The devices then grew for the offset (4.7), and vcm 0.3 at ss_cold went
-   back over the limit: {SS_E3}. The larger fold mirrors load the fold
+   back over the limit: 726 ps at vcm 0.3 with the sizes kept (``signoff sim
+   signoff/lunsa.toml sense --corner ss_cold --schematic``). The larger fold mirrors load the fold
    nodes, which the PMOS pair alone charges at 0.3 V when cold. The row
    stays open there with this figure.
 
@@ -222,7 +223,16 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    With the larger devices of 4.7 the leakage at ff_hot rose again, to
    375.7 to 387.7 nA with a 4 um PMOS tail and a 2 um latch PMOS. The tail
    is back at 3 um and the latch PMOS at 1 um (its offset share is small),
-   which gives {FF_E3}.
+   which gave 270.8 to 378.2 nA at ff_hot (schematic).
+
+   At vcm 0.05 the figure is negative with these sizes (-85 nA at tt,
+   -175 nA at ss_cold): 1 ns after resolution the core returns current to
+   VDDA. An ammeter on every VDDA device (tt, schematic) put 98 nA of it
+   through the latch PMOS on the high side, whose drain sat 0.46 mV above
+   VDDA while DP, DN and the low latch node recovered from a few mV below
+   ground. The source that lifts the high latch node was not found, so the
+   stretch row of 100 nA stays open and its figure is read by magnitude in
+   the pending list.
 
    Parking the fold nodes with the tail (the fold resets driven by PTG in
    place of the inverted clock) was tried and taken back. The fold nodes
@@ -244,19 +254,178 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    length and 4 nm of width per device independent of area, so devices at
    minimum length match poorly whatever their width.
 
-   The table below gives the sizing steps, with the offset sigma from 30
-   samples at tt (schematic, `signoff sim signoff/lunsa.toml offset
-   --corner tt --schematic --samples 30`).
+   The table below gives the sizing steps, each on top of the row before,
+   with the offset sigma from 30 samples at tt and the slowest 50 mV
+   decision at ss_cold (schematic, ``signoff sim signoff/lunsa.toml offset
+   --corner tt --schematic --samples 30`` and ``signoff sim
+   signoff/lunsa.toml sense --corner ss_cold --schematic``). A blank cell
+   was not run.
 
-   ======================================================  =========  =========  ==============
-   Sizes                                                   vcm 0.05   vcm 1.0    ss_cold, worst
-   ======================================================  =========  =========  ==============
-   latch NMOS 3 um/0.15, PMOS 2 um/0.15                               13.2 mV    720 ps
-   and NMOS pair 6 um/0.3                                             11.4 mV    610 ps
-   and PMOS pair 6 um/0.25, fold mirrors 4 um/0.4,                    5.9 mV     9.2 mV     783 ps
-   latch NMOS 4 um/0.2
-   and NMOS tail 2 um                                                 9.2 mV
-   fold mirrors 3 um/0.3, PMOS tail 4 um                   7.1 mV     9.6 mV     692 ps
-   PMOS tail 3 um, latch PMOS 1 um/0.13 (kept)             {OFF05}    {OFF10}    {SSW}
-   ======================================================  =========  =========  ==============
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 12 12 14 10
+
+      * - Step
+        - vcm 0.05
+        - vcm 1.0
+        - ss_cold, worst
+        - VDDA, uA
+      * - latch NMOS 3 um by 0.15 um, latch PMOS 2 um by 0.15 um
+        -
+        - 13.2 mV
+        - 720 ps
+        -
+      * - NMOS pair 6 um by 0.3 um
+        -
+        - 11.4 mV
+        -
+        -
+      * - PMOS pair 6 um by 0.25 um, fold mirrors 4 um by 0.4 um, latch
+          NMOS 4 um by 0.2 um
+        - 5.9 mV
+        - 9.2 mV
+        - 783 ps
+        -
+      * - NMOS tail 2 um (taken back)
+        -
+        - 9.2 mV
+        -
+        -
+      * - fold mirrors 3 um by 0.3 um, PMOS tail 4 um
+        - 7.1 mV
+        - 9.6 mV
+        - 692 ps
+        -
+      * - PMOS tail back at 3 um, latch PMOS 1 um by 0.13 um
+        - 6.6 mV
+        - 9.4 mV
+        - 711 ps
+        - 72.6
+      * - PMOS pair 4 um by 0.25 um, smaller cut gate, XNOR and output
+          inverters (kept)
+        - 7.1 mV
+        - not rerun
+        - 726 ps
+        - 67.8
+
+   The last column is the VDDA current of the channel bench at tt
+   (all-miss, 0.3 V, schematic without junction areas). The sizes for the
+   offset cost about 13 uA of VDDA current against the first sizes
+   (59.9 uA), mostly gate charge of the larger pairs and latch devices,
+   which 4.8 takes up.
+
+
+4.8 Search current over its target
+   The channel's search current at tt was 63.6 uA with the first sizes
+   (VDDA 59.9 uA), over the 60 uA target, and 76.7 uA with the sizes of
+   4.7 (VDDA 72.6 uA), over the 70 uA limit. A split of the VDDA charge of
+   one decision in the sense bench (tt, vcm 0.3, schematic, an ammeter in
+   series with each device on VDDA) gave 288 fC in all: 74 fC through the
+   PMOS tail (the pair's channel and common source, charged every
+   decision), 75 fC through the latch and its resets, 48 fC for the gates
+   of the two switches and their drivers, 37 fC for the clock buffer and
+   42 fC for the cut gate, the XNOR and the output inverters.
+
+   Attempt 1 took the PMOS pair from 6 um to 4 um (at 0.25 um) and the cut
+   gate, XNOR and output inverters to about two thirds, which gave
+   71.6 uA (VDDA 67.8 uA). Attempt 2 cut the amplifier's clock buffer to
+   two thirds (0.7 um and 1.4 um, then 1.0 um and 2.0 um), which gave
+   62.8 uA (VDDA 59.0 uA) and, against expectation, earlier decisions
+   (tt 260 to 355 ps, ss_cold 667 ps at worst, schematic). The saving of
+   about 36 fC a search is as large as the buffer's whole charge in the
+   split above, so part of it must be current through the resets and the
+   tails while the clock edge passes; it was not split further.
+   {SC_ATTEMPTS}
+
+5 Drawn sense core
+------------------
+
+5.1 Extracted core twice as slow as the schematic
+   The first drawing placed the devices in eight rows with Metal2 channels
+   between them. It extracted to 139 fF of wiring (LP and LN 11.6 fF each,
+   CLK 7.2 fF, TAIL 9 fF, against 1 to 2 fF in the schematic's estimates),
+   and clock_to_flag at tt rose from 276 to 322 ps on the schematic to 461
+   to 642 ps. The latch nodes ran through four channels to the output
+   inverters, the XNOR and the flag latch.
+
+5.2 Wrong decisions from the drawing's own offset
+   The same drawing decided a 50 mV input wrongly at ss_cold (vcm 1.0) and
+   ff_hot (vcm 0.05 and 1.0), always towards OUTP. FN coupled 1.67 fF into
+   ML and FP 1.28 fF into REFS, so a fold node's swing of about 0.5 V moved
+   an input by tens of mV, and LN coupled 0.80 fF into OUTP against 0.23 fF
+   from LP into OUTN. The second drawing carries only ML and REFS in the
+   input channel, each between VSS shields with mirrored lengths, moves the
+   fold mirrors beside the fold diodes, gives every track of a pair a
+   mirrored twin, and places LP and LN between two CLK tracks. The coupling
+   from the fold nodes into the inputs fell to 0.01 fF, and no 50 mV
+   decision was wrong at any corner. With no mismatch, the flip point of
+   the extracted core lies within 3 mV of the schematic's at tt.
+
+5.3 Search current of the drawn core
+   {DRAWN_SC}
+
+5.4 Well of the PMOS pair not extracted
+   The extraction holds no capacitance or diode for the n-well of the PMOS
+   pair on CSP (18 um2 of well, 26 um of edge), nor for the other wells.
+   The schematic counted 9 fF for it. Every extracted figure is without
+   it.
+
+6 Offset by device group
+------------------------
+
+The table below gives the offset sigma with mismatch left on one device
+group at a time (`make offset-shares SAMPLES=10 SHARE_VCM=0.05,1.0`, tt,
+schematic, on the sizes before the clock buffer was cut, whose devices are
+in "everything else"). Ten samples give each sigma a standard error of
+about 23 %, so the table ranks the groups and no more.
+
+============================  ==========  =========
+Group                         vcm 0.05 V  vcm 1.0 V
+============================  ==========  =========
+input pairs                   4.52 mV     4.26 mV
+fold mirrors                  4.16 mV     0.26 mV
+latch and keepers             2.16 mV     4.98 mV
+precharge switches            0.58 mV     1.14 mV
+everything else               0.86 mV     2.20 mV
+root-sum-square               6.60 mV     7.02 mV
+whole core                    6.83 mV     11.89 mV
+============================  ==========  =========
+
+At vcm 0.05 the groups add as root-sum-square. At vcm 1.0 the whole core is
+further above the root-sum-square than the sampling error explains, and the
+same held on every sizing step (for example 16.6 mV against 9.3 mV with the
+latch of 3 um by 0.15 um), while the input pairs and latch together gave
+their own root-sum-square (8.9 against 8.8 mV). The offset at 1.0 V
+therefore depends on the groups together, most likely through the latch's
+referral to the input, which sets in with the pair's current. It was not
+split further. The sigma that the row judges is the whole core's from 30
+samples.
+
+7 Corner crossings
+------------------
+
+`make crossings` ran the sense and array benches once at each crossing that
+the locked corners leave out, from the schematic with the sizes of the
+clock-buffer step of 4.8 (``signoff sim tests/crossings/lunsa_crossings.toml
+BENCH --corner C --schematic``). No 50 mV decision went the wrong way at
+any crossing, and every array figure stayed within its row. The table below
+gives the figures that missed a row or came near one.
+
+=============  =======================================================
+Crossing       Result
+=============  =======================================================
+ff_hot_1v08    every row met; clock_to_flag 350.6 ps at worst,
+               residual current 288.9 nA at worst
+ss_hot_1v08    every row met; clock_to_flag 563.5 ps (vcm 0.3); the
+               supply current 1 ns after resolution is -230.9 nA at
+               vcm 0.05 (current returned to VDDA, see 4.6); far-cell
+               miss 695.6 ps at 0.9 V
+ss_cold_bcs    clock_to_flag 682.9 ps at vcm 0.3 and the settling rows
+               at vcm 0.55 (ML 26.9 mV, REFS 11.7 mV) missed, as at
+               ss_cold
+ff_hot_wcs     every row met; residual current 332.9 nA at worst
+=============  =======================================================
+
+The misses at ss_cold_bcs are those of ss_cold (4.4 and 4.5) and are listed
+with them. No block stopped working at a crossing, so no row was added.
 
