@@ -12,10 +12,10 @@ import klayout.db as db
 # w and l in um as in the schematic; fingers counts all units of the device.
 SIZES = {
     # instance            w     l     fingers  units
-    "XMN_CK1":           (1.0,  0.13, 1,       1),
-    "XMP_CK1":           (2.0,  0.13, 2,       1),
-    "XMN_CK2":           (1.5,  0.13, 1,       1),
-    "XMP_CK2":           (3.0,  0.13, 2,       1),
+    "XMN_CK1":           (0.7,  0.13, 1,       1),
+    "XMP_CK1":           (1.4,  0.13, 2,       1),
+    "XMN_CK2":           (1.0,  0.13, 1,       1),
+    "XMP_CK2":           (2.0,  0.13, 2,       1),
     "XC_REFS":           (4.05, 4.05, 1,       1),
 
     "XAMP/XMN_TAIL":     (3.0,  0.13, 2,       1),
