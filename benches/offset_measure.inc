@@ -31,7 +31,9 @@ while trial < 9
       if $stop = 6.3n
         let slow = slow + 1
       end
-      tran 2p $stop
+      * A 10 ps step gave the same flip point as 2 ps on the three samples
+      * compared, at 40 % of the CPU time.
+      tran 10p $stop
       let vout = v(xdut.outp) - v(xdut.outn)
       let vlast = vout[length(vout) - 1]
       set decision = $&vlast
