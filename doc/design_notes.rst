@@ -335,7 +335,8 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    about 36 fC a search is as large as the buffer's whole charge in the
    split above, so part of it must be current through the resets and the
    tails while the clock edge passes; it was not split further.
-   {SC_ATTEMPTS}
+   Attempt 3 was the drawing itself (5.3). The search current stays open
+   on the extracted core.
 
 5 Drawn sense core
 ------------------
@@ -362,7 +363,22 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    the extracted core lies within 3 mV of the schematic's at tt.
 
 5.3 Search current of the drawn core
-   {DRAWN_SC}
+   On the extracted core the channel bench at tt reads 96.9 uA (VDDA
+   93.0 uA, VPRE 3.9 uA, REF below 0.02 uA), against 62.8 uA on the
+   schematic of the same sizes, which carries no junction areas. The
+   drawing adds about 113 fF switched once a search on VDDA: 182 fF of
+   wiring in all (LP and LN 10.2 fF, DP and DN 10 fF, TAIL 14.2 fF, CSP
+   10.8 fF, PTG 10.7 fF, DONEB 15.9 fF) and the devices' junctions. The
+   second and third drawings kept the rows and channels of the first, where
+   every terminal lands on a Metal2 track and 64 tracks take 27 of the
+   42 um of height. Moving the fold mirrors into the latch row cut DP, DN
+   and TAIL but pushed the clock buffer out, raised the current to
+   99.5 uA and slowed ss_cold at vcm 0.3 by 250 ps, and moving the DONEB
+   track saved 0.1 uA and cost 50 ps, so both were taken back. The area is
+   1150 um2 against the architecture's 600 um2. Meeting the row needs a
+   compact latch cell placed by coordinates with shared diffusion, the
+   clock buffer on the axis beside the tail and the cut gate beside the
+   PMOS tail, which is not drawn yet.
 
 5.4 Well of the PMOS pair not extracted
    The extraction holds no capacitance or diode for the n-well of the PMOS
