@@ -53,12 +53,10 @@ The table below lists the findings of the first review.
      - Serious
      - REF is sampled onto a cap_cmim at REFS, matched to the array's 25 fF
        on ML, so both inputs float. The PMOS common source floats in reset.
-     - Channel bench: ML less REFS before sclk and 100 ps after, both levels,
-       every corner. Sense bench row kickback (at most 20 mV at 50 mV).
-     - Sense bench: 13.5 mV at worst (ff_hot). Channel: at most 14.4 mV at the
-       decisions with the least margin, but up to 106 mV after large-margin
-       decisions (0.9 V match), which is the latch kicking back once decided.
-       Listed as open.
+     - Sense bench row kickback and channel row channel_kickback, both read
+       from just before the amplifier's own clock edge to resolution (R16).
+     - Sense bench: 9.9 mV at worst (extracted core). Channel: 164 to 186 mV
+       at every corner after decisions on large inputs (pending, R16).
    * - R4
      - At 0.05 V the fold mirrors carry the whole signal, and their mismatch
        referred to the input can exceed the limit.
@@ -67,8 +65,9 @@ The table below lists the findings of the first review.
        devices at L = 0.25 um.
      - Offset bench at all five common modes, 30 samples. A make target with
        mismatch on one device group at a time.
-     - offset_sigma met: 11.6 mV at worst (vcm 1.0), 6.2 mV at 0.3 V. The
-       per-group make target is not built yet (pending).
+     - offset_sigma met on the extracted core: 7.20 mV at worst (vcm 1.0),
+       4.77 mV at vcm 0.05. make offset-shares: fold mirrors 4.16 mV and
+       input pairs 4.52 mV at vcm 0.05 (ten samples, design notes 6).
    * - R5
      - An OR of the outputs cuts the PMOS path during metastability, before
        any decision exists.
@@ -85,8 +84,9 @@ The table below lists the findings of the first review.
      - The clock buffer and both switches' gate drivers sit in mlsa on VDDA.
      - Channel bench prints each part of the current. make clock-load-check
        adds 25 fF on the amplifier clock.
-     - search_current met: 67.9 uA (VDDA 64.5, VPRE 3.4, REF 0.004).
-       clock-load-check: 75.6 uA, 7.7 uA more, against 7.5 uA expected.
+     - search_current missed on the extracted core: 98.58 uA (pending);
+       62.75 uA on the schematic. make clock-load-check (schematic): 70.1 uA,
+       7.4 uA more, against 7.5 uA expected.
    * - R7
      - With the search device on the ML side, a change of precharge level
        shares charge from the stack middle nodes onto ML.
@@ -183,17 +183,19 @@ but S3 held for the plan as written.
        from VDDA through the pair into the held-low fold nodes.
      - Moderate
      - The common source floats in reset.
-     - make csp-hold-check (a 0.3 um holder): 53.4 uA in reset at 0.05 V and
-       42.5 uA at 0.3 V, against 39 nA without it. Row reset_current (at
-       most 400 nA in settled reset, every corner and common mode): 282.5 nA
-       at worst (ff_hot).
+     - make csp-hold-check (a 0.3 um holder on CLK, schematic): 63.9 uA in
+       reset at every common mode, since the holder now also fights the
+       device that parks CSP at ground. Row reset_current (at most 400 nA in
+       settled reset, every corner and common mode): 282.9 nA at worst
+       (ff_hot, extracted core).
    * - S5
      - The plan relied on the DRC deck alone for LU.b and the wide-line
        spacing, which the specification asks to measure separately.
      - Moderate
      - A klayout.db script of the project's own measures both rules on the
        finished mlsa layout, held to zero violations by a row.
-     - Not built yet: the layout is not drawn (pending).
+     - Rules command bench on the drawn mlsa: 0 LU.b violations and 0
+       wide-line spacing violations, held by two rows at zero.
 
 3 Review of the first-cut channel
 ---------------------------------
@@ -224,7 +226,11 @@ and a reading of the netlists. The table below lists its findings.
        bench, every corner and common mode), ml_precharge_settle and
        refs_sample_settle (channel bench, both levels, the robust REF
        included), clock_to_flag at ss_cold, vcm 0.55.
-     - {R11}
+     - Settling rows met at tt, ff_hot and fs_hot on ML, missed at ss_cold
+       (ML 125.0 mV in the channel, 32.9 mV in the sense bench at vcm
+       0.55) and sf_cold, and for REFS also at fs_hot (extracted core,
+       pending). No decision is wrong at any corner, and the 50 mV match at
+       ss_cold, vcm 0.55 resolves in 960.4 ps (547 ps on the schematic).
    * - R12
      - The fold nodes start at ground and take about 230 ps to reach the
        mirrors' threshold, so ss_cold takes 998 ps at vcm 0.3.
@@ -233,14 +239,19 @@ and a reading of the netlists. The table below lists its findings.
        from SCLK ahead of the amplifier clock, and a flag latch driven in
        one stage.
      - clock_to_flag at every corner and common mode.
-     - {R12}
+     - On the schematic only ss_cold at vcm 0.3 misses (666.7 ps). On the
+       extracted core ss_cold (1125.4 ps at worst), sf_cold (676.0 ps) and
+       fs_hot (666.0 ps) miss (pending).
    * - R13
      - The residual current is mostly displacement current of the floating
        CSP, which drifts by about 30 mV/ns after the cut.
      - Moderate
      - CSP parked to ground by a device on PTG once the tail is cut.
      - residual_current and its stretch row at every corner and common mode.
-     - {R13}
+     - Schematic: 333.1 nA at worst (ff_hot), 16 nA at tt. Extracted:
+       534.2 nA at ff_hot (missed, pending) and 178.6 nA at tt; at vcm 0.05
+       the current is negative (returned to VDDA), so something still
+       settles 1 ns after resolution.
    * - R14
      - The offset meets its row with 3 % margin, before the drawn core's
        share.
@@ -249,7 +260,9 @@ and a reading of the netlists. The table below lists its findings.
        0.25 to 0.3 um length, latch NMOS 4 um by 0.2 um.
      - offset_sigma on the extracted core. make offset-shares, recorded in
        the design notes.
-     - {R14}
+     - offset_sigma on the extracted core: 2.97 to 7.20 mV over the five
+       common modes, within the 9.5 mV budget. Shares in the design notes
+       (section 6).
    * - R15
      - The search current meets its row with 3 % margin, before the drawn
        core's wiring.
@@ -258,7 +271,9 @@ and a reading of the netlists. The table below lists its findings.
        kept at their first sizes while the pairs grew.
      - search_current on the extracted core (at most 60 uA on the schematic
        as the target).
-     - {R15}
+     - 62.75 uA on the schematic, over the 60 uA target. 98.58 uA on the
+       extracted core, over the 70 uA limit (pending): the drawing switches
+       about 113 fF more on VDDA every search.
    * - R16
      - The kick figures were read after resolution in the channel and before
        the amplifier's own clock edge in the sense bench.
@@ -267,7 +282,9 @@ and a reading of the netlists. The table below lists its findings.
        before the amplifier's own clock edge (xdut.clk) to the first output
        crossing.
      - Rows kickback (sense bench) and channel_kickback (channel bench).
-     - {R16}
+     - kickback met (9.9 mV at worst). channel_kickback missed at every
+       corner (164 to 186 mV, after decisions on 150 to 520 mV inputs;
+       pending). No flag was wrong.
    * - R17
      - With sdly 2 or 3 the next key reaches the search lines while SLEN is
        still high and can turn a match into a miss.
@@ -277,7 +294,10 @@ and a reading of the netlists. The table below lists its findings.
      - Channel cases at sdly 1 and 3 in which a match is followed by an
        all-miss key launched 50 ps after key_request rises. make
        key-hold-check (drivers without the hold).
-     - {R17}
+     - keys_typical, keys_corners and key_timing: 0 at every corner on the
+       extracted core, both matches followed by an early all-miss key
+       included. make key-hold-check (on the sizes before the offset
+       work): 2 wrong flags at each level without the hold.
    * - R18
      - Only six nets of the sense core carried wire loads, and the PMOS
        pair's n-well on CSP carried none.
@@ -286,4 +306,6 @@ and a reading of the netlists. The table below lists its findings.
        CSP 9 fF for its well. The drawn cells' schematics lose them, since
        the extraction replaces them.
      - Every row on mlsa simulates the extracted core.
-     - {R18}
+     - The drawn cells carry no estimated loads. The extraction holds 182 fF
+       of wiring but no well capacitance, so the CSP well is missing from
+       every extracted figure.

@@ -33,10 +33,11 @@ extracted netlist.
 
 The cut gate asserts DONE once exactly one latch output is high and the other low (an XNOR of
 the outputs against the latch nodes), so a latch near its flip point never reads as done. DONE
-turns the PMOS tail off and turns on a keeper on the side already decided low. At tt the sense
-core draws 108 to 124 nA from VDDA 1 ns after resolution over the five common modes; with the
-cut gate defeated on a copy (`make cut-defeated`) it draws 2.6, 19.2, 72.1, 144.1 and 211.2 uA
-at 1.0, 0.8, 0.55, 0.3 and 0.05 V (sense bench, schematic).
+turns the PMOS tail off and turns on a keeper on the side already decided low. At tt the extracted
+core draws 78 to 179 nA from VDDA 1 ns after resolution over the five common modes (sense bench).
+With the cut gate defeated on a copy (`make cut-defeated`, schematic) the same core draws 61.0,
+58.7, 50.7, 15.1 and 1.4 uA at vcm 0.05, 0.3, 0.55, 0.8 and 1.0 V, against -77 to 16 nA with the
+cut in place on the same schematic, and the channel's search current rises from 71.6 to 92.1 uA.
 
 The search interface is timed by the sequencer. The search-line drivers take KEY and MASK
 while slen is low and hold them from its rise at 1.0 ns to the end of the search, so the next
@@ -64,23 +65,33 @@ drives the bit lines inside lunsa.
 ## 2 Results
 
 The table below gives the figures of the specification's rows from the sign-off run
-(`signoff run signoff/lunsa.toml`, run in `make test` on a clean clone, 16.6 minutes on 8 cores). Every figure is from the
-schematic: the sense core is not drawn yet, so no figure is from an extracted layout.
+(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, {CI_MIN} minutes on 8 cores).
+Every row on mlsa simulates the extracted sense core (capacitance only, from `make gds`) with the
+schematic array. The schematic column comes from `signoff sim signoff/lunsa.toml BENCH --corner C
+--schematic` runs of the same sizes, whose schematics carry no wire loads and no junction areas.
+The drawn core measures 27.40 um by 41.99 um (1150 um2, against 600 um2 in the architecture's
+budget) and carries 182 fF of extracted wiring.
 
-| Row | Limit | Typical | Worst over corners | Status |
-|---|---|---|---|---|
-| keys_typical, wrong flags | 0 | 0 (both levels) | | met |
-| keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | met |
-| clock_to_flag, 50 mV | 600 ps | 538.3 ps (vcm 0.3) | wrong decision (ss_cold, vcm 0.55); 998.4 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
-| offset_sigma, 30 samples | 12 mV | 11.6 mV (vcm 1.0) | | met |
-| residual_current, 1 ns after resolution | 400 nA | 123.7 nA (vcm 0.05) | 401.8 nA (ff_hot, vcm 0.05) | missed at ff_hot |
-| search_current, all-miss, 0.3 V | 70 uA | 67.9 uA | | met |
-| sequencer_bench, failures | 0 | 0 | | met |
-| sequencer_reset, unknown outputs | 0 | 0 | | met |
-| model_delay_agreement | 15 % | | | not built |
-| flow slack and violations | 0 | | | not built |
+| Row | Limit | Extracted, typical | Extracted, worst over corners | Schematic, worst | Status |
+|---|---|---|---|---|---|
+| keys_typical, wrong flags | 0 | 0 (both levels) | | | met |
+| keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | | met |
+| clock_to_flag, 50 mV | 600 ps | 510.2 ps (vcm 0.3) | 1125.4 ps (ss_cold, vcm 0.3) | 666.7 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
+| offset_sigma, 30 samples | 12 mV | 7.20 mV (vcm 1.0) | | {SCH_OFF} | met |
+| residual_current, 1 ns after resolution | 400 nA | 178.6 nA (vcm 0.55) | 534.2 nA (ff_hot, vcm 0.8) | 333.1 nA (ff_hot, vcm 1.0) | missed at ff_hot |
+| search_current, all-miss, 0.3 V | 70 uA | 98.58 uA | | 62.75 uA | missed |
+| sequencer_bench, failures | 0 | 0 | | | met |
+| sequencer_reset, unknown outputs | 0 | 0 | | | met |
+| model_delay_agreement | 15 % | | | | not built |
+| flow slack and violations | 0 | | | | not built |
 
-What is not met or not built stands in `signoff/pending`, which `make test` prints.
+The project's own rows add the settling of ML and REFS at the end of precharge (missed at
+ss_cold and sf_cold, and for REFS also at fs_hot, on the extracted core), the kick in the sense
+bench (met, 9.9 mV at worst) and in the channel (missed, 186 mV at worst after large-input
+decisions), the cut after the decision (met), key timing (met) and the layout rules LU.b and
+wide-line spacing (0 violations). In `signoff run signoff/mlsa.toml` the drawn core passes DRC
+and LVS, and its planted fault (one unit of the NMOS pair gated from the other input) is caught
+by LVS. What is not met or not built stands in `signoff/pending`, which `make test` prints.
 
 ## 3 Use
 
