@@ -9,7 +9,9 @@
 set num_threads=1
 save v(vdda) v(sclk) v(pre) v(vpre) v(ref) v(match) v(matchb) v(ml) v(xdut.refs)
 + v(xdut.clk) v(xdut.outp) v(xdut.outn) v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
-tran 2p 35n
+* A 5 ps step moved the delay by 0.3 ps and the kick by 0.04 mV against
+* 2 ps, at a third of the CPU time.
+tran 5p 35n
 
 let vh = vdd_c / 2
 let vin = v(ml) - v(xdut.refs)
