@@ -37,7 +37,7 @@ turns the PMOS tail off and turns on a keeper on the side already decided low. A
 core draws 78 to 179 nA from VDDA 1 ns after resolution over the five common modes (sense bench).
 With the cut gate defeated on a copy (`make cut-defeated`, schematic) the same core draws 61.0,
 58.7, 50.7, 15.1 and 1.4 uA at vcm 0.05, 0.3, 0.55, 0.8 and 1.0 V, against -77 to 16 nA with the
-cut in place on the same schematic, and the channel's search current rises from 71.6 to 92.1 uA.
+cut in place on the same schematic, and the channel's search current rises from 62.75 to 90.3 uA.
 
 The search interface is timed by the sequencer. The search-line drivers take KEY and MASK
 while slen is low and hold them from its rise at 1.0 ns to the end of the search, so the next
@@ -77,7 +77,7 @@ budget) and carries 182 fF of extracted wiring.
 | keys_typical, wrong flags | 0 | 0 (both levels) | | | met |
 | keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | | met |
 | clock_to_flag, 50 mV | 600 ps | 510.2 ps (vcm 0.3) | 1125.4 ps (ss_cold, vcm 0.3) | 666.7 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
-| offset_sigma, 30 samples | 12 mV | 7.20 mV (vcm 1.0) | | {SCH_OFF} | met |
+| offset_sigma, 30 samples | 12 mV | 7.20 mV (vcm 1.0) | | 9.34 mV (vcm 1.0) | met |
 | residual_current, 1 ns after resolution | 400 nA | 178.6 nA (vcm 0.55) | 534.2 nA (ff_hot, vcm 0.8) | 333.1 nA (ff_hot, vcm 1.0) | missed at ff_hot |
 | search_current, all-miss, 0.3 V | 70 uA | 98.58 uA | | 62.75 uA | missed |
 | sequencer_bench, failures | 0 | 0 | | | met |
