@@ -206,10 +206,12 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sizes of the pairs and latch.
 
    The devices then grew for the offset (4.7), and vcm 0.3 at ss_cold went
-   back over the limit: 726 ps at vcm 0.3 with the sizes kept (``signoff sim
-   signoff/lunsa.toml sense --corner ss_cold --schematic``). The larger fold mirrors load the fold
-   nodes, which the PMOS pair alone charges at 0.3 V when cold. The row
-   stays open there with this figure.
+   back over the limit: 726 ps at vcm 0.3, and 666.7 ps after the clock
+   buffer was cut (4.8), on the schematic (``signoff sim signoff/lunsa.toml
+   sense --corner ss_cold --schematic``). The larger fold mirrors load the
+   fold nodes, which the PMOS pair alone charges at 0.3 V when cold. On the
+   extracted core the same decision takes 1125 ps, and sf_cold and fs_hot
+   miss as well (5.1). The row stays open.
 
 4.6 ff_hot residual current over the limit
    One nanosecond after resolution the first cut drew 381 to 401.8 nA at
@@ -223,7 +225,12 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    With the larger devices of 4.7 the leakage at ff_hot rose again, to
    375.7 to 387.7 nA with a 4 um PMOS tail and a 2 um latch PMOS. The tail
    is back at 3 um and the latch PMOS at 1 um (its offset share is small),
-   which gave 270.8 to 378.2 nA at ff_hot (schematic).
+   which gave 270.8 to 378.2 nA at ff_hot, and 233.7 to 333.1 nA once the
+   clock buffer was cut (schematic). The extracted core draws 273 to
+   534 nA at ff_hot and misses the row at vcm 0.3 to 1.0. It also draws
+   127 to 179 nA at tt, against 16 nA on the schematic, so nodes still
+   settle through the drawing's coupling 1 ns after resolution. The row
+   stays open.
 
    At vcm 0.05 the figure is negative with these sizes (-85 nA at tt,
    -175 nA at ss_cold): 1 ns after resolution the core returns current to
@@ -231,8 +238,7 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    through the latch PMOS on the high side, whose drain sat 0.46 mV above
    VDDA while DP, DN and the low latch node recovered from a few mV below
    ground. The source that lifts the high latch node was not found, so the
-   stretch row of 100 nA stays open and its figure is read by magnitude in
-   the pending list.
+   stretch row of 100 nA stays unmet.
 
    Parking the fold nodes with the tail (the fold resets driven by PTG in
    place of the inverted clock) was tried and taken back. The fold nodes
@@ -307,12 +313,20 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
         - not rerun
         - 726 ps
         - 67.8
+      * - clock buffer cut to two thirds (kept, 4.8)
+        - 7.3 mV
+        - 9.3 mV
+        - 667 ps
+        - 59.0
 
    The last column is the VDDA current of the channel bench at tt
    (all-miss, 0.3 V, schematic without junction areas). The sizes for the
    offset cost about 13 uA of VDDA current against the first sizes
    (59.9 uA), mostly gate charge of the larger pairs and latch devices,
-   which 4.8 takes up.
+   which 4.8 takes up. With the sizes kept, the schematic gives 7.3, 4.5,
+   6.1, 6.5 and 9.3 mV at vcm 0.05 to 1.0, and the extracted core 4.8,
+   3.0, 4.8, 5.6 and 7.2 mV (sign-off run). The two draw different
+   samples, since the extracted netlist orders its devices differently.
 
 
 4.8 Search current over its target
