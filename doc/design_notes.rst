@@ -325,8 +325,9 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    (59.9 uA), mostly gate charge of the larger pairs and latch devices,
    which 4.8 takes up. With the sizes kept, the schematic gives 7.3, 4.5,
    6.1, 6.5 and 9.3 mV at vcm 0.05 to 1.0, and the extracted core 4.8,
-   3.0, 4.8, 5.6 and 7.2 mV (sign-off run). The two draw different
-   samples, since the extracted netlist orders its devices differently.
+   3.0, 4.8, 5.6 and 7.2 mV (sign-off run). The two netlists need
+   not draw the same samples, so the difference is within the sampling
+   error and is not a gain from the drawing.
 
 
 4.8 Search current over its target
