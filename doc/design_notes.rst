@@ -210,7 +210,7 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    buffer was cut (4.8), on the schematic (``signoff sim signoff/lunsa.toml
    sense --corner ss_cold --schematic``). The larger fold mirrors load the
    fold nodes, which the PMOS pair alone charges at 0.3 V when cold. On the
-   extracted core the same decision takes 1125 ps, and sf_cold and fs_hot
+   extracted core the same decision takes 1154 ps, and sf_cold and fs_hot
    miss as well (5.1). The row stays open.
 
 4.6 ff_hot residual current over the limit
@@ -226,8 +226,8 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    375.7 to 387.7 nA with a 4 um PMOS tail and a 2 um latch PMOS. The tail
    is back at 3 um and the latch PMOS at 1 um (its offset share is small),
    which gave 270.8 to 378.2 nA at ff_hot, and 233.7 to 333.1 nA once the
-   clock buffer was cut (schematic). The extracted core draws 273 to
-   534 nA at ff_hot and misses the row at vcm 0.3 to 1.0. It also draws
+   clock buffer was cut (schematic). The extracted core draws 263 to
+   522 nA at ff_hot and misses the row at vcm 0.3 to 1.0. It also draws
    127 to 179 nA at tt, against 16 nA on the schematic, so nodes still
    settle through the drawing's coupling 1 ns after resolution. The row
    stays open.
@@ -324,8 +324,8 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    offset cost about 13 uA of VDDA current against the first sizes
    (59.9 uA), mostly gate charge of the larger pairs and latch devices,
    which 4.8 takes up. With the sizes kept, the schematic gives 7.3, 4.5,
-   6.1, 6.5 and 9.3 mV at vcm 0.05 to 1.0, and the extracted core 4.8,
-   3.0, 4.8, 5.6 and 7.2 mV (sign-off run). The two netlists need
+   6.1, 6.5 and 9.3 mV at vcm 0.05 to 1.0, and the extracted core 8.1,
+   5.0, 5.5, 6.3 and 8.2 mV (sign-off run). The two netlists need
    not draw the same samples, so the difference is within the sampling
    error and is not a gain from the drawing.
 

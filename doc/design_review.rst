@@ -55,7 +55,7 @@ The table below lists the findings of the first review.
        on ML, so both inputs float. The PMOS common source floats in reset.
      - Sense bench row kickback and channel row channel_kickback, both read
        from just before the amplifier's own clock edge to resolution (R16).
-     - Sense bench: 9.9 mV at worst (extracted core). Channel: 164 to 186 mV
+     - Sense bench: 10.2 mV at worst (extracted core). Channel: 168 to 203 mV
        at every corner after decisions on large inputs (pending, R16).
    * - R4
      - At 0.05 V the fold mirrors carry the whole signal, and their mismatch
@@ -65,8 +65,8 @@ The table below lists the findings of the first review.
        devices at L = 0.25 um.
      - Offset bench at all five common modes, 30 samples. A make target with
        mismatch on one device group at a time.
-     - offset_sigma met on the extracted core: 7.20 mV at worst (vcm 1.0),
-       4.77 mV at vcm 0.05. make offset-shares: fold mirrors 4.16 mV and
+     - offset_sigma met on the extracted core: 8.24 mV at worst (vcm 1.0),
+       8.14 mV at vcm 0.05. make offset-shares: fold mirrors 4.16 mV and
        input pairs 4.52 mV at vcm 0.05 (ten samples, design notes 6).
    * - R5
      - An OR of the outputs cuts the PMOS path during metastability, before
@@ -84,7 +84,7 @@ The table below lists the findings of the first review.
      - The clock buffer and both switches' gate drivers sit in mlsa on VDDA.
      - Channel bench prints each part of the current. make clock-load-check
        adds 25 fF on the amplifier clock.
-     - search_current missed on the extracted core: 98.58 uA (pending);
+     - search_current missed on the extracted core: 96.90 uA (pending);
        62.75 uA on the schematic. make clock-load-check (schematic): 70.1 uA,
        7.4 uA more, against 7.5 uA expected.
    * - R7
@@ -115,9 +115,10 @@ The table below lists the findings of the first review.
      - Moderate
      - Kit buffers only on pre, slen and sclk. A CPU budget for each run.
      - Wall time of CI and CPU time of each bench.
-     - Channel 3.2 CPU-minutes a run (budget 5), sense 13 s (30 s),
-       offset sample 21 s (18 s, over). CI on a clean clone took 16.6
-       minutes on 8 cores, 12.5 of them in the sign-off rows.
+     - Channel 8.0 CPU-minutes a run (budget 5, over: thirteen searches a
+       level with the extracted core), sense 12 s (30 s), offset sample
+       13 s (18 s). CI on a clean clone took 21.8 minutes on 8 cores, 15.1
+       of them in the sign-off rows of the channel and 5.7 in its faults.
 
 2 Second review
 ---------------
@@ -186,7 +187,7 @@ but S3 held for the plan as written.
      - make csp-hold-check (a 0.3 um holder on CLK, schematic): 63.9 uA in
        reset at every common mode, since the holder now also fights the
        device that parks CSP at ground. Row reset_current (at most 400 nA in
-       settled reset, every corner and common mode): 282.9 nA at worst
+       settled reset, every corner and common mode): 267.9 nA at worst
        (ff_hot, extracted core).
    * - S5
      - The plan relied on the DRC deck alone for LU.b and the wide-line
@@ -227,10 +228,10 @@ and a reading of the netlists. The table below lists its findings.
        refs_sample_settle (channel bench, both levels, the robust REF
        included), clock_to_flag at ss_cold, vcm 0.55.
      - Settling rows met at tt, ff_hot and fs_hot on ML, missed at ss_cold
-       (ML 125.0 mV in the channel, 32.9 mV in the sense bench at vcm
+       (ML 125.9 mV in the channel, 32.9 mV in the sense bench at vcm
        0.55) and sf_cold, and for REFS also at fs_hot (extracted core,
        pending). No decision is wrong at any corner, and the 50 mV match at
-       ss_cold, vcm 0.55 resolves in 960.4 ps (547 ps on the schematic).
+       ss_cold, vcm 0.55 resolves in 991.6 ps (547 ps on the schematic).
    * - R12
      - The fold nodes start at ground and take about 230 ps to reach the
        mirrors' threshold, so ss_cold takes 998 ps at vcm 0.3.
@@ -240,8 +241,8 @@ and a reading of the netlists. The table below lists its findings.
        one stage.
      - clock_to_flag at every corner and common mode.
      - On the schematic only ss_cold at vcm 0.3 misses (666.7 ps). On the
-       extracted core ss_cold (1125.4 ps at worst), sf_cold (676.0 ps) and
-       fs_hot (666.0 ps) miss (pending).
+       extracted core ss_cold (1154.4 ps at worst), sf_cold (692.8 ps) and
+       fs_hot (675.2 ps) miss (pending).
    * - R13
      - The residual current is mostly displacement current of the floating
        CSP, which drifts by about 30 mV/ns after the cut.
@@ -249,7 +250,7 @@ and a reading of the netlists. The table below lists its findings.
      - CSP parked to ground by a device on PTG once the tail is cut.
      - residual_current and its stretch row at every corner and common mode.
      - Schematic: 333.1 nA at worst (ff_hot), 16 nA at tt. Extracted:
-       534.2 nA at ff_hot (missed, pending) and 178.6 nA at tt; at vcm 0.05
+       522.2 nA at ff_hot (missed, pending) and 178.3 nA at tt; at vcm 0.05
        the current is negative (returned to VDDA), so something still
        settles 1 ns after resolution.
    * - R14
@@ -260,7 +261,7 @@ and a reading of the netlists. The table below lists its findings.
        0.25 to 0.3 um length, latch NMOS 4 um by 0.2 um.
      - offset_sigma on the extracted core. make offset-shares, recorded in
        the design notes.
-     - offset_sigma on the extracted core: 2.97 to 7.20 mV over the five
+     - offset_sigma on the extracted core: 5.05 to 8.24 mV over the five
        common modes, within the 9.5 mV budget. Shares in the design notes
        (section 6).
    * - R15
@@ -271,7 +272,7 @@ and a reading of the netlists. The table below lists its findings.
        kept at their first sizes while the pairs grew.
      - search_current on the extracted core (at most 60 uA on the schematic
        as the target).
-     - 62.75 uA on the schematic, over the 60 uA target. 98.58 uA on the
+     - 62.75 uA on the schematic, over the 60 uA target. 96.90 uA on the
        extracted core, over the 70 uA limit (pending): the drawing switches
        about 113 fF more on VDDA every search.
    * - R16
@@ -282,8 +283,8 @@ and a reading of the netlists. The table below lists its findings.
        before the amplifier's own clock edge (xdut.clk) to the first output
        crossing.
      - Rows kickback (sense bench) and channel_kickback (channel bench).
-     - kickback met (9.9 mV at worst). channel_kickback missed at every
-       corner (164 to 186 mV, after decisions on 150 to 520 mV inputs;
+     - kickback met (10.2 mV at worst). channel_kickback missed at every
+       corner (168 to 203 mV, after decisions on 150 to 520 mV inputs;
        pending). No flag was wrong.
    * - R17
      - With sdly 2 or 3 the next key reaches the search lines while SLEN is

@@ -34,7 +34,8 @@ extracted netlist.
 The cut gate asserts DONE once exactly one latch output is high and the other low (an XNOR of
 the outputs against the latch nodes), so a latch near its flip point never reads as done. DONE
 turns the PMOS tail off and turns on a keeper on the side already decided low. At tt the extracted
-core draws 78 to 179 nA from VDDA 1 ns after resolution over the five common modes (sense bench).
+core draws 127 to 178 nA from VDDA 1 ns after resolution at vcm 0.3 to 1.0, and returns 76 nA to VDDA at
+vcm 0.05 (sense bench).
 With the cut gate defeated on a copy (`make cut-defeated`, schematic) the same core draws 61.0,
 58.7, 50.7, 15.1 and 1.4 uA at vcm 0.05, 0.3, 0.55, 0.8 and 1.0 V, against -77 to 16 nA with the
 cut in place on the same schematic, and the channel's search current rises from 62.75 to 90.3 uA.
@@ -65,7 +66,7 @@ drives the bit lines inside lunsa.
 ## 2 Results
 
 The table below gives the figures of the specification's rows from the sign-off run
-(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, {CI_MIN} minutes on 8 cores).
+(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, 21.8 minutes on 8 cores).
 Every row on mlsa simulates the extracted sense core (capacitance only, from `make gds`) with the
 schematic array. The schematic column comes from `signoff sim signoff/lunsa.toml BENCH --corner C
 --schematic` runs of the same sizes, whose schematics carry no wire loads and no junction areas.
@@ -76,10 +77,10 @@ budget) and carries 182 fF of extracted wiring.
 |---|---|---|---|---|---|
 | keys_typical, wrong flags | 0 | 0 (both levels) | | | met |
 | keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | | met |
-| clock_to_flag, 50 mV | 600 ps | 510.2 ps (vcm 0.3) | 1125.4 ps (ss_cold, vcm 0.3) | 666.7 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
-| offset_sigma, 30 samples | 12 mV | 7.20 mV (vcm 1.0) | | 9.34 mV (vcm 1.0) | met |
-| residual_current, 1 ns after resolution | 400 nA | 178.6 nA (vcm 0.55) | 534.2 nA (ff_hot, vcm 0.8) | 333.1 nA (ff_hot, vcm 1.0) | missed at ff_hot |
-| search_current, all-miss, 0.3 V | 70 uA | 98.58 uA | | 62.75 uA | missed |
+| clock_to_flag, 50 mV | 600 ps | 521.2 ps (vcm 0.55) | 1154.4 ps (ss_cold, vcm 0.3) | 666.7 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
+| offset_sigma, 30 samples | 12 mV | 8.24 mV (vcm 1.0) | | 9.34 mV (vcm 1.0) | met |
+| residual_current, 1 ns after resolution | 400 nA | 178.3 nA (vcm 0.55) | 522.2 nA (ff_hot, vcm 0.8) | 333.1 nA (ff_hot, vcm 1.0) | missed at ff_hot |
+| search_current, all-miss, 0.3 V | 70 uA | 96.90 uA (VDDA 93.03, VPRE 3.88, REF -0.01) | | 62.75 uA (VDDA 59.04, VPRE 3.70, REF 0.01) | missed |
 | sequencer_bench, failures | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | | met |
 | model_delay_agreement | 15 % | | | | not built |
@@ -87,7 +88,7 @@ budget) and carries 182 fF of extracted wiring.
 
 The project's own rows add the settling of ML and REFS at the end of precharge (missed at
 ss_cold and sf_cold, and for REFS also at fs_hot, on the extracted core), the kick in the sense
-bench (met, 9.9 mV at worst) and in the channel (missed, 186 mV at worst after large-input
+bench (met, 10.2 mV at worst) and in the channel (missed, 203 mV at worst after large-input
 decisions), the cut after the decision (met), key timing (met) and the layout rules LU.b and
 wide-line spacing (0 violations). In `signoff run signoff/mlsa.toml` the drawn core passes DRC
 and LVS, and its planted fault (one unit of the NMOS pair gated from the other input) is caught
