@@ -228,9 +228,19 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    which gave 270.8 to 378.2 nA at ff_hot, and 233.7 to 333.1 nA once the
    clock buffer was cut (schematic). The extracted core draws 263 to
    522 nA at ff_hot and misses the row at vcm 0.3 to 1.0. It also draws
-   127 to 179 nA at tt, against 16 nA on the schematic, so nodes still
-   settle through the drawing's coupling 1 ns after resolution. The row
-   stays open.
+   127 to 179 nA at tt, against 16 nA on the schematic. A run of the
+   extracted core at tt, vcm 1.0, that printed every node 1 ns after
+   resolution found one node still moving fast: the middle of the XNOR's
+   pull-up stack that ends at DONEB (XU2 for this decision), at 0.51 V and
+   falling by 52 mV/ns. Its lower device has its gate at ground, so the
+   node decays towards the PMOS threshold in subthreshold, and in the
+   drawing it carries 1.5 fF of wiring and two drain junctions to VDDA,
+   which gives about 100 nA. The schematic carries neither. Each decision
+   leaves one of the two stack nodes in this state. A small NMOS from each
+   stack node to ground, gated by the input whose device above it is then
+   off (OUTP for XU1, LP for XU2), would settle it at once; it is not built,
+   since it loads OUTP and LP alone and the drawing would have to follow.
+   The row stays open.
 
    At vcm 0.05 the figure is negative with these sizes (-85 nA at tt,
    -175 nA at ss_cold): 1 ns after resolution the core returns current to
