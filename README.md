@@ -126,3 +126,8 @@ The targets below run outside CI and fail only when a figure is missing.
 |---|---|---|
 | `make offset-shares` | the offset bench at tt, 30 samples (`SAMPLES`) at vcm 0.05 and 1.0 V (`SHARE_VCM`), on schematic copies of the sense core with mismatch left on one device group at a time | offset sigma of each group, their root-sum-square and the whole core's |
 | `make crossings` | the sense and array benches once at each crossing that the corners leave out: ff and ss at 1.08 V and 125 C, ss at -40 C with bcs passives, ff at 125 C with wcs passives | the main figures of both benches at each crossing |
+
+The design notes (`doc/design_notes.rst`) keep each design failure with its cause, fix and the
+attempts at every open row; the review table (`doc/design_review.rst`) names each review
+finding with the run that covers it. `doc/mlsa_layout.png` shows the drawn core, rendered from
+`build/gds/mlsa.gds` by `layout/plot_layout.py` (`make layout-png`).
