@@ -118,7 +118,7 @@ The table below lists the findings of the first review.
      - Channel 8.0 CPU-minutes a run (budget 5, over: thirteen searches a
        level with the extracted core), sense 12 s (30 s), offset sample
        13 s (18 s). CI on a clean clone took 21.8 minutes on 8 cores, 15.1
-       of them in the sign-off rows of the channel and 5.7 in its faults.
+       of them in the rows of signoff/lunsa.toml and 5.7 in its faults.
 
 2 Second review
 ---------------
