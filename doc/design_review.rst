@@ -115,10 +115,10 @@ The table below lists the findings of the first review.
      - Moderate
      - Kit buffers only on pre, slen and sclk. A CPU budget for each run.
      - Wall time of CI and CPU time of each bench.
-     - Channel 8.0 CPU-minutes a run (budget 5, over: thirteen searches a
-       level with the extracted core), sense 12 s (30 s), offset sample
-       13 s (18 s). CI on a clean clone took 21.8 minutes on 8 cores, 15.1
-       of them in the rows of signoff/lunsa.toml and 5.7 in its faults.
+     - Channel 6.1 CPU-minutes a run (budget 5, over: thirteen searches a
+       level with the extracted core), sense 11 s (30 s), offset sample
+       13 s (18 s). CI on a clean clone took 18.6 minutes on 8 cores, 12.4
+       of them in the rows of signoff/lunsa.toml and 5.2 in its faults.
 
 2 Second review
 ---------------

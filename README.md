@@ -66,7 +66,7 @@ drives the bit lines inside lunsa.
 ## 2 Results
 
 The table below gives the figures of the specification's rows from the sign-off run
-(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, 21.8 minutes on 8 cores).
+(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, 18.6 minutes on 8 cores).
 Every row on mlsa simulates the extracted sense core (capacitance only, from `make gds`) with the
 schematic array. The schematic column comes from `signoff sim signoff/lunsa.toml BENCH --corner C
 --schematic` runs of the same sizes, whose schematics carry no wire loads and no junction areas.
