@@ -84,6 +84,15 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    103 ps. Both now read the change from just before the amplifier's own
    clock edge (xdut.clk) to the first output crossing.
 
+1.12 Experiments failed once the core was drawn
+   Each experiment copies the tree, applies its patch and builds it. Once
+   `make all` drew the core, a patch that rewires the sense core (the cut
+   gate tied off) broke the layout script's track lists, and the copy
+   failed before its bench ran. The experiments now build only the
+   sequencer and the stimulus, and simulate the core as its schematic
+   (``--schematic``), which is what their patches change. The patches were
+   regenerated against the resized core.
+
 2 Sequencer
 -----------
 
