@@ -21,10 +21,10 @@ XMP_DRV3 PREB PREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * ---------------------------------------------------------------------------
 * Switch
 * ---------------------------------------------------------------------------
-XMN_SW   ML   PREN VPRE VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.3 V level
+XMN_SW   ML   PREN VPRE VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2 $ carries the 0.3 V level
 * The PMOS sits in its own n-well tied to VPRE. With the well on VDD its
 * body effect left both devices off at 0.5 to 0.6 V when slow and cold.
-XMP_SW   ML   PREB VPRE VPRE sg13_lv_pmos w=4.0u l=0.13u  $ carries the 0.9 V and mid-rail levels
+XMP_SW   ML   PREB VPRE VPRE sg13_lv_pmos w=4.0u l=0.13u ng=4 $ carries the 0.9 V and mid-rail levels
 
 * Wire loads come from the extraction of the drawn layout.
 

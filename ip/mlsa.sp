@@ -26,9 +26,9 @@ XC_REFS  REFS VSS cap_cmim w=4.05u l=4.05u
 * Clock buffer
 * ---------------------------------------------------------------------------
 XMN_CK1  SCLKB SCLK  VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMP_CK1  SCLKB SCLK  VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u
+XMP_CK1  SCLKB SCLK  VDDA VDDA sg13_lv_pmos w=1.4u l=0.13u ng=2
 XMN_CK2  CLK   SCLKB VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u  $ at 1.5 um the buffer drew 9 uA more a search
-XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u
+XMP_CK2  CLK   SCLKB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
 * Amplifier and flag latch

@@ -20,8 +20,8 @@ XMP_DRV2 SLP  SLN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * ---------------------------------------------------------------------------
 * Same devices as the precharge switch, so both inputs take the same
 * injection as they are released.
-XMN_SW   REFS SLN  REF VSS  sg13_lv_nmos w=2.0u l=0.13u  $ carries the 0.15 V level
-XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u  $ own n-well on REF, as in ml_precharge
+XMN_SW   REFS SLN  REF VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2 $ carries the 0.15 V level
+XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u ng=4 $ own n-well on REF, as in ml_precharge
 
 * Wire loads come from the extraction of the drawn layout.
 

@@ -9,9 +9,9 @@
 * ---------------------------------------------------------------------------
 * NMOS input stage
 * ---------------------------------------------------------------------------
-XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=3.0u l=0.13u  $ wide: little headroom lost at mid-rail
-XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u   $ 1.8 um2, clear of the short-channel Vt roll-off
-XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u
+XMN_TAIL TAIL CLK  VSS  VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ wide: little headroom lost at mid-rail
+XMN_INP  DP   INP  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u ng=4 $ 1.8 um2, clear of the short-channel Vt roll-off
+XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u ng=4
 
 * ---------------------------------------------------------------------------
 * PMOS input stage and fold
@@ -19,24 +19,24 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u
 * The pair sits in its own n-well tied to CSP, which removes the body effect
 * at mid-rail. CSP is left floating in reset, because holding it at VDDA
 * opens a path through the pair into the held-low fold nodes.
-XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u   $ small gate: the cut gate drives it
-XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u
-XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u   $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
+XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u ng=2 $ small gate: the cut gate drives it
+XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4
+XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4 $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
 
 XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
 XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
-XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u   $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
-XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u
+XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u ng=2 $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
+XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u ng=2
 
 XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
 * Latch and reset
 * ---------------------------------------------------------------------------
-XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u   $ its Vt counts 1.2:1 at vcm 1.0, where pre-gain is low
-XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u
+XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2 $ its Vt counts 1.2:1 at vcm 1.0, where pre-gain is low
+XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2
 XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 
@@ -75,10 +75,10 @@ XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 * PTG = NAND(CLK, DONEB): the PMOS tail conducts while CLK is high and DONE low.
 * The DONEB device sits on top, so the stack node is grounded after the cut
 * and draws no slow source-follower current from VDDA.
-XMP_G1   PTG  SCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u
-XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=2.0u l=0.13u
-XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u
+XMP_G1   PTG  SCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=2
+XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
 * Keepers
