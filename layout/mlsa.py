@@ -1,136 +1,61 @@
 # ============================================================================
-# mlsa.py  Layout of the mlsa sense core
+# mlsa.py  Compact layout of the mlsa sense core
 # ============================================================================
 import os
 import re
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------------
-# Device sizes
-# ----------------------------------------------------------------------------
-# w and l in um as in the schematic; fingers counts all units of the device.
-SIZES = {
-    # instance            w     l     fingers  units
-    "XMN_CK1":           (0.7,  0.13, 1,       1),
-    "XMP_CK1":           (1.4,  0.13, 2,       1),
-    "XMN_CK2":           (1.0,  0.13, 1,       1),
-    "XMP_CK2":           (2.0,  0.13, 2,       1),
-    "XC_REFS":           (4.05, 4.05, 1,       1),
-
-    "XAMP/XMN_TAIL":     (3.0,  0.13, 2,       1),
-    "XAMP/XMN_INP":      (6.0,  0.3,  4,       2),
-    "XAMP/XMN_INN":      (6.0,  0.3,  4,       2),
-    "XAMP/XMP_TAIL":     (3.0,  0.13, 2,       1),
-    "XAMP/XMP_INP":      (4.0,  0.25, 4,       2),
-    "XAMP/XMP_INN":      (4.0,  0.25, 4,       2),
-    "XAMP/XMN_FDP":      (0.15, 0.5,  1,       1),
-    "XAMP/XMN_FDN":      (0.15, 0.5,  1,       1),
-    "XAMP/XMN_FMP":      (3.0,  0.3,  2,       1),
-    "XAMP/XMN_FMN":      (3.0,  0.3,  2,       1),
-    "XAMP/XMN_FRP":      (0.3,  0.13, 1,       1),
-    "XAMP/XMN_FRN":      (0.3,  0.13, 1,       1),
-    "XAMP/XMN_PARK":     (1.0,  0.13, 2,       1),
-    "XAMP/XMN_LP":       (4.0,  0.2,  2,       1),
-    "XAMP/XMN_LN":       (4.0,  0.2,  2,       1),
-    "XAMP/XMP_LP":       (1.0,  0.13, 1,       1),
-    "XAMP/XMP_LN":       (1.0,  0.13, 1,       1),
-    "XAMP/XMP_RLP":      (0.4,  0.13, 1,       1),
-    "XAMP/XMP_RLN":      (0.4,  0.13, 1,       1),
-    "XAMP/XMP_RDP":      (0.4,  0.13, 1,       1),
-    "XAMP/XMP_RDN":      (0.4,  0.13, 1,       1),
-    "XAMP/XMN_OP":       (0.5,  0.13, 1,       1),
-    "XAMP/XMP_OP":       (1.0,  0.13, 1,       1),
-    "XAMP/XMN_ON":       (0.5,  0.13, 1,       1),
-    "XAMP/XMP_ON":       (1.0,  0.13, 1,       1),
-    "XAMP/XMP_X1":       (0.3,  0.13, 1,       1),
-    "XAMP/XMP_X2":       (0.3,  0.13, 1,       1),
-    "XAMP/XMP_X3":       (0.3,  0.13, 1,       1),
-    "XAMP/XMP_X4":       (0.3,  0.13, 1,       1),
-    "XAMP/XMN_X1":       (0.5,  0.13, 1,       1),
-    "XAMP/XMN_X2":       (0.5,  0.13, 1,       1),
-    "XAMP/XMN_X3":       (0.5,  0.13, 1,       1),
-    "XAMP/XMN_X4":       (0.5,  0.13, 1,       1),
-    "XAMP/XMN_DN":       (0.3,  0.13, 1,       1),
-    "XAMP/XMP_DN":       (0.6,  0.13, 1,       1),
-    "XAMP/XMP_G1":       (0.5,  0.13, 2,       2),
-    "XAMP/XMP_G2":       (1.5,  0.13, 2,       2),
-    "XAMP/XMN_G1":       (2.0,  0.13, 2,       2),
-    "XAMP/XMN_G2":       (2.0,  0.13, 2,       2),
-    "XAMP/XMN_KP1":      (0.3,  0.13, 1,       1),
-    "XAMP/XMN_KP2":      (0.3,  0.13, 1,       1),
-    "XAMP/XMN_KN1":      (0.3,  0.13, 1,       1),
-    "XAMP/XMN_KN2":      (0.3,  0.13, 1,       1),
-
-    "XPRE_ML/XMN_DRV1":  (0.5,  0.13, 1,       1),
-    "XPRE_ML/XMP_DRV1":  (1.0,  0.13, 1,       1),
-    "XPRE_ML/XMN_DRV2":  (0.6,  0.13, 1,       1),
-    "XPRE_ML/XMP_DRV2":  (1.2,  0.13, 1,       1),
-    "XPRE_ML/XMN_DRV3":  (0.6,  0.13, 1,       1),
-    "XPRE_ML/XMP_DRV3":  (1.2,  0.13, 1,       1),
-    "XPRE_ML/XMN_SW":    (2.0,  0.13, 2,       1),
-    "XPRE_ML/XMP_SW":    (4.0,  0.13, 4,       1),
-    "XPRE_REF/XMN_DRV1": (0.6,  0.13, 1,       1),
-    "XPRE_REF/XMP_DRV1": (1.2,  0.13, 1,       1),
-    "XPRE_REF/XMN_DRV2": (0.6,  0.13, 1,       1),
-    "XPRE_REF/XMP_DRV2": (1.2,  0.13, 1,       1),
-    "XPRE_REF/XMN_SW":   (2.0,  0.13, 2,       1),
-    "XPRE_REF/XMP_SW":   (4.0,  0.13, 4,       1),
-
-    "XFLAG/XMP_QS":      (1.0,  0.13, 1,       1),
-    "XFLAG/XMN_QR":      (0.7,  0.13, 1,       1),
-    "XFLAG/XMP_BR":      (1.0,  0.13, 1,       1),
-    "XFLAG/XMN_BS":      (0.7,  0.13, 1,       1),
-    "XFLAG/XMN_KQ":      (0.15, 0.5,  1,       1),
-    "XFLAG/XMP_KQ":      (0.15, 0.5,  1,       1),
-    "XFLAG/XMN_KB":      (0.15, 0.5,  1,       1),
-    "XFLAG/XMP_KB":      (0.15, 0.5,  1,       1),
-}
-
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 OUTPUT = globals().get("output", os.path.join(ROOT, "build", "gds", "mlsa.gds"))
 
 
 # ----------------------------------------------------------------------------
-# Schematic connectivity
+# Schematic
 # ----------------------------------------------------------------------------
-# Terminal nets are read from the schematic, flattened one level. A net
-# inside a block keeps its own name, which must not clash with another.
+# Devices are flattened one level with their sizes. A net inside a block
+# keeps its own name, which must not clash with another block's.
 def read_subckts(path, found):
     text = open(path).read().replace("\n+", " ")
     for include in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
         read_subckts(os.path.join(os.path.dirname(path), include), found)
     for name, ports, body in re.findall(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I):
         lines = [line.split("$")[0].split() for line in body.splitlines()]
-        instances = [[word for word in line if "=" not in word] for line in lines if line and line[0][0] in "Xx"]
-        found[name] = (ports.split(), instances)
+        found[name] = (ports.split(), [line for line in lines if line and line[0][0] in "Xx"])
     return found
+
+
+def size(words, key, default):
+    for word in words:
+        if word.lower().startswith(key + "="):
+            return float(word.split("=")[1].rstrip("u"))
+    return default
 
 
 def flatten():
     subckts = read_subckts(os.path.join(ROOT, "ip", "mlsa.sp"), {})
-    devices, owner = {}, {}
+    devices = {}
     for words in subckts["mlsa"][1]:
-        instance, nets, model = words[0], words[1:-1], words[-1]
-        if model not in subckts:
-            devices[instance] = (model, nets)
+        nets = [word for word in words[1:] if "=" not in word]
+        if nets[-1] not in subckts:
+            devices[words[0]] = (nets[-1], nets[:-1], words)
             continue
-        ports, body = subckts[model]
-        mapping = dict(zip(ports, nets))
+        ports, body = subckts[nets[-1]]
+        mapping = dict(zip(ports, nets[:-1]))
         for inner in body:
-            local = [mapping.get(net) or net for net in inner[1:-1]]
-            for net in inner[1:-1]:
-                if net not in mapping:
-                    assert owner.setdefault(net, instance) == instance, f"net {net} in {owner[net]} and {instance}"
-            devices[f"{instance}/{inner[0]}"] = (inner[-1], local)
-    return devices
+            local = [word for word in inner[1:] if "=" not in word]
+            devices[f"{words[0]}/{inner[0]}"] = (local[-1], [mapping.get(net, net) for net in local[:-1]], inner)
+    found = {}
+    for path, (model, nets, words) in devices.items():
+        found[path] = dict(model=model, nets=nets, w=size(words, "w", 0), l=size(words, "l", 0),
+                           ng=int(size(words, "ng", 1)))
+    return found
 
 
 DEVICES = flatten()
-assert set(DEVICES) == set(SIZES), f"size table and schematic differ: {set(DEVICES) ^ set(SIZES)}"
 
 # ----------------------------------------------------------------------------
-# Layers and rules
+# Layers and drawing
 # ----------------------------------------------------------------------------
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -139,14 +64,6 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 TEXT_PURPOSE = 25
-
-PITCH      = 0.42       # Metal2 tracks
-GAP        = 0.25       # Activ to Activ within a row
-WELL_GAP   = 2.42       # Activ to Activ across wells of two nets (NW.b1 and NW.c)
-SD_CLEAR   = 0.30       # drain or source edge to the first track centre
-GATE_CLEAR = 0.75       # gate edge to the first track centre
-RISER      = 0.20
-SPINE      = 0.50
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -168,13 +85,24 @@ def square(name, x, y, side):
     rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def via1(x, y):
+WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+
+
+def path(name, *points, width=None):
+    """Manhattan path through the points, each leg a rectangle."""
+    half = (width or WIDTH[name]) / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+PADS = {None: (0.29, 0.21), "tall": (0.29, 0.32), "wide": (0.45, 0.21)}
+
+
+def via1(x, y, pad=None):
+    """Via1 with a Metal1 pad; tall and wide pads meet the minimum area alone."""
+    width, height = PADS[pad]
     square("Via1", x, y, 0.19)
-    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-
-
-def via2(x, y):
-    square("Via2", x, y, 0.19)
+    rect("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     rect("Metal2", x - 0.145, y - 0.10, x + 0.145, y + 0.10)
 
 
@@ -190,572 +118,790 @@ def via4(x, y):
     rect("Metal5", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
 
 
+def via2(x, y, area=False):
+    """Via2 with pads along a Metal2 row and a Metal3 column."""
+    square("Via2", x, y, 0.19)
+    half = (0.25, 0.145) if area else (0.145, 0.10)
+    rect("Metal2", x - half[0], y - half[1], x + half[0], y + half[1])
+    rect("Metal3", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
+
+
 # ----------------------------------------------------------------------------
 # Kit devices
 # ----------------------------------------------------------------------------
-# Each PCell variant is read once for its Activ outline, contact stripes and
-# gate fingers, so that the wiring follows whatever the kit draws.
+# A unit is one PCell: a whole device, part of a split device or a dummy.
+# Its stripes alternate source and drain from the left, or drain and source.
 VARIANTS = {}
 
 
 def variant(kind, width, length, fingers):
-    key = (kind, width, length, fingers)
+    key = (kind, round(width, 3), length, fingers)
     if key not in VARIANTS:
         cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)})
         activ = cell.dbbox_per_layer(layer["Activ"])
         stripes = sorted({round(shape.dbox.center().x, 3) for shape in cell.shapes(layer["Metal1"]).each()})
-        poly = sorted((shape.dbox for shape in cell.shapes(layer["GatPoly"]).each()), key=lambda box: box.left)
-        assert len(stripes) == fingers + 1 and len(poly) >= fingers, f"{kind} {key}: contacts not drawn"
-        VARIANTS[key] = (cell, activ, stripes, (poly[0].left, poly[-1].right))
+        poly = sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in cell.shapes(layer["GatPoly"]).each()})
+        assert len(stripes) == fingers + 1 and len(poly) == fingers, f"{key}: contacts not drawn"
+        VARIANTS[key] = (cell, activ, stripes, poly)
     return VARIANTS[key]
 
 
 class Unit:
-    """One PCell: a whole device, one unit of a split device, or a dummy."""
-
-    def __init__(self, path, dummy=None):
-        model, nets = DEVICES[path]
-        width, length, fingers, units = SIZES[path]
-        assert fingers % units == 0, f"{path}: {fingers} fingers in {units} units"
-        self.name = path
-        self.dummy = bool(dummy)
-        self.kind = "pmos" if "pmos" in model else "nmos"
-        self.fingers = fingers // units
-        finger_width = grid(width / fingers)
-        assert finger_width >= 0.3 or round(finger_width * 100, 6) % 1 == 0, f"{path}: finger off the 10 nm grid"
-        drain, gate, source, body = nets
+    def __init__(self, path, fingers=None, first="s", gate="n", at="mid", dummy=None):
+        device = DEVICES[path]
+        drain, gate_net, source, body = device["nets"]
         if dummy:
-            drain = gate = source = dummy
-        self.well = body if self.kind == "pmos" else None
-        self.nets = (drain, gate, source)
-        self.cell, activ, self.stripes, self.poly = variant(self.kind, grid(finger_width * self.fingers), length,
-                                                            self.fingers)
+            drain = gate_net = source = dummy
+        self.path, self.dummy, self.side, self.at = path, dummy, gate, at
+        self.kind = "pmos" if "pmos" in device["model"] else "nmos"
+        self.fingers = fingers or device["ng"]
+        finger = grid(device["w"] / device["ng"])
+        self.cell, activ, stripes, self.poly = variant(self.kind, finger * self.fingers, device["l"], self.fingers)
+        order = [source, drain] if first == "s" else [drain, source]
+        self.nets = [order[index % 2] for index in range(self.fingers + 1)]
+        self.offsets = stripes
+        self.gate_net, self.body = gate_net, body
         self.width, self.height = activ.width(), activ.height()
 
-    def arrange(self, x):
-        """Stripes run source first from the left on the left of the axis, mirrored on the right."""
-        drain, gate, source = self.nets
-        self.x = x
-        order = [source, drain] if x + self.width / 2 <= 1e-6 else [drain, source][::1 if self.fingers % 2 else -1]
-        self.terminals = [(x + stripe, order[i % 2]) for i, stripe in enumerate(self.stripes)]
-        self.gate = None if self.dummy else (x + self.width / 2, gate)
+    def place(self, x, y):
+        self.x, self.y = grid(x), grid(y)
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.x, self.y)))
+        self.stripes = [(self.x + offset, net) for offset, net in zip(self.offsets, self.nets)]
+        self.top, self.right = self.y + self.height, self.x + self.width
+        if self.side:
+            self.contact()
 
-    def place(self, edge, gate_up):
-        """edge: the Activ edge on the drain and source side."""
-        y = edge if gate_up else edge - self.height
-        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(self.x, y)))
-        side = 1 if gate_up else -1
-        outer = y + self.height if gate_up else y
-        centre = self.x + self.width / 2
-        line = outer + side * 0.31
-        bar = (outer + side * 0.08, outer + side * 0.48)
-        rect("GatPoly", self.x + self.poly[0], bar[0], self.x + self.poly[1], bar[1])
-        rect("GatPoly", centre - 0.15, bar[0], centre + 0.15, bar[1])
-        square("Cont", centre, line, 0.16)
-        square("Metal1", centre, line, 0.26)
+    def contact(self):
+        """Poly bar over the finger ends and one contact on it."""
+        sign = 1 if self.side == "n" else -1
+        edge = self.top if sign > 0 else self.y
+        fingers = [(self.x + left, self.x + right) for left, right in self.poly]
+        if self.at == "mid":
+            x = (fingers[0][0] + fingers[-1][1]) / 2
+        elif self.at == "left":
+            x = self.x - 0.2
+        elif self.at == "right":
+            x = self.right + 0.2
+        else:
+            x = sum(fingers[self.at]) / 2
+        self.gate = (grid(x), grid(edge + sign * 0.31))
+        rect("GatPoly", min(fingers[0][0], x - 0.15), edge + sign * 0.08, max(fingers[-1][1], x + 0.15), edge + sign * 0.48)
+        square("Cont", *self.gate, 0.16)
+        rect("Metal1", x - 0.08, self.gate[1] - 0.13, x + 0.08, self.gate[1] + 0.13)
 
-        # dummy gate strapped to its outer stripe
+        # dummy gate strapped to its nearest stripe
         if self.dummy:
-            stripe = self.terminals[0][0] if centre < 0 else self.terminals[-1][0]
-            rect("Metal1", stripe - 0.08, outer - side * 0.1, stripe + 0.08, line + side * 0.13)
-            rect("Metal1", stripe, line - 0.13, centre, line + 0.13)
-        return line
+            stripe = min((abs(sx - x), sx) for sx, _ in self.stripes)[1]
+            path("Metal1", (stripe, edge), (stripe, self.gate[1]), (x, self.gate[1]))
+
+    def pins(self, net):
+        return [x for x, other in self.stripes if other == net]
+
+    def edge(self, toward):
+        return self.top if toward > self.y else self.y
 
 
-class Tie:
-    """A substrate or well tie, wired like a source stripe."""
-
-    def __init__(self, net, kind):
-        self.name, self.nets, self.kind = f"tie {net}", (net,), kind
-        self.well = net if kind == "n" else None
-        self.width, self.height = 0.36, 0.64
-        self.gate = None
-
-    def arrange(self, x):
-        self.x = x
-        self.terminals = [(x + self.width / 2, self.nets[0])]
-
-    def place(self, edge, gate_up):
-        y = edge if gate_up else edge - self.height
-        x = self.x
-        rect("Activ", x, y, x + self.width, y + self.height)
-        if self.kind == "p":
-            rect("pSD", x - 0.03, y - 0.03, x + self.width + 0.03, y + self.height + 0.03)
-        centre = x + self.width / 2
-        for offset in (-0.17, 0.17):
-            square("Cont", centre, y + self.height / 2 + offset, 0.16)
-        rect("Metal1", centre - 0.08, y + 0.02, centre + 0.08, y + self.height - 0.02)
-        return None
+def row(units, x=None, y=0.0, align="bottom", gap=0.25, right=None):
+    """Units left to right from x, or centred on the axis when x is None,
+    sharing diffusion where the facing stripes carry one net."""
+    offsets, cursor, previous = [], 0.0, None
+    for unit in units:
+        if previous:
+            shared = previous.nets[-1] == unit.nets[0] and abs(previous.height - unit.height) < 1e-6 \
+                and previous.kind == unit.kind
+            cursor += previous.width - 0.3 if shared else previous.width + gap
+        offsets.append(cursor)
+        previous = unit
+    total = cursor + units[-1].width
+    left = right - total if right is not None else -total / 2 if x is None else x
+    for unit, offset in zip(units, offsets):
+        unit.place(left + offset, y if align == "bottom" else y - unit.height)
+    return units
 
 
-class Gap:
-    """Space between two wells of different nets."""
-
-    def __init__(self, width):
-        self.width, self.well, self.name = width - 2 * GAP, None, "gap"
+def box(units, margin=0.0):
+    return (min(u.x for u in units) - margin, min(u.y for u in units) - margin,
+            max(u.right for u in units) + margin, max(u.top for u in units) + margin)
 
 
-class Space(Gap):
-    """Space that lines a group up with the row next to it."""
-
-    def __init__(self, width):
-        self.width, self.well, self.name = width, None, "space"
-
-
-def units(*paths):
-    return [Unit(path) for path in paths]
+def well(units, grow=(0, 0, 0, 0), implant=False):
+    """One n-well over the units, grown on the left, bottom, right and top."""
+    x1, y1, x2, y2 = box(units, 0.31)
+    rect("NWell", x1 - grow[0], y1 - grow[1], x2 + grow[2], y2 + grow[3])
+    if implant:
+        rect("pSD", x1 + 0.13, y1, x2 - 0.13, y2)
 
 
-def D(path, net):
-    return Unit(path, dummy=net)
+def tie(kind, x1, y1, x2, y2):
+    """Tap of contacts along its long side; kind p ties the substrate."""
+    rect("Activ", x1, y1, x2, y2)
+    if kind == "p":
+        rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    along = x2 - x1 > y2 - y1
+    length = (x2 - x1) if along else (y2 - y1)
+    count = max(1, int((length - 0.14) / 0.36))
+    start = (length - (count - 1) * 0.36) / 2
+    for index in range(count):
+        offset = start + index * 0.36
+        x, y = (x1 + offset, (y1 + y2) / 2) if along else ((x1 + x2) / 2, y1 + offset)
+        square("Cont", x, y, 0.16)
+    first, last = min(start - 0.13, 0.0), max(start + (count - 1) * 0.36 + 0.13, length)
+    if along:
+        rect("Metal1", x1 + first, (y1 + y2) / 2 - 0.08, x1 + last, (y1 + y2) / 2 + 0.08)
+    else:
+        rect("Metal1", (x1 + x2) / 2 - 0.08, y1 + first, (x1 + x2) / 2 + 0.08, y1 + last)
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Rows from the bottom up, each as (left, centre, right): the centre group is
-# centred on the axis of the input pairs with ML's side on the left, the left
-# group grows to the left and the right group to the right. A row with its
-# gates up has its drains and sources in the channel below.
+# The input pairs sit on the axis x = 0, with ML's side on the left.
 A = "XAMP/"
-ROWS = [
-    ("tail_p", "p", True,
-     [Space(3.40), Unit("XPRE_ML/XMP_DRV1"), Unit("XPRE_ML/XMP_DRV2"), Unit("XPRE_ML/XMP_DRV3"), Tie("VDDA", "n")],
-     [Tie("VDDA", "n")] + units(A + "XMP_G1", A + "XMP_G2", A + "XMP_TAIL", A + "XMP_G2", A + "XMP_G1")
-     + [Tie("VDDA", "n")],
-     [Space(4.46), Unit("XPRE_REF/XMP_DRV1"), Unit("XPRE_REF/XMP_DRV2"), Tie("VDDA", "n")]),
-    ("fold", "n", False,
-     [Space(0.0), Unit("XPRE_ML/XMN_DRV1"), Unit("XPRE_ML/XMN_DRV2"), Unit("XPRE_ML/XMN_DRV3"),
-      Unit("XPRE_ML/XMN_SW"), Tie("VSS", "p")],
-     units(A + "XMN_G2", A + "XMN_G1", A + "XMN_FRP", A + "XMN_FDP", A + "XMN_FMP", A + "XMN_PARK", A + "XMN_FMN",
-           A + "XMN_FDN", A + "XMN_FRN", A + "XMN_G1", A + "XMN_G2"),
-     [Space(1.06), Unit("XPRE_REF/XMN_DRV1"), Unit("XPRE_REF/XMN_DRV2"), Unit("XPRE_REF/XMN_SW"), Tie("VSS", "p")]),
-    ("input_p", "p", True,
-     [Gap(WELL_GAP), Unit("XPRE_ML/XMP_SW"), Tie("VPRE", "n")],
-     [Tie("CSP", "n"), D(A + "XMP_INP", "CSP")] + units(A + "XMP_INP", A + "XMP_INN", A + "XMP_INN", A + "XMP_INP")
-     + [D(A + "XMP_INN", "CSP"), Tie("CSP", "n")],
-     [Gap(WELL_GAP), Unit("XPRE_REF/XMP_SW"), Tie("REF", "n")]),
-    ("input_n", "n", False,
-     [],
-     [Tie("VSS", "p"), D(A + "XMN_INP", "VSS")] + units(A + "XMN_INP", A + "XMN_INN", A + "XMN_INN", A + "XMN_INP")
-     + [D(A + "XMN_INN", "VSS"), Tie("VSS", "p")],
-     []),
-    ("latch_n", "n", True,
-     [Tie("VSS", "p")],
-     units(A + "XMN_KP2", A + "XMN_KP1", A + "XMN_OP", A + "XMN_LP", A + "XMN_TAIL", A + "XMN_LN", A + "XMN_ON",
-           A + "XMN_KN1", A + "XMN_KN2"),
-     [Unit("XMN_CK2"), Unit("XMN_CK1"), Tie("VSS", "p")]),
-    ("latch_p", "p", False,
-     [Tie("VDDA", "n")],
-     units(A + "XMP_RLP", A + "XMP_OP", A + "XMP_RDP", A + "XMP_LP", A + "XMP_LN", A + "XMP_RDN", A + "XMP_ON",
-           A + "XMP_RLN"),
-     [Space(0.30), Unit("XMP_CK2"), Unit("XMP_CK1"), Tie("VDDA", "n")]),
-    ("cut_p", "p", False,
-     [Gap(WELL_GAP), Unit("XFLAG/XMP_QS"), Unit("XFLAG/XMP_KQ"), Tie("VDD", "n")],
-     [Tie("VDDA", "n")] + units(A + "XMP_X3", A + "XMP_X1", A + "XMP_DN", A + "XMP_X2", A + "XMP_X4")
-     + [Tie("VDDA", "n")],
-     [Gap(WELL_GAP), Unit("XFLAG/XMP_BR"), Unit("XFLAG/XMP_KB"), Tie("VDD", "n")]),
-    ("cut_n", "n", False,
-     [Unit("XFLAG/XMN_BS"), Unit("XFLAG/XMN_KB"), Tie("VSS", "p")],
-     units(A + "XMN_X4", A + "XMN_X1", A + "XMN_DN", A + "XMN_X3", A + "XMN_X2"),
-     [Unit("XFLAG/XMN_QR"), Unit("XFLAG/XMN_KQ"), Tie("VSS", "p")]),
-]
-
-# Metal2 tracks of each channel, from the bottom up; nets on one track must
-# not overlap along it. A stub from the row below lands on the lowest track
-# of its net and a stub from the row above on the highest, and the stubs
-# must not meet, which orders the tracks. Two tracks of one net in a channel
-# are joined by a riser. A net marked * is a VSS shield that runs alone on its
-# track across the whole cell.
-CHANNELS = [
-    # C0
-    ["VDDA", "PREB PREN PRE1 PTG SLN SLP", "CSP"],
-    # C1
-    ["SCLKB", "PREN SLEN", "PRE SLN", "PRE1 PTG", "SCLK", "DONEB", "VSS*", "FP", "FN", "VSS*"],
-    # C2
-    ["VSS", "PREB PREN PRE1 GS SLN SLP", "VPRE PTG REF", "ML DP DN REFS", "TAIL", "VSS*", "FN", "FP", "VSS*",
-     "CSP"],
-    # C3
-    ["PREB SLP", "VSS*", "ML", "REFS", "VSS*"],
-    # C4
-    ["VSS", "DN", "TAIL", "DP", "VSS", "DP DN", "KP OUTP OUTN KN CLK SCLKB", "LP LN"],
-    # C5
-    ["DONE SCLK", "OUTP OUTN SCLKB", "CLK", "LP", "LN", "CLK"],
-    # C6
-    ["CLK", "VDDA", "DP DN", "OUTP OUTN SCLKB", "LP LN", "MATCHB DONEB MATCH"],
-    # C7
-    ["MATCH", "VDD", "MATCHB", "VDDA", "XU2", "XU1", "DONE", "DONEB", "OUTP OUTN", "LP LN"],
-    # C8
-    ["VSS", "XD1", "XD2", "DONE", "DONEB", "MATCHB MATCH"],
-]
-
-# Tracks drawn as mirror images of each other about the axis, in pairs taken
-# from the bottom up; a net paired with itself is made symmetric
-MIRRORED = [
-    (1, "FP", "FN"),
-    (2, "FP", "FN"),
-    (3, "ML", "REFS"),
-    (4, "DP", "DN"),
-    (5, "LP", "LN"),
-    (5, "CLK", "CLK"),
-]
-
-# Metal3 risers join every track of one net from the first channel named to
-# the last. A riser stands at a number or at the stripe or gate of that net
-# on the device named.
-RISERS = [
-    # net        at                    channels
-    ("PREB",     "XPRE_ML/XMP_DRV3",   0, 3),
-    ("PREN",     "XPRE_ML/XMP_DRV2",   0, 2),
-    ("PRE1",     "XPRE_ML/XMP_DRV1",   0, 2),
-    ("SLN",      "XPRE_REF/XMP_DRV1",  0, 2),
-    ("SLP",      "XPRE_REF/XMP_DRV2",  0, 3),
-    ("CSP",      -3.90,                0, 2),
-    ("CSP",      3.90,                 0, 2),
-    ("PTG",      -0.50,                0, 2),
-    ("FP",       "XAMP/XMN_FDP",       1, 2),
-    ("FN",       "XAMP/XMN_FDN",       1, 2),
-    ("ML",       -9.00,                2, 3),
-    ("REFS",     9.00,                 2, 3),
-    ("REFS",     0.60,                 3, 3),
-    ("DP",       "XAMP/XMN_FMP",       2, 6),
-    ("DN",       "XAMP/XMN_FMN",       2, 6),
-    ("TAIL",     -2.30,                2, 4),
-    ("TAIL",     2.30,                 2, 4),
-    ("DONEB",    0.0,                  1, 8),
-    ("SCLK",     10.40,                1, 5),
-    ("SCLKB",    12.00,                1, 6),
-    ("CLK",      "XMN_CK2",            4, 6),
-    ("LP",       -2.50,                4, 7),
-    ("LN",       2.50,                 4, 7),
-    ("OUTP",     -3.45,                4, 7),
-    ("OUTN",     3.45,                 4, 7),
-    ("DONE",     -0.80,                5, 8),
-    ("MATCH",    "XFLAG/XMP_KB",       6, 8),
-    ("MATCHB",   "XFLAG/XMP_KQ",       6, 8),
-]
-SPINES = {"VDDA": -1, "VSS": 1}
+X_INPUT = 4.4
 
 
-# ----------------------------------------------------------------------------
-# Placement along the rows
-# ----------------------------------------------------------------------------
-def arrange(row):
-    name, kind, gate_up, left, centre, right = row
-    total = sum(item.width for item in centre) + GAP * (len(centre) - 1)
-    widths = [round(item.width, 3) for item in centre]
-    assert widths == widths[::-1], f"row {name} is not symmetric: {widths}"
+def U(path, *args, **options):
+    return Unit(path if path in DEVICES else A + path, *args, **options)
+
+
+# NMOS input pair with the tail in its middle, and the fold mirrors over it
+# stripe on stripe, so that DP, DN and TAIL run straight between them
+PAIR_N = row([U("XMN_INP", 1, gate="s", at="left", dummy="TAIL"),
+              U("XMN_INP", 2, gate="s", at=0), U("XMN_INN", 2, gate="s", at=1),
+              U("XMN_TAIL", 2, first="d", gate="s"),
+              U("XMN_INN", 2, gate="s", at=0), U("XMN_INP", 2, gate="s", at=1),
+              U("XMN_INP", 1, gate="s", at="right", dummy="TAIL")], y=0.0)
+STRIPE = {net: sorted(x for unit in PAIR_N for x in unit.pins(net)) for net in ("DP", "DN", "TAIL", "VSS")}
+FOLD = row([U("XMN_FMP", 1, first="d", gate="n", at=0), U("XMN_FMN", 1, gate="n", at=0)],
+           x=STRIPE["DP"][0] - 0.15, y=PAIR_N[0].top + 0.7) + \
+       row([U("XMN_FMN", 1, first="d", gate="n", at=0), U("XMN_FMP", 1, gate="n", at=0)],
+           x=STRIPE["DN"][-1] - 0.15, y=PAIR_N[0].top + 0.7)
+
+# fold diodes on the axis, fold resets outside the mirrors
+DIODES = row([U("XMN_FDP", first="d", gate="n", at=0), U("XMN_FDN", gate="n", at=0)], y=FOLD[0].top + 0.6)
+FOLD_GATE = {unit.gate_net: unit.gate[0] for unit in FOLD if unit.gate[0] > 0}
+RESETS_F = row([U("XMN_FRP", gate="s", at=0)], x=-FOLD_GATE["FN"] - 0.34 - 0.81 + 0.15, y=DIODES[0].y) + \
+           row([U("XMN_FRN", first="d", gate="s", at=0)], x=FOLD_GATE["FN"] + 0.34 - 0.15, y=DIODES[0].y)
+
+# PMOS input pair in its n-well on CSP
+PAIR_P = row([U("XMP_INN", 1, gate="n", at="left", dummy="CSP"),
+              U("XMP_INN", 2, first="s", gate="n"), U("XMP_INP", 2, gate="n"),
+              U("XMP_INP", 2, gate="n"), U("XMP_INN", 2, gate="n"),
+              U("XMP_INN", 1, gate="n", at="right", dummy="CSP")], y=DIODES[0].top + 1.2)
+
+# PMOS tail between the halves of the PTG NAND, tops in line
+TOP = PAIR_P[0].top + 2.42 + 1.5
+TAIL_P = row([U("XMP_TAIL", gate="n")], y=TOP, align="top")
+NAND = []
+for sign in (-1, 1):
+    first = "d" if sign < 0 else "s"
+    other = "s" if sign < 0 else "d"
+    units = [[U("XMP_G2", 1, first=first, gate="s", at=0)], [U("XMP_G1", 1, first=first, gate="s", at=0)],
+             [U("XMN_G1", 1, first=other, gate="s", at=0), U("XMN_G2", 1, first=other, gate="s", at=0)]]
+    edge = TAIL_P[0].right if sign > 0 else TAIL_P[0].x
+    for group, gap in zip(units, (0.25, 0.25, 1.3)):
+        group = group if sign > 0 else group[::-1]
+        placed = row(group, x=edge + gap, y=TOP, align="top") if sign > 0 else \
+            row(group, right=edge - gap, y=TOP, align="top")
+        NAND += placed
+        edge = placed[-1].right if sign > 0 else placed[0].x
+
+
+
+# latch: NMOS under the pair, PMOS and the resets under it, LP and LN in line
+LATCH_N = row([U("XMN_LP", first="s", gate="s", at="left"), U("XMN_LN", first="s", gate="s", at="right")],
+              y=-2.42, align="top", gap=0.9)
+LATCH_P = row([U("XMP_LP", gate="n", at="right"), U("XMP_LN", first="d", gate="n", at="left")],
+              y=LATCH_N[0].y - 0.31 - 0.54 - 0.31, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
+RESET_P = row([U("XMP_RDP", first="d", gate="s", at="left"), U("XMP_RLP", gate="s", at="right"),
+               U("XMP_RLN", first="d", gate="s", at="left"), U("XMP_RDN", gate="s", at="right")],
+              y=LATCH_P[0].y - 0.6, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
+
+
+
+def line_up(groups, gaps, y, align="top", centre=None):
+    """Groups of units side by side with gaps between them, centred on the
+    axis, or with the group numbered centre on the axis."""
+    widths = [sum(u.width for u in group) - 0.3 * (len(group) - 1) for group in groups]
+    x = -(sum(widths) + sum(gaps)) / 2
+    if centre is not None:
+        x = -widths[centre] / 2 - sum(widths[:centre]) - sum(gaps[:centre])
     placed = []
-    x = -total / 2
-    for item in centre:
-        placed.append((item, x))
-        x += item.width + GAP
-    x = total / 2 + GAP
-    for item in right:
-        placed.append((item, x))
-        x += item.width + GAP
-    x = -total / 2 - GAP
-    for item in left:
-        x -= item.width
-        placed.append((item, x))
-        x -= GAP
-    items = []
-    for item, x in sorted(placed, key=lambda pair: pair[1]):
-        if not isinstance(item, Gap):
-            item.arrange(grid(x))
-            items.append(item)
-    return items
+    for group, width, gap in zip(groups, widths, list(gaps) + [0]):
+        placed += row(group, x=x, y=y, align=align)
+        x += width + gap
+    return placed
 
 
-ITEMS = [arrange(row) for row in ROWS]
-HALF = max(max(abs(item.x), abs(item.x + item.width)) for items in ITEMS for item in items)
-SPINE_X = {net: side * grid(HALF + 0.6) for net, side in SPINES.items()}
+# output inverters and XNOR stacks beside the PMOS latch, in its well
+Y_CUT = RESET_P[0].y
+CUT_P = row([U("XMP_OP", gate="s", at="left")], right=-5.8, y=Y_CUT) + \
+        row([U("XMP_X1", gate="s", at="left"), U("XMP_X2", gate="s", at="right")], right=-3.3, y=Y_CUT) + \
+        row([U("XMP_X4", first="d", gate="s", at="left"), U("XMP_X3", first="d", gate="s", at="right")], x=3.3,
+            y=Y_CUT) + \
+        row([U("XMP_ON", first="d", gate="s", at="right")], x=5.8, y=Y_CUT) + \
+        row([U("XMP_DN", gate="s", at="right")], x=7.3, y=Y_CUT)
+
+# NMOS of the cut gate, keepers and inverters under their gate lines
+Y_K = [RESET_P[0].gate[1] - 0.5 - 0.44 * index for index in range(6)]
+K_LINE = dict(zip(("LP", "LN", "OUTP", "OUTN", "DONEB", "DONE"), Y_K))
+Y_CN = Y_K[-1] - 0.75
+XNOR_N = row([U("XMN_X1", first="d", gate="n", at="left"), U("XMN_X2", first="d", gate="n", at=0),
+              U("XMN_X4", gate="n", at=0), U("XMN_X3", gate="n", at="right")], y=Y_CN, align="top")
+X_OUTP = CUT_P[1].gate[0]
+X_OUTN, X_DONE = CUT_P[-2].pins("OUTN")[0], CUT_P[-1].pins("DONE")[0]
+CUT_N = row([U("XMN_OP", first="d", gate="n", at="right")], x=X_OUTP - 0.15, y=Y_CN, align="top") + \
+        row([U("XMN_KP2", gate="n", at=0), U("XMN_KP1", gate="n", at="right")], right=XNOR_N[0].x - 0.9,
+            y=Y_CN, align="top") + XNOR_N + \
+        row([U("XMN_KN1", first="d", gate="n", at="left"), U("XMN_KN2", first="d", gate="n", at=0)],
+            x=XNOR_N[-1].right + 0.9, y=Y_CN, align="top") + \
+        row([U("XMN_ON", gate="n", at="left")], right=X_OUTN + 0.15, y=Y_CN, align="top") + \
+        row([U("XMN_DN", gate="n", at="left")], right=X_DONE + 0.15, y=Y_CN, align="top")
+
+# flag latch: drivers gated from the lines under the NMOS row
+Y_K2 = [CUT_N[0].y - 0.5 - 0.44 * index for index in range(5)]
+K2_LINE = dict(zip(("VSS", "LP", "LN", "OUTP", "OUTN"), Y_K2))
+FLAG = line_up([[U("XFLAG/XMN_KQ", first="d", gate="s", at=0), U("XFLAG/XMN_KB", gate="s", at=0)],
+                [U("XFLAG/XMN_QR", first="d", gate="n", at=0), U("XFLAG/XMN_BS", gate="n", at=0)],
+                [U("XFLAG/XMP_QS", first="d", gate="n", at=0), U("XFLAG/XMP_BR", gate="n", at=0)],
+                [U("XFLAG/XMP_KQ", first="d", gate="s", at=0), U("XFLAG/XMP_KB", gate="s", at=0)]],
+               [0.5, 1.0, 0.7], Y_K2[-1] - 0.75)
 
 
-def riser_x(net, at):
-    if not isinstance(at, str):
-        return at
-    for items in ITEMS:
-        for item in items:
-            if item.name == at:
-                for x, other in item.terminals + ([item.gate] if item.gate else []):
-                    if other == net:
-                        return x
-    raise AssertionError(f"riser {net}: no {net} on {at}")
+# clock buffer beside the tail: PMOS over NMOS, CLK on the line from the tail
+X_SIDE = 4.8
+Y_CLOCK = [-1.24, -1.68, -2.12]
+CLOCK_LINE = dict(zip(("SCLK", "SCLKB", "CLK"), Y_CLOCK))
+CLOCK_P = row([U("XMP_CK1", first="d", gate="s"), U("XMP_CK2", first="d", gate="s")], x=X_SIDE,
+              y=Y_CLOCK[0] + 0.75, gap=0.5)
+CLOCK_N = row([U("XMN_CK1", first="d", gate="n", at="right"), U("XMN_CK2", first="d", gate="n", at="right")],
+              x=X_SIDE, y=Y_CLOCK[-1] - 0.75, align="top", gap=0.5 + 0.51)
 
 
-RISER_X = [(net, riser_x(net, at), first, last) for net, at, first, last in RISERS]
+def drivers(block, paths, x, y, sign):
+    """Inverter chain, first stage nearest the axis: PMOS row under its
+    gate lines, NMOS row over them, each gate and output straight across."""
+    lines = {}
+    for path in paths:
+        drain, gate = DEVICES[f"{block}/XMP_{path}"]["nets"][:2]
+        lines.setdefault(gate, None)
+        lines.setdefault(drain, None)
+    for index, net in enumerate(lines):
+        lines[net] = y + 0.75 + 0.44 * index
+    p_units, n_units = [], []
+    for index, path in enumerate(paths):
+        side, first = ("left", "s") if sign > 0 else ("right", "d")
+        left = x + index * 1.5 if sign > 0 else x - index * 1.5 - 0.81
+        p_units += row([U(f"{block}/XMP_{path}", gate="n", at=side, first=first)], x=left, y=y, align="top")
+        n_units += row([U(f"{block}/XMN_{path}", gate="s", at=side, first=first)], x=left,
+                       y=max(lines.values()) + 0.75)
+    return p_units, n_units, lines
 
+
+Y_DRIVE = max(u.top for u in CLOCK_P) + 1.9
+REF_P, REF_N, REF_LINE = drivers("XPRE_REF", ["DRV1", "DRV2"], X_SIDE + 0.6, Y_DRIVE, 1)
+PRE_P, PRE_N, PRE_LINE = drivers("XPRE_ML", ["DRV1", "DRV2", "DRV3"], -X_SIDE - 0.9, Y_DRIVE, -1)
+
+# sampling switches over their drivers, each PMOS in its own n-well
+Y_SWITCH = max(u.top for u in REF_N + PRE_N) + 1.15
+SWITCH = {}
+for sign, block, out in ((-1, "XPRE_ML", "ML"), (1, "XPRE_REF", "REFS")):
+    edge = sign * (X_INPUT + 1.75)
+    n = U(f"{block}/XMN_SW", first="d", gate="s")
+    p = U(f"{block}/XMP_SW", first="d", gate="s", at="right" if sign > 0 else "left")
+    SWITCH[out] = (row([n], x=edge, y=Y_SWITCH) if sign > 0 else row([n], right=edge, y=Y_SWITCH)) + \
+                  (row([p], x=edge, y=Y_SWITCH + 1.9) if sign > 0 else row([p], right=edge, y=Y_SWITCH + 1.9))
 
 # ----------------------------------------------------------------------------
-# Stubs and tracks
+# Wiring helpers
 # ----------------------------------------------------------------------------
-# Every drain, source, tie and gate runs in Metal1 straight to a Metal2 track
-# of its net in the channel beside it.
-def channel_stubs():
-    found = [[] for _ in range(len(ROWS) + 1)]
-    for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
-        sd, gates = (index, index + 1) if row[2] else (index + 1, index)
-        for item in items:
-            found[sd] += [(x, net, sd == index + 1) for x, net in item.terminals]
-            if item.gate:
-                found[gates].append((item.gate[0], item.gate[1], gates == index + 1))
+LABELS = {}
+
+
+def m1(*points):
+    path("Metal1", *points)
+
+
+def m2(*points):
+    path("Metal2", *points)
+
+
+def v1(x, y, shift=0.0):
+    """Via1 on a Metal1 line at x, moved along y's row by shift."""
+    via1(x + shift, y)
+    return x + shift
+
+
+def rise(units, net, y):
+    """Stripes of the net run straight from the active to y."""
+    found = []
+    for unit in units:
+        for x in unit.pins(net):
+            if y > unit.top or y < unit.y:
+                m1((x, unit.top if y > unit.top else unit.y), (x, y))
+            found.append(x)
     return found
 
 
-STUBS = channel_stubs()
+def gates(units, net):
+    return [unit.gate for unit in units if unit.gate_net == net and not unit.dummy]
 
 
-def names(nets):
-    return [net.rstrip("*") for net in nets.split()]
-
-
-def landing(index, net, from_below):
-    numbers = [number for number, nets in enumerate(CHANNELS[index]) if net in names(nets)]
-    assert numbers, f"channel C{index}: no track for {net}"
-    return numbers[0] if from_below else numbers[-1]
-
-
-def track_points(index):
-    points = {}
-    for x, net, from_below in STUBS[index]:
-        points.setdefault((net, landing(index, net, from_below)), []).append(x)
-    for number, nets in enumerate(CHANNELS[index]):
-        for net in names(nets):
-            for riser, x, first, last in RISER_X:
-                if riser == net and first <= index <= last:
-                    points.setdefault((net, number), []).append(x)
-            if net in SPINE_X:
-                points.setdefault((net, number), []).append(SPINE_X[net])
-    return points
-
-
-def check(index):
-    """Spans of each track, and the stubs that would meet."""
-    points = track_points(index)
-    spans = {}
-    for (net, number), xs in points.items():
-        low, high = min(xs) - 0.145, max(xs) + 0.145
-        short = 0.72 - (high - low)
-        if short > 0:
-            low, high = low - short / 2, high + short / 2
-        spans[(net, number)] = (low, high)
-
-    # shields and mirrored pairs
-    for number, nets in enumerate(CHANNELS[index]):
-        if nets.endswith("*"):
-            assert len(nets.split()) == 1, f"C{index} track {number}: a shield shares its track"
-            spans[(nets[:-1], number)] = (-SPINE_X["VSS"] - 0.145, SPINE_X["VSS"] + 0.145)
-    for channel, left, right in MIRRORED:
-        if channel == index:
-            pairs = zip(sorted(key for key in spans if key[0] == left), sorted(key for key in spans if key[0] == right))
-            for a, b in pairs:
-                (a_low, a_high), (b_low, b_high) = spans[a], spans[b]
-                spans[a] = (min(a_low, -b_high), max(a_high, -b_low))
-                spans[b] = (min(b_low, -a_high), max(b_high, -a_low))
-
-    for number, nets in enumerate(CHANNELS[index]):
-        on_track = sorted((spans[(net, number)], net) for net in names(nets) if (net, number) in spans)
-        missing = [net for net in names(nets) if (net, number) not in spans]
-        assert not missing, f"C{index} track {number}: nothing reaches {missing}"
-        for ((_, end), net), ((start, _), other) in zip(on_track, on_track[1:]):
-            assert start - end >= 0.21, f"C{index} track {number}: {net} and {other} overlap"
-    for xa, net_a, below_a in STUBS[index]:
-        for xb, net_b, below_b in STUBS[index]:
-            if below_a and not below_b and net_a != net_b and abs(xa - xb) < 0.41:
-                low, high = landing(index, net_a, True), landing(index, net_b, False)
-                assert low < high, f"C{index}: {net_a} at {xa:.2f} from below meets {net_b} at {xb:.2f} from above"
-    for net, x, first, last in RISER_X:
-        if first <= index <= last:
-            listed = any(net in names(nets) for nets in CHANNELS[index])
-            assert listed or first < index < last, f"riser {net} ends in C{index}, which has no track for it"
-    return spans
-
-
-def plan():
-    """Prints what each channel must carry, for writing the track lists."""
-    for index, stubs in enumerate(STUBS):
-        print(f"C{index}")
-        for side, name in ((True, "below"), (False, "above")):
-            nets = {}
-            for x, net, from_below in stubs:
-                if from_below == side:
-                    nets.setdefault(net, []).append(x)
-            print(f"  {name}: " + ", ".join(f"{net} {min(xs):.2f}..{max(xs):.2f}" for net, xs in sorted(nets.items())))
-        for xa, net_a, below_a in stubs:
-            for xb, net_b, below_b in stubs:
-                if below_a and not below_b and net_a != net_b and abs(xa - xb) < 0.41:
-                    print(f"  {net_a} at {xa:.2f} below {net_b} at {xb:.2f}")
-
-
-if globals().get("plan_only"):
-    plan()
-    raise SystemExit(0)
-
-SPANS = [check(index) for index in range(len(ROWS) + 1)]
+def bus(y, xs, net=None, reach=(), pad=None):
+    """Metal2 line at y over vias at the xs, stretched to reach."""
+    for x in xs:
+        via1(x, y, pad)
+    ends = list(xs) + list(reach)
+    m2((min(ends) - 0.045, y), (max(ends) + 0.045, y))
+    if net:
+        LABELS.setdefault(net, ("Metal2", (min(ends) + max(ends)) / 2, y))
 
 
 # ----------------------------------------------------------------------------
-# Rows and channels from the bottom up
+# Input pairs, fold and PMOS tail
 # ----------------------------------------------------------------------------
-def stack():
-    edges, bases = [], []
-    first = 0.0
-    for index, row in enumerate(ROWS):
-        bases.append(first)
-        last = first + (max(len(CHANNELS[index]), 1) - 1) * PITCH
-        tallest = max(item.height for item in ITEMS[index])
-        edge = grid(last + SD_CLEAR if row[2] else last + GATE_CLEAR + tallest)
-        edges.append(edge)
-        first = grid(edge + tallest + GATE_CLEAR if row[2] else edge + SD_CLEAR)
-    bases.append(first)
-    return edges, bases
+Y_ML, Y_REFS, Y_DN, Y_DP, Y_CLK = -0.36, -0.80, -1.24, -1.68, -2.12
 
+# ML on the outer NMOS units, REFS on the inner ones
+for x, y in gates(PAIR_N, "ML"):
+    via1(x + (0.1 if x > 0 else -0.1), Y_ML, pad="tall")
+bus(Y_ML, [], "ML", [-X_INPUT] + [x + (0.1 if x > 0 else -0.1) for x, _ in gates(PAIR_N, "ML")])
+refs = []
+for x, y in gates(PAIR_N, "REFS"):
+    m1((x, y), (x, Y_REFS))
+    refs.append(x - (0.1 if x > 0 else -0.1))
+bus(Y_REFS, refs, "REFS", [X_INPUT])
 
-EDGES, BASES = stack()
+# DP and DN down to the latch, up to the fold mirrors; TAIL over the pair
+for net, y_line in (("DP", Y_DP), ("DN", Y_DN)):
+    for x in rise(PAIR_N, net, y_line):
+        via1(x, y_line)
+for net in ("DP", "DN"):
+    rise(PAIR_N, net, FOLD[0].y)
+Y_TAIL = PAIR_N[0].top + 0.35
+bus(Y_TAIL, rise(PAIR_N, "TAIL", Y_TAIL), "TAIL")
+rise(FOLD, "TAIL", PAIR_N[0].top)
+(x, y), = gates(PAIR_N, "CLK")
+m1((x, y), (x, Y_CLK))
+via1(x, Y_CLK)
 
+# VSS of the tail and the fold diodes and resets
+m1((0.0, PAIR_N[0].top), (0.0, DIODES[0].y))
+Y_FOLD_VSS = DIODES[0].y + 0.15
+bus(Y_FOLD_VSS, rise(DIODES + RESETS_F, "VSS", Y_FOLD_VSS), pad="wide")
+(x1, y1), (x2, y2) = gates(RESETS_F, "SCLKB")
+bus(y1, [x1 - 0.2, x2 + 0.2], "SCLKB")
 
-def track_y(index, number):
-    return BASES[index] + number * PITCH
+# FP and FN between the pairs, the fold diodes and the mirror gates
+Y_FN, Y_FP = DIODES[0].top + 0.35, DIODES[0].top + 0.79
+(xp, yp), = gates(DIODES, "FP")
+(xn, yn), = gates(DIODES, "FN")
+xfp, xfn = DIODES[0].pins("FP")[0], DIODES[1].pins("FN")[0]
+m1((xfp, DIODES[0].top - 0.1), (xfp, yp))
+m1((xfn, DIODES[1].top - 0.1), (xfn, yn))
+rect("Metal1", xfp - 0.08, yp - 0.13, xp + 0.08, yp + 0.13)
+rect("Metal1", xn - 0.08, yn - 0.13, xfn + 0.08, Y_FN + 0.105)
+pair_fp = rise(PAIR_P, "FP", Y_FP)
+m1((min(pair_fp), Y_FP), (min(pair_fp), yp))
+via1((xn + xfn) / 2, Y_FN)
+fp, fn = pair_fp[:], [(xn + xfn) / 2]
+for x, y in gates(FOLD, "FP"):
+    m1((x, y), (x, Y_FP))
+    fp.append(v1(x, Y_FP, -0.1 if x > 0 else 0.1))
+for (x, y), pair in zip(sorted(gates(FOLD, "FN")), rise(PAIR_P, "FN", Y_FN)):
+    m1((x, y), (x, Y_FN), (pair, Y_FN))
+    fn.append(v1((x + pair) / 2, Y_FN))
+for x in rise(RESETS_F, "FP", Y_FP):
+    fp.append(v1(x, Y_FP, -0.1))
+for x in rise(RESETS_F, "FN", Y_FN):
+    fn.append(v1(x, Y_FN, 0.1))
+bus(Y_FP, fp, "FP")
+bus(Y_FN, [], "FN", fn)
 
+# ML on the inner PMOS units, REFS on the outer ones, CSP over both
+Y_PML = PAIR_P[0].top + 0.31
+Y_PREFS, Y_CSP = Y_PML + 0.44, Y_PML + 0.88
+STRAP = {}
+bus(Y_PML, [x for x, _ in gates(PAIR_P, "ML")], None, [-X_INPUT], pad="wide")
+refs = []
+for x, y in gates(PAIR_P, "REFS"):
+    m1((x, y), (x, Y_PREFS))
+    refs.append(x)
+bus(Y_PREFS, refs, None, [X_INPUT])
+m2((-X_INPUT, Y_ML), (-X_INPUT, Y_PML))
+m2((X_INPUT, Y_REFS), (X_INPUT, Y_PREFS))
+csp = rise(PAIR_P, "CSP", Y_CSP)
+m1((min(csp), Y_CSP), (max(csp), Y_CSP))
+m1((0.0, Y_CSP), (0.0, TAIL_P[0].y))
+LABELS["CSP"] = ("Metal1", 0.0, Y_CSP)
+
+# PTG NAND: SCLK and DONEB below, PTG and VDDA above
+Y_SCLK, Y_DONEB = Y_CSP + 0.44, Y_CSP + 0.88
+for net, y_line in (("SCLK", Y_SCLK), ("DONEB", Y_DONEB)):
+    xs = []
+    for x, y in gates(NAND, net):
+        m1((x, y), (x, y_line))
+        xs.append(x)
+    bus(y_line, xs)
+Y_PTG = TAIL_P[0].gate[1]
+ptg = rise(NAND, "PTG", Y_PTG)
+m1((min(ptg), Y_PTG), (max(ptg), Y_PTG))
+LABELS["PTG"] = ("Metal1", 0.0, Y_PTG)
+Y_TOP_VDDA = TAIL_P[0].top - 0.15
+bus(Y_TOP_VDDA, [x for unit in TAIL_P + NAND for x in unit.pins("VDDA")], pad="tall")
+Y_TOP_VSS = Y_PTG + 0.54
+vss = rise(NAND, "VSS", Y_TOP_VSS)
+m1((min(vss), Y_TOP_VSS), (max(vss), Y_TOP_VSS))
+
+# DP and DN into the latch, and down beside it to the resets
+Y_GAP = (LATCH_P[0].y + RESET_P[0].top) / 2
+X_RESET = 2.9
+for sign, net, y_line in ((-1, "DP", Y_DP), (1, "DN", Y_DN)):
+    bus(y_line, rise(LATCH_N, net, y_line) + [sign * X_RESET], net, STRIPE[net])
+    x, = [x for unit in RESET_P for x in unit.pins(net)]
+    m1((sign * X_RESET, y_line), (sign * X_RESET, Y_GAP), (x, Y_GAP), (x, RESET_P[0].top))
+
+# cross-coupled gates in the band under the NMOS latch
+Y_LP = LATCH_N[0].y - 0.31
+Y_LN = Y_LP - 0.54
+for unit in LATCH_P + RESET_P:
+    for net in ("LP", "LN"):
+        for x in unit.pins(net):
+            m1((x, LATCH_N[0].y), (x, unit.top))
+lp, ln = [], []
+for sign, net, y_line, found in ((-1, "LP", Y_LP, lp), (1, "LN", Y_LN, ln)):
+    x, = [x for unit in LATCH_N for x in unit.pins(net)]
+    found.append(v1(x, y_line, sign * 0.1))
+(x, y), = gates(LATCH_N, "LP")
+lp.append(x + 0.1)
+via1(lp[-1], y, pad="tall")
+for x, y in gates(LATCH_N, "LN"):
+    m1((x, y), (x, Y_LN))
+    ln.append(v1(x, Y_LN, 0.1 if x < 0 else -0.1))
+for x, y in gates(LATCH_P, "LN"):
+    ln.append(x + 0.1)
+    via1(ln[-1], y, pad="tall")
+for x, y in gates(LATCH_P, "LP"):
+    m1((x, y), (x, Y_LP))
+    lp.append(v1(x, Y_LP, -0.1))
+bus(Y_LP, [], "LP", lp)
+bus(Y_LN, [], "LN", ln)
+Y_RESET_CLK = RESET_P[0].gate[1]
+bus(Y_RESET_CLK, [x - (0.1 if x > 0 else -0.1) * (abs(x) < 1) for x, _ in gates(RESET_P, "CLK")], pad="tall")
+for unit in LATCH_P + RESET_P:
+    for x in unit.pins("VDDA"):
+        m1((x, RESET_P[0].top), (x, LATCH_P[0].y))
 
 # ----------------------------------------------------------------------------
-# Devices, wells and stubs
+# Cut gate, keepers and flag latch
 # ----------------------------------------------------------------------------
-LANDINGS = {}
-for index, (row, items) in enumerate(zip(ROWS, ITEMS)):
-    gate_up = row[2]
-    sd, gates = (index, index + 1) if gate_up else (index + 1, index)
-    inward = -0.1 if gate_up else 0.1
-    for item in items:
-        line = item.place(EDGES[index], gate_up)
-        for x, net in item.terminals:
-            y = track_y(sd, landing(sd, net, not gate_up))
-            rect("Metal1", x - 0.08, EDGES[index] - inward, x + 0.08, y)
-            LANDINGS.setdefault((net, y), []).append(x)
-        if item.gate:
-            x, net = item.gate
-            y = track_y(gates, landing(gates, net, gate_up))
-            rect("Metal1", x - 0.08, line, x + 0.08, y)
-            LANDINGS.setdefault((net, y), []).append(x)
+HOOKS = {}
+LABELLED = ("MATCH", "MATCHB", "PRE", "SLEN", "SCLK", "OUTP", "OUTN", "CLK")
 
-    # one well for each run of devices on one net
-    if row[1] == "p":
-        tallest = max(item.height for item in items)
-        low, high = (EDGES[index], EDGES[index] + tallest) if gate_up else (EDGES[index] - tallest, EDGES[index])
-        runs = []
-        for item in items:
-            if runs and runs[-1][0] == item.well and item.x - runs[-1][2] < 1.3:
-                runs[-1][2] = item.x + item.width
-            else:
-                runs.append([item.well, item.x, item.x + item.width])
-        for well, x1, x2 in runs:
-            assert well, f"row {row[0]}: an NMOS or a substrate tie among PMOS"
-            rect("NWell", x1 - 0.31, low - 0.31, x2 + 0.31, high + 0.31)
 
-# Stubs of one net that land closer than a via pitch share a Metal1 bar and
-# one via.
-for (net, y), xs in LANDINGS.items():
-    xs = sorted(xs)
-    group = [xs[0]]
-    for x in xs[1:] + [None]:
-        if x is not None and x - group[-1] < 0.48:
-            group.append(x)
-            continue
-        rect("Metal1", group[0] - 0.145, y - 0.105, group[-1] + 0.145, y + 0.105)
-        via1(group[0], y)
-        group = [x]
+def hook(net, x, y_from, y_line, shift=0.0):
+    """Metal1 from a contact or stripe end to its line, and a via there;
+    hooks of one net closer than a via pitch share the via."""
+    m1((x, y_from), (x, y_line))
+    found = HOOKS.setdefault((net, y_line), [])
+    near = [other for other in found if abs(other - x - shift) < 0.5]
+    if near:
+        m1((x, y_from), (x, y_line))
+        rect("Metal1", min(x, near[0]) - 0.08, y_line - 0.105, max(x, near[0]) + 0.08, y_line + 0.105)
+    else:
+        found.append(v1(x, y_line, shift))
+
+
+def stripes_to(units, lines, below):
+    """Stripes to their lines; a via moves away from a contact beside it."""
+    for unit in units:
+        edge = unit.y if below else unit.top
+        for index, (x, net) in enumerate(unit.stripes):
+            if net in lines:
+                shift = 0.1 if index == 0 and unit.at == "left" else \
+                    -0.1 if index == len(unit.stripes) - 1 and unit.at == "right" else 0.0
+                hook(net, x, edge, lines[net], shift)
+
+
+def gates_to(units, lines):
+    for unit in units:
+        if unit.gate_net in lines and not unit.dummy:
+            shift = {"left": -0.1, "right": 0.1}.get(unit.at, 0.0)
+            hook(unit.gate_net, *unit.gate, lines[unit.gate_net], shift)
+
+
+REACH = {}
+
+
+def buses():
+    """Lines through the hooks' vias, stretched to any points they must reach."""
+    for (net, y), xs in HOOKS.items():
+        bus(y, [], net if net in LABELLED else None, xs + REACH.pop((net, y), []))
+    HOOKS.clear()
+
+
+for sign, net in ((-1, "LP"), (1, "LN")):
+    x, = [x for unit in RESET_P for x in unit.pins(net)]
+    hook(net, x, RESET_P[0].y, K_LINE[net])
+gates_to(CUT_P + CUT_N, K_LINE)
+stripes_to(CUT_P, K_LINE, True)
+stripes_to(CUT_N, K_LINE, False)
+buses()
+stripes_to(CUT_N, K2_LINE, True)
+gates_to(FLAG, K2_LINE)
+buses()
+
+Y_MATCH = FLAG[0].y - 1.0
+BOTTOM = {"MATCH": Y_MATCH, "MATCHB": Y_MATCH - 0.44, "VSS": Y_MATCH - 0.88, "VDD": Y_MATCH - 0.88}
+for unit in FLAG:
+    for x, net in unit.stripes:
+        if net in ("VSS", "VDD"):
+            m1((x, unit.y), (x, BOTTOM[net]))
+        else:
+            hook(net, x, unit.y, BOTTOM[net])
+gates_to(FLAG, BOTTOM)
+for net in ("VSS", "VDD"):
+    xs = [x for unit in FLAG for x in unit.pins(net)]
+    m1((min(xs), BOTTOM[net]), (max(xs), BOTTOM[net]))
+    LABELS[net] = ("Metal1", min(xs), BOTTOM[net])
+buses()
 
 # ----------------------------------------------------------------------------
-# Metal2 tracks, Metal3 risers and supply spines
+# Clock buffer, drivers and sampling switches
 # ----------------------------------------------------------------------------
-# The MIM's place is needed here, since the VSS spine reaches down to the
-# strap of its bottom plate.
-def capacitor_place():
-    side, length = SIZES["XC_REFS"][:2]
-    assert side == length, "the MIM is drawn square"
-    plate, inset = 0.6, 0.135
-    riser, = [x for net, x, first, last in RISER_X if net == "REFS" and first == last == 3]
-    island = track_y(3, landing(3, "REFS", True))
-    x = grid(-side / 2)
-    y = grid(island - 0.31 - 0.3 - plate - side)
-    return side, plate, inset, riser, island, x, y, y - plate + 0.4
+# Each inverter's gate and output run straight from its PMOS to its NMOS
+# across the lines, which join them to the next stage.
+X_SCLKB, X_SCLK = X_INPUT - 0.5, X_INPUT + 0.35
+for p, n in zip(CLOCK_P, CLOCK_N):
+    out = n.stripes[0][1]
+    x_out = n.pins(out)[0]
+    m1((x_out, p.y), (x_out, n.top))
+    HOOKS.setdefault((out, CLOCK_LINE[out]), []).append(x_out)
+    via1(x_out, CLOCK_LINE[out])
+    pins = p.pins(out)
+    y_strap = p.y + 0.25
+    for x in pins:
+        via1(x, y_strap)
+    m2((min(pins), y_strap), (max(pins), y_strap))
+gates_to(CLOCK_P + CLOCK_N, CLOCK_LINE)
+HOOKS[("CLK", Y_CLK)].append(0.0)
+HOOKS[("SCLKB", CLOCK_LINE["SCLKB"])].append(X_SCLKB)
+HOOKS[("SCLK", CLOCK_LINE["SCLK"])].append(X_SCLK)
+buses()
+
+for sign, out, units_p, units_n, lines in ((-1, "ML", PRE_P, PRE_N, PRE_LINE), (1, "REFS", REF_P, REF_N, REF_LINE)):
+    for p, n in zip(units_p, units_n):
+        m1(p.gate, n.gate)
+        hook(p.gate_net, p.gate[0], lines[p.gate_net], lines[p.gate_net])
+        drain, = [net for net in lines if net in p.nets]
+        x_out, = p.pins(drain)
+        m1((x_out, p.top), (x_out, n.y))
+        hook(drain, x_out, lines[drain], lines[drain])
+    first = units_p[0].gate_net
+    REACH[(first, lines[first])] = [units_p[0].gate[0] + sign * 0.6]
+
+    # switch gates rise in Metal2 from the driver lines
+    n, p = SWITCH[out]
+    for unit in (n, p):
+        x, y = unit.gate
+        y_line = lines[unit.gate_net]
+        REACH.setdefault((unit.gate_net, y_line), []).append(x)
+        m2((x, y_line), (x, y))
+        via1(x, y, pad="wide")
+    buses()
+
+    # the input on the axis side, and the PMOS's third input stripe over its active
+    for x in n.pins(out):
+        m1((x, n.top), (x, p.y))
+    y_strap = Y_PML if out == "ML" else Y_PREFS
+    xs = [v1(x, y_strap) for x in n.pins(out)]
+    m2((sign * X_INPUT, y_strap), (max(xs, key=abs), y_strap))
+    STRAP[out] = y_strap
+    xs = [v1(x, p.y + 0.5) for x in p.pins(out)]
+    m2((min(xs), p.y + 0.5), (max(xs), p.y + 0.5))
+    source = "VPRE" if out == "ML" else "REF"
+    for x in n.pins(source):
+        m1((x, n.top), (x, p.y))
+    y_comb = p.top + 0.63
+    xs = rise([p], source, y_comb)
+    tie("n", min(xs) - 0.15, y_comb - 0.15, max(xs) + 0.15, y_comb + 0.15)
+    m1((min(xs), y_comb), (max(xs), y_comb))
+    LABELS[source] = ("Metal1", xs[0], y_comb)
+    well([p], (0, 0, 0, 0.75))
+
+# CLK from the tail's line down to the resets
+X_CLK = 2.9
+m2((X_CLK, Y_CLK), (X_CLK, Y_RESET_CLK), (X_CLK - 0.4, Y_RESET_CLK))
+
+# SCLK and SCLKB rise in Metal3 beside the REFS riser
+for x, y1, y2 in ((X_SCLKB, CLOCK_LINE["SCLKB"], Y_FOLD_VSS - 0.46), (X_SCLK, CLOCK_LINE["SCLK"], Y_SCLK)):
+    via2(x, y1)
+    via2(x, y2)
+    path("Metal3", (x, y1), (x, y2))
+m2((X_SCLKB, Y_FOLD_VSS - 0.46), (-X_SCLKB * 0 + RESETS_F[1].gate[0], Y_FOLD_VSS - 0.46))
+m2((X_SCLK, Y_SCLK), (NAND[-1].gate[0], Y_SCLK))
+
+# ----------------------------------------------------------------------------
+# Supplies and ties
+# ----------------------------------------------------------------------------
+# VDDA and VSS run in Metal3 on both sides of the core; every rail or line
+# of a supply ends on its trunk through a stack of vias.
+X_VDDA, X_VSS = X_INPUT + 0.95, X_INPUT + 1.45
 
 
-CAPACITOR = capacitor_place()
-SPINE_REACH = {"VSS": [CAPACITOR[-1]]}
+def stack(x, y):
+    via1(x, y)
+    via2(x, y, area=True)
 
-WIRES = {}
-for index, spans in enumerate(SPANS):
-    for (net, number), (low, high) in sorted(spans.items()):
-        y = track_y(index, number)
-        rect("Metal2", low, y - 0.10, high, y + 0.10)
-        WIRES.setdefault(net, ("Metal2", (low + high) / 2, y))
 
-verticals = [(net, x, first, last, RISER) for net, x, first, last in RISER_X]
-verticals += [(net, x, 0, len(ROWS), SPINE) for net, x in SPINE_X.items()]
-METAL3 = []
-for net, x, first, last, width in verticals:
-    ys = [track_y(index, number) for index in range(first, last + 1)
-          for number, nets in enumerate(CHANNELS[index]) if net in names(nets)]
-    reach = ys + (SPINE_REACH.get(net, []) if width == SPINE else [])
-    low, high = min(reach) - 0.145, max(reach) + 0.145
-    if high - low < 0.75:
-        low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
-    for other, other_x, other_low, other_high, other_width in METAL3:
-        assert other == net or abs(other_x - x) >= (width + other_width) / 2 + 0.24 or low > other_high + 0.24 \
-            or other_low > high + 0.24, f"risers {net} and {other} collide at x = {x:.2f}"
-    METAL3.append((net, x, low, high, width))
-    rect("Metal3", x - width / 2, low, x + width / 2, high)
-    WIRES.setdefault(net, ("Metal3", x, (low + high) / 2))
-    for y in ys:
-        via2(x, y)
+def rail(net, y, xs, trunks):
+    rect("Metal1", min(xs + trunks) - 0.08, y - 0.105, max(xs + trunks) + 0.08, y + 0.105)
+    for x in trunks:
+        stack(x, y)
 
+
+# NMOS rails
+n_top = max(u.top for u in PRE_N)
+for units, sign in ((PRE_N, -1), (REF_N, 1)):
+    y = n_top + 0.35
+    rail("VSS", y, rise(units, "VSS", y), [sign * X_VSS])
+y = min(u.y for u in CLOCK_N) - 0.3
+rail("VSS", y, rise(CLOCK_N, "VSS", y), [X_VSS])
+rail("VSS", Y_TOP_VSS, rise(NAND, "VSS", Y_TOP_VSS), [-X_VSS, X_VSS])
+tie("p", -4.0, Y_TOP_VSS - 0.15, 4.0, Y_TOP_VSS + 0.15)
+xs = [x for unit in FLAG for x in unit.pins("VSS")]
+rail("VSS", BOTTOM["VSS"], xs, [-X_VSS])
+tie("p", min(xs), BOTTOM["VSS"] - 0.15, max(xs), BOTTOM["VSS"] + 0.15)
+for sign in (-1, 1):
+    m2((sign * X_VSS, K2_LINE["VSS"]), (sign * 3.0, K2_LINE["VSS"]))
+    via2(sign * X_VSS, K2_LINE["VSS"], area=True)
+
+# fold VSS jumps the ML riser in Metal1
+via1(-X_INPUT + 0.46, Y_FOLD_VSS)
+via1(-X_INPUT - 0.46, Y_FOLD_VSS)
+m2((-3.0, Y_FOLD_VSS), (-X_INPUT + 0.46, Y_FOLD_VSS))
+m1((-X_INPUT + 0.46, Y_FOLD_VSS), (-X_INPUT - 0.46, Y_FOLD_VSS))
+m2((-X_INPUT - 0.46, Y_FOLD_VSS), (-X_VSS, Y_FOLD_VSS))
+via2(-X_VSS, Y_FOLD_VSS, area=True)
+
+# PMOS rails
+for units, sign in ((PRE_P, -1), ):
+    y = min(u.y for u in units) - 0.75
+    xs = rise(units, "VDDA", y)
+    rail("VDDA", y, xs, [sign * X_VDDA])
+    tie("n", min(xs), y - 0.15, max(xs), y + 0.15)
+y = (max(u.top for u in CLOCK_P) + min(u.y for u in REF_P)) / 2
+rail("VDDA", y, rise(CLOCK_P, "VDDA", y) + rise(REF_P, "VDDA", y), [X_VDDA])
+x = max(u.right for u in CLOCK_P) + 0.55
+tie("n", x, CLOCK_P[0].y, x + 0.3, CLOCK_P[0].y + 1.0)
+m1((x + 0.15, CLOCK_P[0].y + 0.5), (x + 0.15, y), (max(u.pins("VDDA")[0] for u in CLOCK_P), y))
+for sign in (-1, 1):
+    m2((sign * X_VDDA, Y_TOP_VDDA), (sign * 2.0, Y_TOP_VDDA))
+    via2(sign * X_VDDA, Y_TOP_VDDA, area=True)
+    path("Metal3", (sign * X_VDDA, Y_TOP_VDDA), (sign * X_VDDA, Y_K[0] + 0.96))
+    path("Metal3", (sign * X_VSS, Y_TOP_VSS), (sign * X_VSS, K2_LINE["VSS"] if sign > 0 else BOTTOM["VSS"]))
+
+# VDDA of the latch, resets and cut gate
+Y_CUT_VDDA = Y_K[0] + 0.96
+path("Metal3", (-X_VDDA, Y_CUT_VDDA), (X_VDDA, Y_CUT_VDDA))
+for unit in RESET_P + CUT_P:
+    for x in unit.pins("VDDA"):
+        via1(x, Y_CUT_VDDA, pad="tall" if unit.height < 0.5 else None)
+        if abs(x) < X_VDDA:
+            via2(x, Y_CUT_VDDA, area=True)
+        else:
+            m2((x, Y_CUT_VDDA), ((1 if x > 0 else -1) * X_VDDA, Y_CUT_VDDA))
+for sign in (-1, 1):
+    via2(sign * X_VDDA, Y_CUT_VDDA, area=True)
+x = CUT_P[0].x - 0.7
+tie("n", x, CUT_P[0].y, x + 0.3, CUT_P[0].top)
+via1(x + 0.15, Y_CUT_VDDA)
+m2((x + 0.15, Y_CUT_VDDA), (CUT_P[0].x, Y_CUT_VDDA))
+
+# CSP and the A-row wells
+x = PAIR_P[0].x - 0.9
+tie("n", x, PAIR_P[0].y, x + 0.3, PAIR_P[0].top)
+m1((x + 0.15, PAIR_P[0].top), (x + 0.15, Y_CSP), (min(csp), Y_CSP))
+for sign in (-1, 1):
+    x = sign * (max(u.right for u in NAND if u.kind == "pmos") + 0.55)
+    tie("n", x - 0.15, TOP - 0.8, x + 0.15, TOP)
+    via1(x, Y_TOP_VDDA)
+    m2((x, Y_TOP_VDDA), (sign * 2.0, Y_TOP_VDDA))
+xs = [x for unit in FLAG for x in unit.pins("VDD")]
+x = max(u.right for u in FLAG) + 0.55
+low = min(u.y for u in FLAG if u.kind == "pmos")
+tie("n", x - 0.15, low, x + 0.15, FLAG[-1].top)
+m1((x, low), (x, BOTTOM["VDD"]), (max(xs), BOTTOM["VDD"]))
+
+# DONEB from the cut gate up the left side to the PTG NAND, in Metal3
+X_DONEB = -X_INPUT - 3.6
+m2((X_DONEB, K_LINE["DONEB"]), (-3.3, K_LINE["DONEB"]))
+m2((X_DONEB, Y_DONEB), (NAND[0].gate[0], Y_DONEB))
+for y in (K_LINE["DONEB"], Y_DONEB):
+    via2(X_DONEB, y)
+path("Metal3", (X_DONEB, K_LINE["DONEB"]), (X_DONEB, Y_DONEB))
 
 # ----------------------------------------------------------------------------
 # Reference capacitor
 # ----------------------------------------------------------------------------
-# The MIM is centred on the axis over the fold and PMOS input rows, so that
-# its Metal5 bottom plate on VSS covers both halves alike. The top plate
-# leaves on TopMetal1 to a Metal5 island just above the plate, over a short
-# REFS riser that lands on the input channel's REFS track.
-def capacitor():
-    side, plate, inset, riser, island, x, y, low = CAPACITOR
-    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.2f}u", "l": f"{side:.2f}u"})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-    # top plate
-    rect("TopMetal1", riser - 0.85, y + side - inset - 0.5, riser + 0.85, island + 0.63)
-    square("TopVia1", riser, island, 0.42)
-    square("Metal5", riser, island, 0.62)
-    via4(riser, island)
-    via3(riser, island)
-    square("Metal4", riser, island, 0.62)
-
-    # bottom plate
-    spine = SPINE_X["VSS"]
-    count = int((side + 2 * plate - 1.2) / 1.2) + 1
-    for i in range(count):
-        via4(x - plate + 0.6 + i * 1.2, low)
-    rect("Metal4", x - plate + 0.455, low - 0.10, spine + 0.145, low + 0.10)
-    via3(spine, low)
+# The MIM lies over the REF side, its Metal5 bottom plate on the VSS trunk.
+# The top plate leaves on TopMetal1 to a Metal5 island over the REFS strap;
+# ML gets the same island over its own strap, so both inputs carry it.
+SIDE, LENGTH = DEVICES["XC_REFS"]["w"], DEVICES["XC_REFS"]["l"]
+X_ISLAND = X_VSS + 0.85
 
 
-capacitor()
+def island(x, y):
+    via2(x, y)
+    via3(x, y)
+    via4(x, y)
+    square("Metal3", x, y, 0.38)
+    square("Metal4", x, y, 0.62)
+    square("Metal5", x, y, 0.62)
+    square("TopVia1", x, y, 0.42)
+
+
+x0 = grid(X_VDDA - 1.45)
+y0 = grid(STRAP["REFS"] - 0.31 - 0.3 - 0.6 - LENGTH)
+cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIDE:.2f}u", "l": f"{LENGTH:.2f}u"})
+top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+for sign, net in ((1, "REFS"), (-1, "ML")):
+    island(sign * X_ISLAND, STRAP[net])
+    rect("TopMetal1", sign * X_ISLAND - 0.85, y0 + LENGTH - 0.135 - 0.5, sign * X_ISLAND + 0.85, STRAP[net] + 0.63)
+via4(X_VSS, y0 - 0.3)
+via3(X_VSS, y0 - 0.3)
+square("Metal4", X_VSS, y0 - 0.3, 0.38)
+
+# Stripes of the nodes inside a stack reach nowhere; they are lengthened
+# away from the gates to the minimum Metal1 area.
+INNER = ("XU1", "XU2", "XD1", "XD2", "KP", "KN")
+for unit in CUT_P + CUT_N:
+    for x, net in unit.stripes:
+        if net in INNER:
+            y = unit.top if unit.side == "s" else unit.y
+            m1((x, y), (x, y + (0.28 if unit.side == "s" else -0.28)))
+
+# wells
+well(PAIR_P, (0.95, 0, 0, 0))
+well([u for u in TAIL_P + NAND if u.kind == "pmos"], (0.68, 0, 0.68, 0))
+well(LATCH_P + RESET_P + CUT_P, (0.7, 0, 0, 0))
+well([u for u in FLAG if u.kind == "pmos"], (0, 0, 0.75, 0))
+well(PRE_P, (0, 0.85, 0, 0))
+well(CLOCK_P + REF_P, (0, 0, 0.85, 0), implant=True)
 
 # ----------------------------------------------------------------------------
 # Labels
 # ----------------------------------------------------------------------------
 # Ports, and the inner nets that the testbenches probe
-LABELS = ["PRE", "SLEN", "SCLK", "VPRE", "ML", "REF", "MATCH", "MATCHB", "VDD", "VDDA", "VSS",
-          "CLK", "REFS", "OUTP", "OUTN", "LP", "LN", "PTG"]
-
-for net in LABELS:
-    metal, x, y = WIRES[net]
+LABELS["VDDA"] = ("Metal2", 0.0, Y_TOP_VDDA)
+for net in ("PRE", "SLEN", "SCLK", "VPRE", "ML", "REF", "MATCH", "MATCHB", "VDD", "VDDA", "VSS",
+            "CLK", "REFS", "OUTP", "OUTN", "LP", "LN", "PTG"):
+    metal, x, y = LABELS[net]
     top.shapes(layout.layer(LAYERS[metal][0], TEXT_PURPOSE)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
 
-# ----------------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------------
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+if globals().get("dump"):
+    for name, value in list(globals().items()):
+        if isinstance(value, list) and value and isinstance(value[0], Unit):
+            print(name, " | ".join(f"{u.path.split('/')[-1]}@{u.x:.2f},{u.y:.2f}:{'-'.join(u.nets)}" for u in value))
+    print(top.dbbox())
 layout.write(OUTPUT)
