@@ -4,7 +4,7 @@
 * ===========================================================================
 * LP, LN and PTG are ports only so that the benches can probe them by the
 * same name in the schematic and in the extracted core.
-.subckt sense_amp CLK CLKB SCLK INP INN OUTP OUTN LP LN PTG VDDA VSS
+.subckt sense_amp CLK SCLK INP INN OUTP OUTN LP LN PTG VDDA VSS
 
 * ---------------------------------------------------------------------------
 * NMOS input stage
@@ -16,10 +16,10 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u ng=4
 * ---------------------------------------------------------------------------
 * PMOS input stage and fold
 * ---------------------------------------------------------------------------
-* The pair sits in its own n-well tied to CSP, which removes the body effect
-* at mid-rail. CSP is left floating in reset, because holding it at VDDA
-* opens a path through the pair into the held-low fold nodes.
-XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=3.0u l=0.13u ng=2 $ small gate: the cut gate drives it
+* The pair sits in its own n-well tied to CSP. As CSP climbs at the clock
+* edge the well lifts both inputs alike through the gate-to-well capacitance,
+* which gives the NMOS pair back the overdrive it loses at mid-rail.
+XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=4.0u l=0.2u ng=2 $ off after the cut with VDDA across it: 4 nA/um at ff_hot against 15 at 0.13 um
 XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4
 XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4 $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
 
@@ -28,23 +28,31 @@ XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
 XMN_FMP  DP   FN   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u ng=2 $ crossed: INP up pulls DP; its Vt counts 1:1 at vcm 0.05
 XMN_FMN  DN   FP   TAIL VSS  sg13_lv_nmos w=3.0u l=0.3u ng=2
 
-XMN_FRP  FP   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-XMN_FRN  FN   CLKB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+* Fold nodes and CSP are grounded whenever the tail is off, in reset and
+* from the cut on, so that neither decays through the weak fold diodes
+* while the rest of the sense phase runs.
+XMN_FRP  FP   PTG  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_FRN  FN   PTG  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMN_PARK CSP  PTG  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
 * Latch and reset
 * ---------------------------------------------------------------------------
-XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2 $ its Vt counts 1.2:1 at vcm 1.0, where pre-gain is low
+XMN_LP   LP   LN   DP   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2 $ its Vt counts 1.2:1 at vcm 1.0; at 3 um the offset rose from 10.2 to 11.0 mV
 XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2
 XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 
-XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u    $ reset has 1 ns: long L for leakage
+XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
+XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
+XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
 
+* Once DONE is high the NMOS pair may be off (vcm 0.05) and the high side's
+* drain node would float below the latch; both are tied to the tail, which
+* floats in reset so that the resets still win.
+XMN_HDP  DP   DONE TAIL VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMN_HDN  DN   DONE TAIL VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
 * Output inverters
@@ -59,24 +67,33 @@ XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 * ---------------------------------------------------------------------------
 * DONEB = XNOR(OUTP, OUTN), with LP and LN as the complements. Both stacks
 * of the pull-up stay on while the latch nodes fall together, so a
-* metastable latch never reads as done.
-XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.5u l=0.13u
-XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+* metastable latch never reads as done. The pull-up is long and the
+* pull-down wide, so DONEB falls soon after an output has split.
+XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u
+XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.3u l=0.2u
+XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u
+XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.3u l=0.2u
+XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.7u l=0.13u
+XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+
+* A stack node whose upper device is off would otherwise decay towards the
+* PMOS threshold through the lower one for nanoseconds after the decision.
+* The dummies give OUTN and LN the same gate load as OUTP and LP.
+XMN_XU1  XU1  OUTP VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMN_XU2  XU2  LP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMN_XD1  VSS  OUTN VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMN_XD2  VSS  LN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 XMN_DN   DONE DONEB VSS VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMP_DN   DONE DONEB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
-* PTG = NAND(CLK, DONEB): the PMOS tail conducts while CLK is high and DONE low.
-* The DONEB device sits on top, so the stack node is grounded after the cut
-* and draws no slow source-follower current from VDDA.
+* PTG = NAND(SCLK, DONEB): the PMOS tail conducts while SCLK is high and
+* DONE low. The DONEB device sits on top, so the stack node is grounded
+* after the cut and draws no slow source-follower current from VDDA.
 XMP_G1   PTG  SCLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=2
-XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u ng=2
+XMP_G2   PTG  DONEB VDDA VDDA sg13_lv_pmos w=2.0u l=0.13u ng=2 $ the cut: PTG rises 60 ps after DONEB at tt
 XMN_G1   PTG  DONEB GS  VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2
 XMN_G2   GS   SCLK VSS  VSS  sg13_lv_nmos w=2.0u l=0.13u ng=2
 
