@@ -16,12 +16,14 @@ XMN_INN  DN   INN  TAIL VSS sg13_lv_nmos w=6.0u l=0.3u ng=4
 * ---------------------------------------------------------------------------
 * PMOS input stage and fold
 * ---------------------------------------------------------------------------
-* The pair sits in its own n-well tied to CSP. As CSP climbs at the clock
-* edge the well lifts both inputs alike through the gate-to-well capacitance,
-* which gives the NMOS pair back the overdrive it loses at mid-rail.
+* The pair shares the VDDA n-well. A well of its own on CSP would swing by a
+* volt every decision, and at ss_cold its 14 fF cost as much at vcm 0.3
+* (705 against 637 ps) as the body effect costs at vcm 0.55 (727 against
+* 614 ps). Magic extracts no well, so only a well on a DC net is fully
+* represented in the extracted core.
 XMP_TAIL CSP  PTG  VDDA VDDA sg13_lv_pmos w=4.0u l=0.2u ng=2 $ off after the cut with VDDA across it: 4 nA/um at ff_hot against 15 at 0.13 um
-XMP_INP  FP   INP  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4
-XMP_INN  FN   INN  CSP  CSP  sg13_lv_pmos w=4.0u l=0.25u ng=4 $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
+XMP_INP  FP   INP  CSP  VDDA sg13_lv_pmos w=4.0u l=0.25u ng=4
+XMP_INN  FN   INN  CSP  VDDA sg13_lv_pmos w=4.0u l=0.25u ng=4 $ at 0.15 um, 2 nm of L mismatch gave 4.5 mV; its gate charge comes from VDDA
 
 XMN_FDP  FP   FP   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u   $ long L: fold mismatch
 XMN_FDN  FN   FN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u
