@@ -282,15 +282,17 @@ DIODES = row([U("XMN_FDP", first="d", gate="n", at=0), U("XMN_FDN", gate="n", at
 FOLD_GATE = {unit.gate_net: unit.gate[0] for unit in FOLD if unit.gate[0] > 0}
 RESETS_F = row([U("XMN_FRP", gate="s", at=0)], x=-FOLD_GATE["FN"] - 0.34 - 0.81 + 0.15, y=DIODES[0].y) + \
            row([U("XMN_FRN", first="d", gate="s", at=0)], x=FOLD_GATE["FN"] + 0.34 - 0.15, y=DIODES[0].y)
+PARK = row([U("XMN_PARK", 1, gate="s", at=0)], right=RESETS_F[0].x - 0.25, y=DIODES[0].y) + \
+       row([U("XMN_PARK", 1, first="d", gate="s", at=0)], x=RESETS_F[1].right + 0.25, y=DIODES[0].y)
 
-# PMOS input pair in its n-well on CSP
+# PMOS input pair
 PAIR_P = row([U("XMP_INN", 1, gate="n", at="left", dummy="CSP"),
               U("XMP_INN", 2, first="s", gate="n"), U("XMP_INP", 2, gate="n"),
               U("XMP_INP", 2, gate="n"), U("XMP_INN", 2, gate="n"),
               U("XMP_INN", 1, gate="n", at="right", dummy="CSP")], y=DIODES[0].top + 1.2)
 
 # PMOS tail between the halves of the PTG NAND, tops in line
-TOP = PAIR_P[0].top + 2.42 + 1.5
+TOP = PAIR_P[0].top + 3.5
 TAIL_P = row([U("XMP_TAIL", gate="n")], y=TOP, align="top")
 NAND = []
 for sign in (-1, 1):
@@ -299,7 +301,7 @@ for sign in (-1, 1):
     units = [[U("XMP_G2", 1, first=first, gate="s", at=0)], [U("XMP_G1", 1, first=first, gate="s", at=0)],
              [U("XMN_G1", 1, first=other, gate="s", at=0), U("XMN_G2", 1, first=other, gate="s", at=0)]]
     edge = TAIL_P[0].right if sign > 0 else TAIL_P[0].x
-    for group, gap in zip(units, (0.25, 0.25, 1.3)):
+    for group, gap in zip(units, (0.25, 0.25, 1.4)):
         group = group if sign > 0 else group[::-1]
         placed = row(group, x=edge + gap, y=TOP, align="top") if sign > 0 else \
             row(group, right=edge - gap, y=TOP, align="top")
@@ -333,14 +335,25 @@ def line_up(groups, gaps, y, align="top", centre=None):
     return placed
 
 
+# drain holds under the pair's dummies, on the TAIL stripes they carry down
+X_DUMMY = max(STRIPE["TAIL"])
+HOLD = row([U("XMN_HDP", gate="s", at="left")], x=-X_DUMMY - 0.15, y=LATCH_N[0].top, align="top") + \
+       row([U("XMN_HDN", first="d", gate="s", at="right")], right=X_DUMMY + 0.15, y=LATCH_N[0].top, align="top")
+
 # output inverters and XNOR stacks beside the PMOS latch, in its well
 Y_CUT = RESET_P[0].y
 CUT_P = row([U("XMP_OP", gate="s", at="left")], right=-5.8, y=Y_CUT) + \
-        row([U("XMP_X1", gate="s", at="left"), U("XMP_X2", gate="s", at="right")], right=-3.3, y=Y_CUT) + \
-        row([U("XMP_X4", first="d", gate="s", at="left"), U("XMP_X3", first="d", gate="s", at="right")], x=3.3,
+        row([U("XMP_X1", gate="s", at="left"), U("XMP_X2", gate="s", at="right")], right=-3.5, y=Y_CUT) + \
+        row([U("XMP_X4", first="d", gate="s", at="left"), U("XMP_X3", first="d", gate="s", at="right")], x=3.5,
             y=Y_CUT) + \
         row([U("XMP_ON", first="d", gate="s", at="right")], x=5.8, y=Y_CUT) + \
         row([U("XMP_DN", gate="s", at="right")], x=7.3, y=Y_CUT)
+
+# the XNOR stack nodes' pull-downs over their stacks, outside the well
+X_XU = [CUT_P[1].pins("XU1")[0], CUT_P[3].pins("XU2")[0]]
+Y_XU = CUT_P[1].top + 0.62
+STACK_PULL = row([U("XMN_XU1", first="d", gate="n", at="left")], x=X_XU[0] - 0.15, y=Y_XU) + \
+             row([U("XMN_XU2", gate="n", at="right")], right=X_XU[1] + 0.15, y=Y_XU)
 
 # NMOS of the cut gate, keepers and inverters under their gate lines
 Y_K = [RESET_P[0].gate[1] - 0.5 - 0.44 * index for index in range(6)]
@@ -363,9 +376,10 @@ Y_K2 = [CUT_N[0].y - 0.5 - 0.44 * index for index in range(5)]
 K2_LINE = dict(zip(("VSS", "LP", "LN", "OUTP", "OUTN"), Y_K2))
 FLAG = line_up([[U("XFLAG/XMN_KQ", first="d", gate="s", at=0), U("XFLAG/XMN_KB", gate="s", at=0)],
                 [U("XFLAG/XMN_QR", first="d", gate="n", at=0), U("XFLAG/XMN_BS", gate="n", at=0)],
+                [U("XMN_XD2", gate="n", at=0), U("XMN_XD1", gate="n", at=0)],
                 [U("XFLAG/XMP_QS", first="d", gate="n", at=0), U("XFLAG/XMP_BR", gate="n", at=0)],
                 [U("XFLAG/XMP_KQ", first="d", gate="s", at=0), U("XFLAG/XMP_KB", gate="s", at=0)]],
-               [0.5, 1.0, 0.7], Y_K2[-1] - 0.75)
+               [0.5, 0.5, 1.0, 0.7], Y_K2[-1] - 0.75)
 
 
 # clock buffer beside the tail: PMOS over NMOS, CLK on the line from the tail
@@ -374,8 +388,8 @@ Y_CLOCK = [-1.24, -1.68, -2.12]
 CLOCK_LINE = dict(zip(("SCLK", "SCLKB", "CLK"), Y_CLOCK))
 CLOCK_P = row([U("XMP_CK1", first="d", gate="s"), U("XMP_CK2", first="d", gate="s")], x=X_SIDE,
               y=Y_CLOCK[0] + 0.75, gap=0.5)
-CLOCK_N = row([U("XMN_CK1", first="d", gate="n", at="right"), U("XMN_CK2", first="d", gate="n", at="right")],
-              x=X_SIDE, y=Y_CLOCK[-1] - 0.75, align="top", gap=0.5 + 0.51)
+CLOCK_N = [row([U(path, first="d", gate="n", at="right")], x=p.stripes[0][0] - 0.15, y=Y_CLOCK[-1] - 0.75,
+              align="top")[0] for path, p in (("XMN_CK1", CLOCK_P[0]), ("XMN_CK2", CLOCK_P[1]))]
 
 
 def drivers(block, paths, x, y, sign):
@@ -406,7 +420,7 @@ PRE_P, PRE_N, PRE_LINE = drivers("XPRE_ML", ["DRV1", "DRV2", "DRV3"], -X_SIDE - 
 Y_SWITCH = max(u.top for u in REF_N + PRE_N) + 1.15
 SWITCH = {}
 for sign, block, out in ((-1, "XPRE_ML", "ML"), (1, "XPRE_REF", "REFS")):
-    edge = sign * (X_INPUT + 1.75)
+    edge = sign * (X_INPUT + 1.9)
     n = U(f"{block}/XMN_SW", first="d", gate="s")
     p = U(f"{block}/XMP_SW", first="d", gate="s", at="right" if sign > 0 else "left")
     SWITCH[out] = (row([n], x=edge, y=Y_SWITCH) if sign > 0 else row([n], right=edge, y=Y_SWITCH)) + \
@@ -488,9 +502,12 @@ via1(x, Y_CLK)
 # VSS of the tail and the fold diodes and resets
 m1((0.0, PAIR_N[0].top), (0.0, DIODES[0].y))
 Y_FOLD_VSS = DIODES[0].y + 0.15
-bus(Y_FOLD_VSS, rise(DIODES + RESETS_F, "VSS", Y_FOLD_VSS), pad="wide")
-(x1, y1), (x2, y2) = gates(RESETS_F, "SCLKB")
-bus(y1, [x1 - 0.2, x2 + 0.2], "SCLKB")
+bus(Y_FOLD_VSS, rise(DIODES + RESETS_F, "VSS", Y_FOLD_VSS), pad="wide", reach=[-X_INPUT - 1.45, X_INPUT + 1.45])
+Y_FOLD_PTG = RESETS_F[0].gate[1]
+bus(Y_FOLD_PTG, [x for x, _ in gates(RESETS_F + PARK, "PTG")], pad="wide")
+for unit in PARK:
+    x, = unit.pins("VSS")
+    via1(x, Y_FOLD_VSS)
 
 # FP and FN between the pairs, the fold diodes and the mirror gates
 Y_FN, Y_FP = DIODES[0].top + 0.35, DIODES[0].top + 0.79
@@ -528,11 +545,17 @@ for x, y in gates(PAIR_P, "REFS"):
     m1((x, y), (x, Y_PREFS))
     refs.append(x)
 bus(Y_PREFS, refs, None, [X_INPUT])
-m2((-X_INPUT, Y_ML), (-X_INPUT, Y_PML))
-m2((X_INPUT, Y_REFS), (X_INPUT, Y_PREFS))
+for x, y1, y2 in ((-X_INPUT, Y_ML, Y_PML), (X_INPUT, Y_REFS, Y_PREFS)):
+    via2(x, y1)
+    via2(x, y2)
+    path("Metal3", (x, y1), (x, y2))
 csp = rise(PAIR_P, "CSP", Y_CSP)
 m1((min(csp), Y_CSP), (max(csp), Y_CSP))
 m1((0.0, Y_CSP), (0.0, TAIL_P[0].y))
+y = (Y_FN + Y_FP) / 2
+for unit, outer in zip(PARK, (min(csp), max(csp))):
+    x, = unit.pins("CSP")
+    m1((x, unit.top), (x, y), (outer, y), (outer, PAIR_P[0].y))
 LABELS["CSP"] = ("Metal1", 0.0, Y_CSP)
 
 # PTG NAND: SCLK and DONEB below, PTG and VDDA above
@@ -542,11 +565,17 @@ for net, y_line in (("SCLK", Y_SCLK), ("DONEB", Y_DONEB)):
     for x, y in gates(NAND, net):
         m1((x, y), (x, y_line))
         xs.append(x)
-    bus(y_line, xs)
+    bus(y_line, xs, pad="tall")
 Y_PTG = TAIL_P[0].gate[1]
 ptg = rise(NAND, "PTG", Y_PTG)
 m1((min(ptg), Y_PTG), (max(ptg), Y_PTG))
 LABELS["PTG"] = ("Metal1", 0.0, Y_PTG)
+Y_GS = TOP - 0.65
+bus(Y_GS, [x for unit in NAND for x in unit.pins("GS")][::2])
+via1(0.0, Y_PTG)
+via2(0.0, Y_PTG, area=True)
+via2(0.0, Y_FOLD_PTG)
+path("Metal3", (0.0, Y_FOLD_PTG), (0.0, Y_PTG))
 Y_TOP_VDDA = TAIL_P[0].top - 0.15
 bus(Y_TOP_VDDA, [x for unit in TAIL_P + NAND for x in unit.pins("VDDA")], pad="tall")
 Y_TOP_VSS = Y_PTG + 0.54
@@ -555,7 +584,7 @@ m1((min(vss), Y_TOP_VSS), (max(vss), Y_TOP_VSS))
 
 # DP and DN into the latch, and down beside it to the resets
 Y_GAP = (LATCH_P[0].y + RESET_P[0].top) / 2
-X_RESET = 2.9
+X_RESET = 3.1
 for sign, net, y_line in ((-1, "DP", Y_DP), (1, "DN", Y_DN)):
     bus(y_line, rise(LATCH_N, net, y_line) + [sign * X_RESET], net, STRIPE[net])
     x, = [x for unit in RESET_P for x in unit.pins(net)]
@@ -588,9 +617,9 @@ bus(Y_LP, [], "LP", lp)
 bus(Y_LN, [], "LN", ln)
 Y_RESET_CLK = RESET_P[0].gate[1]
 bus(Y_RESET_CLK, [x - (0.1 if x > 0 else -0.1) * (abs(x) < 1) for x, _ in gates(RESET_P, "CLK")], pad="tall")
-for unit in LATCH_P + RESET_P:
-    for x in unit.pins("VDDA"):
-        m1((x, RESET_P[0].top), (x, LATCH_P[0].y))
+for upper, lower in ((LATCH_P[0], RESET_P[1]), (LATCH_P[1], RESET_P[2])):
+    x1, x2 = upper.pins("VDDA")[0], lower.pins("VDDA")[0]
+    m1((x1, upper.y), (x1, Y_GAP), (x2, Y_GAP), (x2, lower.top))
 
 # ----------------------------------------------------------------------------
 # Cut gate, keepers and flag latch
@@ -671,7 +700,7 @@ buses()
 # ----------------------------------------------------------------------------
 # Each inverter's gate and output run straight from its PMOS to its NMOS
 # across the lines, which join them to the next stage.
-X_SCLKB, X_SCLK = X_INPUT - 0.5, X_INPUT + 0.35
+X_SCLK = X_INPUT + 0.5
 for p, n in zip(CLOCK_P, CLOCK_N):
     out = n.stripes[0][1]
     x_out = n.pins(out)[0]
@@ -685,7 +714,6 @@ for p, n in zip(CLOCK_P, CLOCK_N):
     m2((min(pins), y_strap), (max(pins), y_strap))
 gates_to(CLOCK_P + CLOCK_N, CLOCK_LINE)
 HOOKS[("CLK", Y_CLK)].append(0.0)
-HOOKS[("SCLKB", CLOCK_LINE["SCLKB"])].append(X_SCLKB)
 HOOKS[("SCLK", CLOCK_LINE["SCLK"])].append(X_SCLK)
 buses()
 
@@ -733,12 +761,10 @@ for sign, out, units_p, units_n, lines in ((-1, "ML", PRE_P, PRE_N, PRE_LINE), (
 X_CLK = 2.9
 m2((X_CLK, Y_CLK), (X_CLK, Y_RESET_CLK), (X_CLK - 0.4, Y_RESET_CLK))
 
-# SCLK and SCLKB rise in Metal3 beside the REFS riser
-for x, y1, y2 in ((X_SCLKB, CLOCK_LINE["SCLKB"], Y_FOLD_VSS - 0.46), (X_SCLK, CLOCK_LINE["SCLK"], Y_SCLK)):
-    via2(x, y1)
-    via2(x, y2)
-    path("Metal3", (x, y1), (x, y2))
-m2((X_SCLKB, Y_FOLD_VSS - 0.46), (-X_SCLKB * 0 + RESETS_F[1].gate[0], Y_FOLD_VSS - 0.46))
+# SCLK rises in Metal3 beside the REFS riser
+for y in (CLOCK_LINE["SCLK"], Y_SCLK):
+    via2(X_SCLK, y)
+path("Metal3", (X_SCLK, CLOCK_LINE["SCLK"]), (X_SCLK, Y_SCLK))
 m2((X_SCLK, Y_SCLK), (NAND[-1].gate[0], Y_SCLK))
 
 # ----------------------------------------------------------------------------
@@ -776,13 +802,8 @@ for sign in (-1, 1):
     m2((sign * X_VSS, K2_LINE["VSS"]), (sign * 3.0, K2_LINE["VSS"]))
     via2(sign * X_VSS, K2_LINE["VSS"], area=True)
 
-# fold VSS jumps the ML riser in Metal1
-via1(-X_INPUT + 0.46, Y_FOLD_VSS)
-via1(-X_INPUT - 0.46, Y_FOLD_VSS)
-m2((-3.0, Y_FOLD_VSS), (-X_INPUT + 0.46, Y_FOLD_VSS))
-m1((-X_INPUT + 0.46, Y_FOLD_VSS), (-X_INPUT - 0.46, Y_FOLD_VSS))
-m2((-X_INPUT - 0.46, Y_FOLD_VSS), (-X_VSS, Y_FOLD_VSS))
-via2(-X_VSS, Y_FOLD_VSS, area=True)
+for sign in (-1, 1):
+    via2(sign * X_VSS, Y_FOLD_VSS, area=True)
 
 # PMOS rails
 for units, sign in ((PRE_P, -1), ):
@@ -806,11 +827,13 @@ Y_CUT_VDDA = Y_K[0] + 0.96
 path("Metal3", (-X_VDDA, Y_CUT_VDDA), (X_VDDA, Y_CUT_VDDA))
 for unit in RESET_P + CUT_P:
     for x in unit.pins("VDDA"):
-        via1(x, Y_CUT_VDDA, pad="tall" if unit.height < 0.5 else None)
+        inward = -0.1 if unit in CUT_P[1:5] and x > 0 else 0.1 if unit in CUT_P[1:5] else 0.0
+        via1(x + inward, Y_CUT_VDDA, pad="tall" if unit.height < 0.5 else None)
         if abs(x) < X_VDDA:
-            via2(x, Y_CUT_VDDA, area=True)
+            via2(x + inward, Y_CUT_VDDA, area=True)
         else:
-            m2((x, Y_CUT_VDDA), ((1 if x > 0 else -1) * X_VDDA, Y_CUT_VDDA))
+            ends = sorted((x, (1 if x > 0 else -1) * (X_INPUT + 0.3)))
+            rect("Metal2", ends[0], Y_CUT_VDDA - 0.145, ends[1], Y_CUT_VDDA + 0.145)
 for sign in (-1, 1):
     via2(sign * X_VDDA, Y_CUT_VDDA, area=True)
 x = CUT_P[0].x - 0.7
@@ -818,10 +841,7 @@ tie("n", x, CUT_P[0].y, x + 0.3, CUT_P[0].top)
 via1(x + 0.15, Y_CUT_VDDA)
 m2((x + 0.15, Y_CUT_VDDA), (CUT_P[0].x, Y_CUT_VDDA))
 
-# CSP and the A-row wells
-x = PAIR_P[0].x - 0.9
-tie("n", x, PAIR_P[0].y, x + 0.3, PAIR_P[0].top)
-m1((x + 0.15, PAIR_P[0].top), (x + 0.15, Y_CSP), (min(csp), Y_CSP))
+# ties of the top well
 for sign in (-1, 1):
     x = sign * (max(u.right for u in NAND if u.kind == "pmos") + 0.55)
     tie("n", x - 0.15, TOP - 0.8, x + 0.15, TOP)
@@ -872,9 +892,39 @@ via4(X_VSS, y0 - 0.3)
 via3(X_VSS, y0 - 0.3)
 square("Metal4", X_VSS, y0 - 0.3, 0.38)
 
+# drain holds: TAIL down the dummies' outer stripes, DONE up each side in Metal3
+X_DONE = X_INPUT + 4.05
+for sign, unit in zip((-1, 1), HOLD):
+    x_tail, = unit.pins("TAIL")
+    m1((x_tail, PAIR_N[0].y), (x_tail, unit.top))
+    x_drain, = [x for x, net in unit.stripes if net != "TAIL"]
+    rect("Metal1", min(x_drain, sign * X_RESET) - 0.08, unit.y, max(x_drain, sign * X_RESET) + 0.08, unit.top)
+    x, y = unit.gate
+    via1(x, y, pad="tall")
+    m2((x, y), (sign * X_DONE, y))
+    for y_end in (y, K_LINE["DONE"]):
+        via2(sign * X_DONE, y_end)
+    path("Metal3", (sign * X_DONE, y), (sign * X_DONE, K_LINE["DONE"]))
+    m2((sign * X_DONE, K_LINE["DONE"]), (sign * 3.0, K_LINE["DONE"]))
+
+# stack node pull-downs: node straight up from the stack, gate from the
+# stack's outer contact, VSS over to the trunk in Metal2
+for sign, unit, stack in zip((-1, 1), STACK_PULL, (CUT_P[1], CUT_P[4])):
+    node = unit.nets[0] if sign < 0 else unit.nets[-1]
+    x, = unit.pins(node)
+    m1((x, stack.top), (x, unit.y))
+    xg, yg = stack.gate
+    m1((xg, yg), (xg, unit.gate[1]), unit.gate)
+    x, = unit.pins("VSS")
+    y = unit.top + 0.3
+    m1((x, unit.top), (x, y))
+    via1(x, y)
+    m2((x, y), (sign * X_VSS, y))
+    via2(sign * X_VSS, y, area=True)
+
 # Stripes of the nodes inside a stack reach nowhere; they are lengthened
 # away from the gates to the minimum Metal1 area.
-INNER = ("XU1", "XU2", "XD1", "XD2", "KP", "KN")
+INNER = ("XD1", "XD2", "KP", "KN")
 for unit in CUT_P + CUT_N:
     for x, net in unit.stripes:
         if net in INNER:
@@ -882,9 +932,12 @@ for unit in CUT_P + CUT_N:
             m1((x, y), (x, y + (0.28 if unit.side == "s" else -0.28)))
 
 # wells
-well(PAIR_P, (0.95, 0, 0, 0))
-well([u for u in TAIL_P + NAND if u.kind == "pmos"], (0.68, 0, 0.68, 0))
-well(LATCH_P + RESET_P + CUT_P, (0.7, 0, 0, 0))
+well(PAIR_P + [u for u in TAIL_P + NAND if u.kind == "pmos"], (0.3, 0, 0.3, 0))
+well(LATCH_P + RESET_P)
+well(CUT_P[:1], (0.7, 0, 0, 0))
+well(CUT_P[-2:])
+x1, y1, x2, y2 = box(CUT_P, 0.31)
+rect("NWell", x1 - 0.7, y1, x2, CUT_P[1].top + 0.31)
 well([u for u in FLAG if u.kind == "pmos"], (0, 0, 0.75, 0))
 well(PRE_P, (0, 0.85, 0, 0))
 well(CLOCK_P + REF_P, (0, 0, 0.85, 0), implant=True)
