@@ -312,9 +312,9 @@ for sign in (-1, 1):
 
 # latch: NMOS under the pair, PMOS and the resets under it, LP and LN in line
 LATCH_N = row([U("XMN_LP", first="s", gate="s", at="left"), U("XMN_LN", first="s", gate="s", at="right")],
-              y=-2.42, align="top", gap=0.9)
+              y=-3.18, align="top", gap=0.9)
 LATCH_P = row([U("XMP_LP", gate="n", at="right"), U("XMP_LN", first="d", gate="n", at="left")],
-              y=LATCH_N[0].y - 0.31 - 0.54 - 0.31, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
+              y=LATCH_N[0].y - 0.31 - 0.74 - 0.31, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
 RESET_P = row([U("XMP_RDP", first="d", gate="s", at="left"), U("XMP_RLP", gate="s", at="right"),
                U("XMP_RLN", first="d", gate="s", at="left"), U("XMP_RDN", gate="s", at="right")],
               y=LATCH_P[0].y - 0.6, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
@@ -356,7 +356,7 @@ STACK_PULL = row([U("XMN_XU1", first="d", gate="n", at="left")], x=X_XU[0] - 0.1
              row([U("XMN_XU2", gate="n", at="right")], right=X_XU[1] + 0.15, y=Y_XU)
 
 # NMOS of the cut gate, keepers and inverters under their gate lines
-Y_K = [RESET_P[0].gate[1] - 0.5 - 0.44 * index for index in range(6)]
+Y_K = [RESET_P[0].gate[1] - 1.0 - 0.64 * index for index in range(6)]
 K_LINE = dict(zip(("LP", "LN", "OUTP", "OUTN", "DONEB", "DONE"), Y_K))
 Y_CN = Y_K[-1] - 0.75
 XNOR_N = row([U("XMN_X1", first="d", gate="n", at="left"), U("XMN_X2", first="d", gate="n", at=0),
@@ -368,23 +368,33 @@ CUT_N = row([U("XMN_OP", first="d", gate="n", at="right")], x=X_OUTP - 0.15, y=Y
             y=Y_CN, align="top") + XNOR_N + \
         row([U("XMN_KN1", first="d", gate="n", at="left"), U("XMN_KN2", first="d", gate="n", at=0)],
             x=XNOR_N[-1].right + 0.9, y=Y_CN, align="top") + \
-        row([U("XMN_ON", gate="n", at="left")], right=X_OUTN + 0.15, y=Y_CN, align="top") + \
+        row([U("XMN_XD2", gate="n", at=0), U("XMN_XD1", gate="n", at=0)], x=XNOR_N[-1].right + 2.55, y=Y_CN,
+            align="top") + \
+        row([U("XMN_ON", gate="n", at="right")], right=X_OUTN + 0.25, y=Y_CN, align="top") + \
         row([U("XMN_DN", gate="n", at="left")], right=X_DONE + 0.15, y=Y_CN, align="top")
 
-# flag latch: drivers gated from the lines under the NMOS row
-Y_K2 = [CUT_N[0].y - 0.5 - 0.44 * index for index in range(5)]
-K2_LINE = dict(zip(("VSS", "LP", "LN", "OUTP", "OUTN"), Y_K2))
-FLAG = line_up([[U("XFLAG/XMN_KQ", first="d", gate="s", at=0), U("XFLAG/XMN_KB", gate="s", at=0)],
-                [U("XFLAG/XMN_QR", first="d", gate="n", at=0), U("XFLAG/XMN_BS", gate="n", at=0)],
-                [U("XMN_XD2", gate="n", at=0), U("XMN_XD1", gate="n", at=0)],
-                [U("XFLAG/XMP_QS", first="d", gate="n", at=0), U("XFLAG/XMP_BR", gate="n", at=0)],
-                [U("XFLAG/XMP_KQ", first="d", gate="s", at=0), U("XFLAG/XMP_KB", gate="s", at=0)]],
-               [0.5, 0.5, 1.0, 0.7], Y_K2[-1] - 0.75)
+# flag latch: each driver's gate right under the stripe that feeds it
+Y_K2 = [CUT_N[0].y - 0.5]
+K2_LINE = {"VSS": Y_K2[0]}
+FEED = {net: x for unit in CUT_N for x, net in unit.stripes if net in ("LP", "LN", "OUTP", "OUTN")}
+Y_FLAG = Y_K2[0] - 0.75
+
+
+def fed(path, first):
+    unit = U("XFLAG/" + path, gate="n", at=0, first=first)
+    return row([unit], x=FEED[unit.gate_net] - (unit.poly[0][0] + unit.poly[0][1]) / 2, y=Y_FLAG, align="top")
+
+
+DRIVERS = fed("XMN_BS", "s") + fed("XMP_QS", "d") + fed("XMP_BR", "s") + fed("XMN_QR", "d")
+KEEP_P = row([U("XFLAG/XMP_KQ", first="d", gate="s", at=0), U("XFLAG/XMP_KB", gate="s", at=0)], y=Y_FLAG, align="top")
+KEEP_N = row([U("XFLAG/XMN_KQ", first="d", gate="s", at=0), U("XFLAG/XMN_KB", gate="s", at=0)],
+             right=DRIVERS[0].x - 0.4, y=Y_FLAG, align="top")
+FLAG = DRIVERS + KEEP_P + KEEP_N
 
 
 # clock buffer beside the tail: PMOS over NMOS, CLK on the line from the tail
 X_SIDE = 4.8
-Y_CLOCK = [-1.24, -1.68, -2.12]
+Y_CLOCK = [-1.80, -2.34, -2.88]
 CLOCK_LINE = dict(zip(("SCLK", "SCLKB", "CLK"), Y_CLOCK))
 CLOCK_P = row([U("XMP_CK1", first="d", gate="s"), U("XMP_CK2", first="d", gate="s")], x=X_SIDE,
               y=Y_CLOCK[0] + 0.75, gap=0.5)
@@ -474,7 +484,7 @@ def bus(y, xs, net=None, reach=(), pad=None):
 # ----------------------------------------------------------------------------
 # Input pairs, fold and PMOS tail
 # ----------------------------------------------------------------------------
-Y_ML, Y_REFS, Y_DN, Y_DP, Y_CLK = -0.36, -0.80, -1.24, -1.68, -2.12
+Y_ML, Y_REFS, Y_DN, Y_DP, Y_CLK = -0.36, -0.90, -1.80, -2.34, -2.88
 
 # ML on the outer NMOS units, REFS on the inner ones
 for x, y in gates(PAIR_N, "ML"):
@@ -592,7 +602,7 @@ for sign, net, y_line in ((-1, "DP", Y_DP), (1, "DN", Y_DN)):
 
 # cross-coupled gates in the band under the NMOS latch
 Y_LP = LATCH_N[0].y - 0.31
-Y_LN = Y_LP - 0.54
+Y_LN = Y_LP - 0.74
 for unit in LATCH_P + RESET_P:
     for net in ("LP", "LN"):
         for x in unit.pins(net):
@@ -673,15 +683,18 @@ for sign, net in ((-1, "LP"), (1, "LN")):
     x, = [x for unit in RESET_P for x in unit.pins(net)]
     hook(net, x, RESET_P[0].y, K_LINE[net])
 gates_to(CUT_P + CUT_N, K_LINE)
-stripes_to(CUT_P, K_LINE, True)
 stripes_to(CUT_N, K_LINE, False)
+stripes_to(CUT_P, K_LINE, True)
 buses()
 stripes_to(CUT_N, K2_LINE, True)
-gates_to(FLAG, K2_LINE)
 buses()
+for unit in CUT_N:
+    for x, net in unit.stripes:
+        if net in FEED and x == FEED[net]:
+            m1((x, unit.y), (x, Y_FLAG + 0.31))
 
-Y_MATCH = FLAG[0].y - 1.0
-BOTTOM = {"MATCH": Y_MATCH, "MATCHB": Y_MATCH - 0.44, "VSS": Y_MATCH - 0.88, "VDD": Y_MATCH - 0.88}
+Y_MATCH = min(u.y for u in FLAG) - 0.5
+BOTTOM = {"MATCH": Y_MATCH, "MATCHB": Y_MATCH - 0.44, "VSS": Y_MATCH - 0.98, "VDD": Y_MATCH - 0.98}
 for unit in FLAG:
     for x, net in unit.stripes:
         if net in ("VSS", "VDD"):
@@ -689,18 +702,17 @@ for unit in FLAG:
         else:
             hook(net, x, unit.y, BOTTOM[net])
 gates_to(FLAG, BOTTOM)
-for net in ("VSS", "VDD"):
-    xs = [x for unit in FLAG for x in unit.pins(net)]
-    m1((min(xs), BOTTOM[net]), (max(xs), BOTTOM[net]))
-    LABELS[net] = ("Metal1", min(xs), BOTTOM[net])
 buses()
+xs = [x for unit in KEEP_P + DRIVERS[1:3] for x in unit.pins("VDD")]
+m1((min(xs), BOTTOM["VDD"]), (max(xs), BOTTOM["VDD"]))
+LABELS["VDD"] = ("Metal1", min(xs), BOTTOM["VDD"])
 
 # ----------------------------------------------------------------------------
 # Clock buffer, drivers and sampling switches
 # ----------------------------------------------------------------------------
 # Each inverter's gate and output run straight from its PMOS to its NMOS
 # across the lines, which join them to the next stage.
-X_SCLK = X_INPUT + 0.5
+X_SCLK = X_INPUT + 1.32
 for p, n in zip(CLOCK_P, CLOCK_N):
     out = n.stripes[0][1]
     x_out = n.pins(out)[0]
@@ -745,8 +757,8 @@ for sign, out, units_p, units_n, lines in ((-1, "ML", PRE_P, PRE_N, PRE_LINE), (
     xs = [v1(x, y_strap) for x in n.pins(out)]
     m2((sign * X_INPUT, y_strap), (max(xs, key=abs), y_strap))
     STRAP[out] = y_strap
-    xs = [v1(x, p.y + 0.5) for x in p.pins(out)]
-    m2((min(xs), p.y + 0.5), (max(xs), p.y + 0.5))
+    xs = [v1(x, p.top - 0.3) for x in p.pins(out)]
+    m2((min(xs), p.top - 0.3), (max(xs), p.top - 0.3))
     source = "VPRE" if out == "ML" else "REF"
     for x in n.pins(source):
         m1((x, n.top), (x, p.y))
@@ -763,7 +775,7 @@ m2((X_CLK, Y_CLK), (X_CLK, Y_RESET_CLK), (X_CLK - 0.4, Y_RESET_CLK))
 
 # SCLK rises in Metal3 beside the REFS riser
 for y in (CLOCK_LINE["SCLK"], Y_SCLK):
-    via2(X_SCLK, y)
+    via2(X_SCLK, y, area=True)
 path("Metal3", (X_SCLK, CLOCK_LINE["SCLK"]), (X_SCLK, Y_SCLK))
 m2((X_SCLK, Y_SCLK), (NAND[-1].gate[0], Y_SCLK))
 
@@ -772,7 +784,7 @@ m2((X_SCLK, Y_SCLK), (NAND[-1].gate[0], Y_SCLK))
 # ----------------------------------------------------------------------------
 # VDDA and VSS run in Metal3 on both sides of the core; every rail or line
 # of a supply ends on its trunk through a stack of vias.
-X_VDDA, X_VSS = X_INPUT + 0.95, X_INPUT + 1.45
+X_VDDA, X_VSS = X_INPUT + 0.9, X_INPUT + 1.74
 
 
 def stack(x, y):
@@ -795,9 +807,11 @@ y = min(u.y for u in CLOCK_N) - 0.3
 rail("VSS", y, rise(CLOCK_N, "VSS", y), [X_VSS])
 rail("VSS", Y_TOP_VSS, rise(NAND, "VSS", Y_TOP_VSS), [-X_VSS, X_VSS])
 tie("p", -4.0, Y_TOP_VSS - 0.15, 4.0, Y_TOP_VSS + 0.15)
-xs = [x for unit in FLAG for x in unit.pins("VSS")]
+xs = [x for unit in KEEP_N + DRIVERS[:1] for x in unit.pins("VSS")]
 rail("VSS", BOTTOM["VSS"], xs, [-X_VSS])
 tie("p", min(xs), BOTTOM["VSS"] - 0.15, max(xs), BOTTOM["VSS"] + 0.15)
+LABELS["VSS"] = ("Metal1", min(xs), BOTTOM["VSS"])
+rail("VSS", BOTTOM["VSS"], DRIVERS[-1].pins("VSS"), [X_VSS])
 for sign in (-1, 1):
     m2((sign * X_VSS, K2_LINE["VSS"]), (sign * 3.0, K2_LINE["VSS"]))
     via2(sign * X_VSS, K2_LINE["VSS"], area=True)
@@ -819,11 +833,11 @@ m1((x + 0.15, CLOCK_P[0].y + 0.5), (x + 0.15, y), (max(u.pins("VDDA")[0] for u i
 for sign in (-1, 1):
     m2((sign * X_VDDA, Y_TOP_VDDA), (sign * 2.0, Y_TOP_VDDA))
     via2(sign * X_VDDA, Y_TOP_VDDA, area=True)
-    path("Metal3", (sign * X_VDDA, Y_TOP_VDDA), (sign * X_VDDA, Y_K[0] + 0.96))
-    path("Metal3", (sign * X_VSS, Y_TOP_VSS), (sign * X_VSS, K2_LINE["VSS"] if sign > 0 else BOTTOM["VSS"]))
+    path("Metal3", (sign * X_VDDA, Y_TOP_VDDA), (sign * X_VDDA, CUT_P[1].y + 0.15))
+    path("Metal3", (sign * X_VSS, Y_TOP_VSS), (sign * X_VSS, BOTTOM["VSS"]))
 
 # VDDA of the latch, resets and cut gate
-Y_CUT_VDDA = Y_K[0] + 0.96
+Y_CUT_VDDA = CUT_P[1].y + 0.15
 path("Metal3", (-X_VDDA, Y_CUT_VDDA), (X_VDDA, Y_CUT_VDDA))
 for unit in RESET_P + CUT_P:
     for x in unit.pins("VDDA"):
@@ -847,14 +861,13 @@ for sign in (-1, 1):
     tie("n", x - 0.15, TOP - 0.8, x + 0.15, TOP)
     via1(x, Y_TOP_VDDA)
     m2((x, Y_TOP_VDDA), (sign * 2.0, Y_TOP_VDDA))
-xs = [x for unit in FLAG for x in unit.pins("VDD")]
-x = max(u.right for u in FLAG) + 0.55
+x = DRIVERS[2].right + 0.55
 low = min(u.y for u in FLAG if u.kind == "pmos")
-tie("n", x - 0.15, low, x + 0.15, FLAG[-1].top)
-m1((x, low), (x, BOTTOM["VDD"]), (max(xs), BOTTOM["VDD"]))
+tie("n", x - 0.15, low, x + 0.15, Y_FLAG)
+m1((x, low), (x, BOTTOM["VDD"]), (DRIVERS[2].pins("VDD")[0], BOTTOM["VDD"]))
 
 # DONEB from the cut gate up the left side to the PTG NAND, in Metal3
-X_DONEB = -X_INPUT - 3.6
+X_DONEB = -X_INPUT - 1.32
 m2((X_DONEB, K_LINE["DONEB"]), (-3.3, K_LINE["DONEB"]))
 m2((X_DONEB, Y_DONEB), (NAND[0].gate[0], Y_DONEB))
 for y in (K_LINE["DONEB"], Y_DONEB):
