@@ -12,7 +12,7 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) 
 RTL         := rtl/lunsa_seq.sv
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl stimulus stimulus-update gds layout-png rules sim array sequencer-bench flow-bench unit test clean cut-defeated \
+.PHONY: all rtl stimulus stimulus-update gds layout-png rules wiring sim array sequencer-bench flow-bench unit test clean cut-defeated \
         clock-load-check late-key-check key-hold-check csp-hold-check offset-shares crossings \
         plot-clock-to-flag plot-offset supply-wave model-fits ser plot-discharge
 
@@ -55,6 +55,11 @@ layout-png: gds
 # The kit's latch-up tie distance and wide-metal spacing, measured on the GDS
 rules: gds
 	$(PYTHON) layout/check_rules.py build/gds/mlsa.gds
+
+# Wiring capacitance of each net of the extracted core, and in all
+wiring: gds
+	$(SIGNOFF) extract signoff/mlsa.toml mlsa
+	$(PYTHON) layout/net_wiring.py build/extracted/mlsa.spice
 
 # ----------------------------------------------------------------------------
 # Main job: the channel at the typical corner, with the flag of every search
