@@ -192,7 +192,8 @@ class Unit:
         # dummy gate strapped to its nearest stripe
         if self.dummy:
             stripe = min((abs(sx - x), sx) for sx, _ in self.stripes)[1]
-            path("Metal1", (stripe, edge), (stripe, self.gate[1]), (x, self.gate[1]))
+            path("Metal1", (stripe, edge), (stripe, self.gate[1]))
+            rect("Metal1", min(stripe, x) - 0.08, self.gate[1] - 0.13, max(stripe, x) + 0.08, self.gate[1] + 0.13)
 
     def pins(self, net):
         return [x for x, other in self.stripes if other == net]
@@ -266,11 +267,11 @@ def U(path, *args, **options):
 
 # NMOS input pair with the tail in its middle, and the fold mirrors over it
 # stripe on stripe, so that DP, DN and TAIL run straight between them
-PAIR_N = row([U("XMN_INP", 1, gate="s", at="left", dummy="TAIL"),
+PAIR_N = row([U("XMN_INP", 1, gate="n", at="left", dummy="TAIL"),
               U("XMN_INP", 2, gate="s", at=0), U("XMN_INN", 2, gate="s", at=1),
               U("XMN_TAIL", 2, first="d", gate="s"),
               U("XMN_INN", 2, gate="s", at=0), U("XMN_INP", 2, gate="s", at=1),
-              U("XMN_INP", 1, gate="s", at="right", dummy="TAIL")], y=0.0)
+              U("XMN_INP", 1, gate="n", at="right", dummy="TAIL")], y=0.0)
 STRIPE = {net: sorted(x for unit in PAIR_N for x in unit.pins(net)) for net in ("DP", "DN", "TAIL", "VSS")}
 FOLD = row([U("XMN_FMP", 1, first="d", gate="n", at=0), U("XMN_FMN", 1, gate="n", at=0)],
            x=STRIPE["DP"][0] - 0.15, y=PAIR_N[0].top + 0.7) + \
@@ -289,10 +290,10 @@ PARK = row([U("XMN_PARK", 1, gate="s", at=0)], right=RESETS_F[0].x - 0.25, y=DIO
 PAIR_P = row([U("XMP_INN", 1, gate="n", at="left", dummy="CSP"),
               U("XMP_INN", 2, first="s", gate="n"), U("XMP_INP", 2, gate="n"),
               U("XMP_INP", 2, gate="n"), U("XMP_INN", 2, gate="n"),
-              U("XMP_INN", 1, gate="n", at="right", dummy="CSP")], y=DIODES[0].top + 1.2)
+              U("XMP_INN", 1, gate="n", at="right", dummy="CSP")], y=DIODES[0].top + 1.4)
 
 # PMOS tail between the halves of the PTG NAND, tops in line
-TOP = PAIR_P[0].top + 3.5
+TOP = PAIR_P[0].top + 3.7
 TAIL_P = row([U("XMP_TAIL", gate="n")], y=TOP, align="top")
 NAND = []
 for sign in (-1, 1):
@@ -319,20 +320,6 @@ RESET_P = row([U("XMP_RDP", first="d", gate="s", at="left"), U("XMP_RLP", gate="
                U("XMP_RLN", first="d", gate="s", at="left"), U("XMP_RDN", gate="s", at="right")],
               y=LATCH_P[0].y - 0.6, align="top", gap=2 * (LATCH_N[0].pins("LP")[0] * -1 - 0.15))
 
-
-
-def line_up(groups, gaps, y, align="top", centre=None):
-    """Groups of units side by side with gaps between them, centred on the
-    axis, or with the group numbered centre on the axis."""
-    widths = [sum(u.width for u in group) - 0.3 * (len(group) - 1) for group in groups]
-    x = -(sum(widths) + sum(gaps)) / 2
-    if centre is not None:
-        x = -widths[centre] / 2 - sum(widths[:centre]) - sum(gaps[:centre])
-    placed = []
-    for group, width, gap in zip(groups, widths, list(gaps) + [0]):
-        placed += row(group, x=x, y=y, align=align)
-        x += width + gap
-    return placed
 
 
 # drain holds under the pair's dummies, on the TAIL stripes they carry down
@@ -362,7 +349,7 @@ Y_CN = Y_K[-1] - 0.75
 XNOR_N = row([U("XMN_X1", first="d", gate="n", at="left"), U("XMN_X2", first="d", gate="n", at=0),
               U("XMN_X4", gate="n", at=0), U("XMN_X3", gate="n", at="right")], y=Y_CN, align="top")
 X_OUTP = CUT_P[1].gate[0]
-X_OUTN, X_DONE = CUT_P[-2].pins("OUTN")[0], CUT_P[-1].pins("DONE")[0]
+X_OUTN, X_DONE_P = CUT_P[-2].pins("OUTN")[0], CUT_P[-1].pins("DONE")[0]
 CUT_N = row([U("XMN_OP", first="d", gate="n", at="right")], x=X_OUTP - 0.15, y=Y_CN, align="top") + \
         row([U("XMN_KP2", gate="n", at=0), U("XMN_KP1", gate="n", at="right")], right=XNOR_N[0].x - 0.9,
             y=Y_CN, align="top") + XNOR_N + \
@@ -371,7 +358,7 @@ CUT_N = row([U("XMN_OP", first="d", gate="n", at="right")], x=X_OUTP - 0.15, y=Y
         row([U("XMN_XD2", gate="n", at=0), U("XMN_XD1", gate="n", at=0)], x=XNOR_N[-1].right + 2.55, y=Y_CN,
             align="top") + \
         row([U("XMN_ON", gate="n", at="right")], right=X_OUTN + 0.25, y=Y_CN, align="top") + \
-        row([U("XMN_DN", gate="n", at="left")], right=X_DONE + 0.15, y=Y_CN, align="top")
+        row([U("XMN_DN", gate="n", at="left")], right=X_DONE_P + 0.15, y=Y_CN, align="top")
 
 # flag latch: each driver's gate right under the stripe that feeds it
 Y_K2 = [CUT_N[0].y - 0.5]
@@ -489,6 +476,7 @@ Y_ML, Y_REFS, Y_DN, Y_DP, Y_CLK = -0.36, -0.90, -1.80, -2.34, -2.88
 # ML on the outer NMOS units, REFS on the inner ones
 for x, y in gates(PAIR_N, "ML"):
     via1(x + (0.1 if x > 0 else -0.1), Y_ML, pad="tall")
+    m1((x, y), (x, Y_REFS))
 bus(Y_ML, [], "ML", [-X_INPUT] + [x + (0.1 if x > 0 else -0.1) for x, _ in gates(PAIR_N, "ML")])
 refs = []
 for x, y in gates(PAIR_N, "REFS"):
@@ -520,7 +508,7 @@ for unit in PARK:
     via1(x, Y_FOLD_VSS)
 
 # FP and FN between the pairs, the fold diodes and the mirror gates
-Y_FN, Y_FP = DIODES[0].top + 0.35, DIODES[0].top + 0.79
+Y_FN, Y_FP = DIODES[0].top + 0.55, DIODES[0].top + 0.99
 (xp, yp), = gates(DIODES, "FP")
 (xn, yn), = gates(DIODES, "FN")
 xfp, xfn = DIODES[0].pins("FP")[0], DIODES[1].pins("FN")[0]
@@ -547,7 +535,7 @@ bus(Y_FN, [], "FN", fn)
 
 # ML on the inner PMOS units, REFS on the outer ones, CSP over both
 Y_PML = PAIR_P[0].top + 0.31
-Y_PREFS, Y_CSP = Y_PML + 0.44, Y_PML + 0.88
+Y_PREFS, Y_CSP = Y_PML + 0.44, Y_PML + 1.08
 STRAP = {}
 bus(Y_PML, [x for x, _ in gates(PAIR_P, "ML")], None, [-X_INPUT], pad="wide")
 refs = []
@@ -566,10 +554,9 @@ y = (Y_FN + Y_FP) / 2
 for unit, outer in zip(PARK, (min(csp), max(csp))):
     x, = unit.pins("CSP")
     m1((x, unit.top), (x, y), (outer, y), (outer, PAIR_P[0].y))
-LABELS["CSP"] = ("Metal1", 0.0, Y_CSP)
 
 # PTG NAND: SCLK and DONEB below, PTG and VDDA above
-Y_SCLK, Y_DONEB = Y_CSP + 0.44, Y_CSP + 0.88
+Y_DONEB, Y_SCLK = Y_CSP + 0.44, Y_CSP + 0.88
 for net, y_line in (("SCLK", Y_SCLK), ("DONEB", Y_DONEB)):
     xs = []
     for x, y in gates(NAND, net):
@@ -626,7 +613,9 @@ for x, y in gates(LATCH_P, "LP"):
 bus(Y_LP, [], "LP", lp)
 bus(Y_LN, [], "LN", ln)
 Y_RESET_CLK = RESET_P[0].gate[1]
-bus(Y_RESET_CLK, [x - (0.1 if x > 0 else -0.1) * (abs(x) < 1) for x, _ in gates(RESET_P, "CLK")], pad="tall")
+# the inner contacts' vias step towards the axis, clear of the LP and LN stripes
+bus(Y_RESET_CLK, [x - (0.1 if 0 < x < 1 else -0.1 if -1 < x < 0 else 0) for x, _ in gates(RESET_P, "CLK")],
+    pad="tall")
 for upper, lower in ((LATCH_P[0], RESET_P[1]), (LATCH_P[1], RESET_P[2])):
     x1, x2 = upper.pins("VDDA")[0], lower.pins("VDDA")[0]
     m1((x1, upper.y), (x1, Y_GAP), (x2, Y_GAP), (x2, lower.top))
@@ -645,7 +634,6 @@ def hook(net, x, y_from, y_line, shift=0.0):
     found = HOOKS.setdefault((net, y_line), [])
     near = [other for other in found if abs(other - x - shift) < 0.5]
     if near:
-        m1((x, y_from), (x, y_line))
         rect("Metal1", min(x, near[0]) - 0.08, y_line - 0.105, max(x, near[0]) + 0.08, y_line + 0.105)
     else:
         found.append(v1(x, y_line, shift))
@@ -679,7 +667,7 @@ def buses():
     HOOKS.clear()
 
 
-for sign, net in ((-1, "LP"), (1, "LN")):
+for net in ("LP", "LN"):
     x, = [x for unit in RESET_P for x in unit.pins(net)]
     hook(net, x, RESET_P[0].y, K_LINE[net])
 gates_to(CUT_P + CUT_N, K_LINE)
@@ -773,7 +761,7 @@ for sign, out, units_p, units_n, lines in ((-1, "ML", PRE_P, PRE_N, PRE_LINE), (
 X_CLK = 2.9
 m2((X_CLK, Y_CLK), (X_CLK, Y_RESET_CLK), (X_CLK - 0.4, Y_RESET_CLK))
 
-# SCLK rises in Metal3 beside the REFS riser
+# SCLK rises in Metal3 between the supply trunks, clear of the REFS riser
 for y in (CLOCK_LINE["SCLK"], Y_SCLK):
     via2(X_SCLK, y, area=True)
 path("Metal3", (X_SCLK, CLOCK_LINE["SCLK"]), (X_SCLK, Y_SCLK))
@@ -965,9 +953,4 @@ for net in ("PRE", "SLEN", "SCLK", "VPRE", "ML", "REF", "MATCH", "MATCHB", "VDD"
     metal, x, y = LABELS[net]
     top.shapes(layout.layer(LAYERS[metal][0], TEXT_PURPOSE)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
 
-if globals().get("dump"):
-    for name, value in list(globals().items()):
-        if isinstance(value, list) and value and isinstance(value[0], Unit):
-            print(name, " | ".join(f"{u.path.split('/')[-1]}@{u.x:.2f},{u.y:.2f}:{'-'.join(u.nets)}" for u in value))
-    print(top.dbbox())
 layout.write(OUTPUT)
