@@ -163,17 +163,17 @@ offset-shares:
 	@cat build/offset-shares/table.md
 
 # The sense and array benches once at each crossing of process, supply,
-# temperature and passives that the corners leave out, from the schematic.
-# Only a missing figure fails the target.
+# temperature and passives that the corners leave out, on the extracted sense
+# core. Only a missing figure fails the target.
 CROSSING_CONFIG := tests/crossings/lunsa_crossings.toml
 CROSSINGS       := ff_hot_1v08 ss_hot_1v08 ss_cold_bcs ff_hot_wcs
 SENSE_VCM       := 0.05,0.3,0.55,0.8,1.0
 
-crossings:
+crossings: all
 	rm -rf build/crossings
 	@for corner in $(CROSSINGS); do for bench in sense array; do \
 	    mkdir -p build/crossings/$$corner; \
-	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --schematic -j $(JOBS) \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j $(JOBS) \
 	        --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
 	    echo "== $$corner $$bench"; grep '^row ' build/crossings/$$corner/$$bench.log || true; \
 	done; done
