@@ -7,13 +7,16 @@
 * Each precharge ends 0.5 ns before its decision.
 .control
 set num_threads=1
-save v(vdda) v(sclk) v(pre) v(vpre) v(ref) v(match) v(matchb) v(ml) v(xdut.refs)
-+ v(xdut.clk) v(xdut.outp) v(xdut.outn) v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
+save v(vdda) v(sclk) v(pre) v(slen) v(vpre) v(ref) v(match) v(matchb) v(ml) v(xdut.refs)
++ v(xdut.outp) v(xdut.outn) v(xdut.lp) v(xdut.ln) v(xdut.ptg) i(vvdda)
 * A 5 ps step moved the delay by 0.3 ps and the kick by 0.04 mV against
 * 2 ps, at a third of the CPU time.
 tran 5p 35n
 
 let vh = vdd_c / 2
+* an edge of a pin starts as it leaves its rail
+let vstart_rise = 0.1 * vdd_c
+let vstart_fall = 0.9 * vdd_c
 let vin = v(ml) - v(xdut.refs)
 let vml_settle = v(ml) - v(vpre)
 let vrefs_settle = v(xdut.refs) - v(ref)
@@ -30,11 +33,13 @@ let k = 1
 while k < 3
   let t_from = 1e-9 + 5e-9 * k
   let ts = -1
-  let tc = -1
+  let th = -1
+  let te = -1
   let tp = -1
   let tn = -1
   meas tran ts when v(sclk)=$&vh rise=1 td=$&t_from
-  meas tran tc when v(xdut.clk)=$&vh rise=1 td=$&t_from
+  meas tran th when v(sclk)=$&vstart_rise rise=1 td=$&t_from
+  meas tran te when v(sclk)=$&vstart_fall fall=1 td=$&t_from
   meas tran tp when v(xdut.outp)=$&vh rise=1 td=$&t_from
   meas tran tn when v(xdut.outn)=$&vh rise=1 td=$&t_from
   * only a crossing inside this sense phase counts
@@ -56,7 +61,8 @@ while k < 3
   end
   if k = 1
     let ts1 = ts
-    let tc1 = tc
+    let th1 = th
+    let te1 = te
     let tr1 = tr
     let side1 = side
     let tf1a = -1
@@ -65,7 +71,8 @@ while k < 3
     meas tran tf1b when v(matchb)=$&vh fall=1 td=$&t_from
   else
     let ts2 = ts
-    let tc2 = tc
+    let th2 = th
+    let te2 = te
     let tr2 = tr
     let side2 = side
     let tf2a = -1
@@ -141,15 +148,64 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0
 end
 
 * ---------------------------------------------------------------------------
-* Kickback: ML less REFS, from the amplifier's clock edge to resolution
+* Residual current settled: its size 1 ns after resolution, and its change
+* from 1 ns to 2 ns after
 * ---------------------------------------------------------------------------
-* The window opens 10 ps before CLK inside mlsa crosses VDDA/2, not at the
-* SCLK pin, since mlsa's clock buffer delays the edge by 50 ps or more.
-* The input difference can dip inside the window and recover by resolution,
-* so the largest excursion is printed beside the change.
-if tc1 > 0 & tr1 > tc1 & tc2 > 0 & tr2 > tc2
-  let ka1 = tc1 - 10p
-  let ka2 = tc2 - 10p
+* Current returned to VDDA is a node still moving, so the size is judged
+* either way. A window that reaches the SCLK pin's fall would read the
+* reset, so it gives no figure, and its row then fails.
+if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
+  let ja1 = tr1 + 1n
+  let jb1 = tr1 + 1.1n
+  let la1 = tr1 + 2n
+  let lb1 = tr1 + 2.1n
+  let ja2 = tr2 + 1n
+  let jb2 = tr2 + 1.1n
+  let la2 = tr2 + 2n
+  let lb2 = tr2 + 2.1n
+  let one1 = 1
+  let one2 = 1
+  let two1 = 1
+  let two2 = 1
+  if jb1 <= te1 & jb2 <= te2
+    meas tran one1 avg i(vvdda) from=$&ja1 to=$&jb1
+    meas tran one2 avg i(vvdda) from=$&ja2 to=$&jb2
+  end
+  if one1 < 1 & one2 < 1
+    let i_resid_abs_na = abs(one1) * 1e9
+    if abs(one2) * 1e9 > i_resid_abs_na
+      let i_resid_abs_na = abs(one2) * 1e9
+    end
+    echo "i_resid_abs_na = $&i_resid_abs_na"
+    if lb1 <= te1 & lb2 <= te2
+      meas tran two1 avg i(vvdda) from=$&la1 to=$&lb1
+      meas tran two2 avg i(vvdda) from=$&la2 to=$&lb2
+    end
+    if two1 < 1 & two2 < 1
+      let di_resid_na = abs(two1 - one1) * 1e9
+      if abs(two2 - one2) * 1e9 > di_resid_na
+        let di_resid_na = abs(two2 - one2) * 1e9
+      end
+      echo "di_resid_na = $&di_resid_na"
+    else
+      echo "residual current: the window 2 ns after resolution passes the end of the sense phase"
+    end
+  else
+    echo "residual current: the window 1 ns after resolution passes the end of the sense phase"
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Kickback: ML less REFS, from the SCLK pin's edge to resolution
+* ---------------------------------------------------------------------------
+* The window opens as the SCLK pin leaves ground, where each input is read
+* as held. The PMOS tail's gate follows the pin, so the PMOS stage moves
+* the inputs before the amplifier's own clock rises. The input difference
+* can dip inside the window and recover by resolution, so the largest
+* excursion is printed beside the change.
+if th1 > 0 & tr1 > th1 & th2 > 0 & tr2 > th2
+  let ka1 = th1
+  let ka2 = th2
   let ua1 = -9
   let ub1 = -9
   let ua2 = -9
@@ -202,24 +258,32 @@ if tc1 > 0 & tr1 > tc1 & tc2 > 0 & tr2 > tc2
 end
 
 * ---------------------------------------------------------------------------
-* Precharge settling: ML less VPRE, REFS less REF as PRE falls
+* Settling: ML less VPRE and REFS less REF as each input is held
 * ---------------------------------------------------------------------------
-* Every precharge ahead of a measured decision: the match, the miss and the
-* 1 mV case. The set-up precharge starts from the supply ramp and is left out.
+* Both switches are open once PRE has fallen and SLEN has risen, and the
+* SCLK pin is the next edge to reach the amplifier, so both inputs are read
+* as that pin leaves ground, where the kick window opens. What a switch
+* injects as it opens is part of the figure. Every precharge ahead of a
+* measured decision counts: the match, the miss and the 1 mV case. The
+* set-up precharge starts from the supply ramp and is left out.
 let settled = 0
 let ml_settle_mv = 0
 let refs_settle_mv = 0
 let k = 1
 while k < 4
   let t_from = 5e-9 * k
-  let t_to = t_from + 1.5e-9
+  let t_to = t_from + 2e-9
   let tq = -1
+  let tl = -1
+  let th = -1
   meas tran tq when v(pre)=$&vh fall=1 td=$&t_from
-  if tq > t_from & tq < t_to
+  meas tran tl when v(slen)=$&vh rise=1 td=$&t_from
+  meas tran th when v(sclk)=$&vstart_rise rise=1 td=$&t_from
+  if tq > t_from & tl > t_from & th > tq & th > tl & th < t_to
     let sm = -9
     let sr = -9
-    meas tran sm find vml_settle at=$&tq
-    meas tran sr find vrefs_settle at=$&tq
+    meas tran sm find vml_settle at=$&th
+    meas tran sr find vrefs_settle at=$&th
     if sm > -9 & sr > -9
       let ml_less_vpre_mv = sm * 1e3
       let refs_less_ref_mv = sr * 1e3
