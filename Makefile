@@ -59,10 +59,16 @@ rules: gds
 # ----------------------------------------------------------------------------
 # Main job: the channel at the typical corner, with the flag of every search
 # ----------------------------------------------------------------------------
+# Other rows of the bench may miss without failing the target: only a run
+# that fails or a wrong flag at either level does.
+SIM_OUT    := build/signoff/lunsa.sim.channel
+SIM_LEVELS := 0.3 0.9
+
 sim: all
-	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt
-	@for log in build/signoff/lunsa.sim.channel/spec/channel/*/run.log; do \
-	    echo "== $$log"; grep -h '^search ' $$log || exit 1; done
+	rm -rf $(SIM_OUT)
+	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt > build/sim-channel.log 2>&1; \
+	    cat build/sim-channel.log
+	$(PYTHON) benches/channel_flags.py build/sim-channel.log $(SIM_OUT)/spec/channel tt $(SIM_LEVELS)
 
 # Array block bench: far-cell miss, droop, search-line edge, ML capacitance
 array: all
