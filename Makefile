@@ -66,7 +66,7 @@ SIM_LEVELS := 0.3 0.9
 
 sim: all
 	rm -rf $(SIM_OUT)
-	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt > build/sim-channel.log 2>&1; \
+	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt -j $(JOBS) > build/sim-channel.log 2>&1; \
 	    cat build/sim-channel.log
 	$(PYTHON) benches/channel_flags.py build/sim-channel.log $(SIM_OUT)/spec/channel tt $(SIM_LEVELS)
 
