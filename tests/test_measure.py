@@ -81,6 +81,13 @@ class OffsetBisection(unittest.TestCase):
         figures, _ = self.offset(-41.1e-3)
         self.assertAlmostEqual(figures["vos_mv"], -41.1, delta=0.5)
 
+    def test_small_flip_point_to_the_last_step(self):
+        # the row with no mismatch judges a few millivolts: read to 0.25 mV
+        figures, _ = self.offset(-2.6e-3)
+        self.assertAlmostEqual(figures["vos_mv"], -2.6, delta=0.25)
+        figures, _ = self.offset(0.4e-3, vcm=0.05)
+        self.assertAlmostEqual(figures["vos_mv"], 0.4, delta=0.25)
+
     def test_dead_amplifier_gives_no_offset(self):
         figures, _ = self.offset(5e-3, scale=0)
         self.assertNotIn("vos_mv", figures)

@@ -112,7 +112,7 @@ everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the sequencer for d_cosim and runs the channel bench at the typical corner, printing the flag of every search |
+| `make sim` | Builds the sequencer for d_cosim and runs the channel bench at the typical corner, printing the flag of every search at both levels; it fails on a wrong flag or a failed run, and not on the bench's other rows |
 | `make test` | Builds everything, runs `signoff run` on every configuration in `signoff/`, runs the unit tests and prints `signoff/pending` |
 | `make gds` | Draws the sense core from `layout/mlsa.py` with the kit's PCells into `build/gds/mlsa.gds` (part of `make all`) |
 | `make layout-png` | Draws the core again and renders `doc/mlsa_layout.png` |
