@@ -41,10 +41,12 @@ while k < n_search
 
   * Each input is read as it is held, before the next edge reaches it.
   * REFS is read as the SCLK pin leaves ground, where the kick window
-  * opens. ML is read as the first search line leaves ground, since the
-  * lines couple into ML from there on; its switch has opened by then (at
-  * tt PREB crosses VDD/2 40 ps before). With no search line moving (all X)
-  * the SCLK pin's edge is the next one, and ML is read there.
+  * opens. ML is read as the first search line leaves ground (5 % of VDD),
+  * since the lines couple into ML from there on. Its switch's PMOS gate
+  * crosses VDD/2 about 40 ps before that on the schematic at tt, and at
+  * the same instant on the extracted core, so there the PMOS device is
+  * still turning off at the 0.9 V level. With no search line moving (all
+  * X) the SCLK pin's edge is the next one, and ML is read there.
   let t_pre = -1
   let t_slen = -1
   let t_hold = -1
