@@ -14,7 +14,7 @@
 XMN_DRV1 PRE1 PRE  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_DRV1 PRE1 PRE  VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMN_DRV2 PREN PRE1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMP_DRV2 PREN PRE1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMP_DRV2 PREN PRE1 VDD VDD sg13_lv_pmos w=1.2u l=0.2u  $ off while ML is sensed: long L for leakage
 XMN_DRV3 PREB PREN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMP_DRV3 PREB PREN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 

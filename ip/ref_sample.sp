@@ -11,7 +11,7 @@
 * switches open at nearly the same instant, and the NMOS opens first in
 * both.
 XMN_DRV1 SLN  SLEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMP_DRV1 SLN  SLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMP_DRV1 SLN  SLEN VDD VDD sg13_lv_pmos w=1.2u l=0.2u  $ off while REFS is sensed: long L for leakage
 XMN_DRV2 SLP  SLN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMP_DRV2 SLP  SLN  VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 

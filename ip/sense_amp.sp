@@ -69,16 +69,18 @@ XMP_ON   OUTN LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 * ---------------------------------------------------------------------------
 * DONEB = XNOR(OUTP, OUTN), with LP and LN as the complements. Both stacks
 * of the pull-up stay on while the latch nodes fall together, so a
-* metastable latch never reads as done. The pull-up is long and the
-* pull-down wide, so DONEB falls soon after an output has split.
-XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u
-XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.3u l=0.2u
-XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u
-XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.3u l=0.2u
-XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.7u l=0.13u
-XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.7u l=0.13u
+* metastable latch never reads as done. At ff_hot both outputs rise while
+* the latch nodes sit near 0.57 V, so the pull-up must win there: with a
+* 0.2 um pull-up and a 0.7 um pull-down the 1 mV decision was cut with only
+* 282 mV between the outputs.
+XMP_X1   XU1  OUTP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMP_X2   DONEB OUTN XU1 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMP_X3   XU2  LP   VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMP_X4   DONEB LN  XU2  VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMN_X1   DONEB OUTP XD1 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X2   XD1  LN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X3   DONEB OUTN XD2 VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMN_X4   XD2  LP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
 * A stack node whose upper device is off would otherwise decay towards the
 * PMOS threshold through the lower one for nanoseconds after the decision.
