@@ -45,10 +45,10 @@ XMN_LN   LN   LP   DN   VSS  sg13_lv_nmos w=4.0u l=0.2u ng=2
 XMP_LP   LP   LN   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 XMP_LN   LN   LP   VDDA VDDA sg13_lv_pmos w=1.0u l=0.13u
 
-XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u    $ reset has 1 ns: long L for leakage
-XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
-XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
-XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u
+XMP_RLP  LP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u  $ at 0.2 um the search took 11 fC more
+XMP_RLN  LN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RDP  DP   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
+XMP_RDN  DN   CLK  VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 
 * Once DONE is high the NMOS pair may be off (vcm 0.05) and the high side's
 * drain node would float below the latch; both are tied to the tail, which
