@@ -14,7 +14,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl stimulus stimulus-update gds layout-png rules sim array sequencer-bench flow-bench unit test clean cut-defeated \
         clock-load-check late-key-check key-hold-check csp-hold-check offset-shares crossings \
-        plot-clock-to-flag plot-offset supply-wave model-fits ser plot-discharge
+        plot-clock-to-flag plot-offset supply-wave model-fits ser plot-discharge well-check
 
 # ----------------------------------------------------------------------------
 # Build
@@ -185,6 +185,29 @@ crossings: all
 	done; done
 	@$(PYTHON) benches/crossings_table.py --vcm $(SENSE_VCM) build/crossings $(CROSSINGS) \
 	    > build/crossings/table.md; status=$$?; cat build/crossings/table.md; exit $$status
+
+# The rows on mlsa once more with the n-wells that Magic does not extract,
+# added to the extracted core as the kit's ddnwpsub diode (build/gds/mlsa_wells.txt
+# from make gds): the sense bench at every corner, the channel at tt and the
+# flip point with no mismatch.
+WELL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
+
+well-check: all
+	rm -rf build/well-check
+	@for corner in $(WELL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/lunsa.toml sense --corner $$corner -j $(JOBS) --out build/well-check/sense-$$corner \
+	        > build/well-check/sense-$$corner.log 2>&1; \
+	    $(PYTHON) layout/well_check.py build/gds/mlsa_wells.txt build/well-check/wells-$$corner \
+	        build/well-check/sense-$$corner/spec/sense/* || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/lunsa.toml channel --corner tt -j $(JOBS) --out build/well-check/channel-tt \
+	    > build/well-check/channel-tt.log 2>&1; \
+	$(PYTHON) layout/well_check.py build/gds/mlsa_wells.txt build/well-check/wells-channel \
+	    build/well-check/channel-tt/spec/channel/*
+	$(SIGNOFF) sim signoff/lunsa.toml offset --corner tt --samples 0 -j $(JOBS) --out build/well-check/offset-tt \
+	    > build/well-check/offset-tt.log 2>&1; \
+	$(PYTHON) layout/well_check.py build/gds/mlsa_wells.txt build/well-check/wells-offset \
+	    build/well-check/offset-tt/spec/offset/*
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, committed beside their generators in doc/plots
