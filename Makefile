@@ -193,7 +193,7 @@ crossings: all
 WELL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
 
 well-check: all
-	rm -rf build/well-check
+	rm -rf build/well-check && mkdir -p build/well-check
 	@for corner in $(WELL_CORNERS); do \
 	    $(SIGNOFF) sim signoff/lunsa.toml sense --corner $$corner -j $(JOBS) --out build/well-check/sense-$$corner \
 	        > build/well-check/sense-$$corner.log 2>&1; \
