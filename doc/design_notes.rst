@@ -79,10 +79,14 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
 
 1.11 Kick read outside the decision
    The channel read the change of ML less REFS 100 ps after sclk, after the
-   latch had decided on a large input, and the sense bench timed its window
-   from the SCLK pin, which the clock buffer inside mlsa delays by 50 to
-   103 ps. Both now read the change from just before the amplifier's own
-   clock edge (xdut.clk) to the first output crossing.
+   latch had decided on a large input. It was then read from 10 ps before
+   the amplifier's own clock edge (xdut.clk), but the PMOS tail's gate is a
+   NAND of the SCLK pin, so CSP and the PMOS pair move both inputs about
+   50 ps before that clock. Both benches now read the change from the
+   instant the SCLK pin leaves ground (10 % of VDD), where both inputs are
+   held, to the first output crossing. On the extracted core of the earlier
+   drawing at tt the miss decision at vcm 0.3 reads 9.2 mV, against 5.4 mV
+   from the amplifier's clock.
 
 1.12 Experiments failed once the core was drawn
    Each experiment copies the tree, applies its patch and builds it. Once
@@ -92,6 +96,29 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    sequencer and the stimulus, and simulate the core as its schematic
    (``--schematic``), which is what their patches change. The patches were
    regenerated against the resized core.
+
+1.13 Settling read before the switches opened
+   The settling rows read ML and REFS as the PRE pin fell, 100 to 140 ps
+   before either switch opened, so they never saw the switches' own
+   injection. The sense bench now reads both inputs as the SCLK pin leaves
+   ground. The channel reads REFS there, and ML as the first search line
+   leaves ground (5 % of VDD), or at the SCLK pin where no line moves. Read
+   there, the rows miss at every corner: ML sits 5 to 54 mV and REFS 5 to
+   48 mV from their sources at tt (schematic), rising with common mode,
+   where the PMOS device of each switch carries the level and its channel
+   charge goes to the held node as it opens. The two pedestals are nearly
+   equal, so the flip point with no mismatch stays within 1.25 mV (4.9).
+   Half-size dummy devices driven one stage late took both to 3 to 10 mV on
+   a schematic copy; they add a driver stage and two switched gates to each
+   switch, whose search current was not measured, and they are not built.
+   The four settling rows stay open.
+
+1.14 make sim stopped before the flags
+   `make sim` ran `signoff sim`, which exits non-zero on any missed row, so
+   make stopped before it printed a flag. It now reads the flags from the
+   channel's run logs with benches/channel_flags.py, prints every search at
+   both levels, and fails only on a wrong flag, a missing level, an
+   incomplete or garbled log, or a run that sign-off voided.
 
 2 Sequencer
 -----------
@@ -417,6 +444,121 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    tails while the clock edge passes; it was not split further.
    Attempt 3 was the drawing itself (5.3). The search current stays open
    on the extracted core.
+
+4.9 REFS below ML after the switches open
+   With no mismatch the core flipped at -13.25 mV at vcm 0.05 and at -2.25
+   to -6.75 mV elsewhere (tt, schematic, offset bench with no mismatch
+   sample). REF comes through 1 kohm and VPRE through 100 ohm, so REFS took
+   up to 12 mV more negative charge than ML as the switches opened. Driving
+   REF through 100 ohm removed it, while matched driver chains (-12.25 to
+   -4.25 mV) and wells tied to the held nodes (no change) did not. A
+   152 fF MIM from REF to VSS inside ref_sample gives -0.25 to 1.25 mV at
+   tt and within 0.75 mV at ff_hot. At ss_cold, vcm 0.55 the flip point is
+   still -7.75 mV, from the mid-rail settling of 4.4.
+
+4.10 Nodes still moving 1 ns after resolution
+   The supply current 1 ns after resolution was -77 nA at tt, vcm 0.05 and
+   -130 nA at ss_cold (schematic), current returned to VDDA by nodes still
+   moving. Three were found in the decided state. The middle node of an
+   XNOR pull-up stack whose upper device is off decayed through the lower
+   one towards the PMOS threshold (4.6). The fold nodes, charged close to
+   1 V by the pair at low common mode, decayed through the weak fold
+   diodes once the tail was cut, and the pass devices' junctions and gates
+   carried that to VDDA. At vcm 0.05 the NMOS pair is off, so the drain
+   node on the high side floated below the latch once the fold mirror let
+   go.
+
+   Each stack node now has a 0.15 um NMOS to VSS, gated by the input of the
+   device above it, and OUTN and LN carry matching dummy gates. The fold
+   resets are driven by PTG in place of the inverted clock, so the fold
+   nodes are grounded at the cut as well as in reset. DP and DN are tied to
+   the tail once DONE is high. The first version tied them to VSS, and the
+   latch then stayed decided through reset, since the hold beat the reset
+   devices; the tail floats in reset, which ends that. The supply current
+   1 ns after resolution is now 0.7 to 1.5 nA at tt and within 18 nA of
+   zero at ss_cold, and it changes by at most 1.0 nA at tt and 22 nA at
+   ss_cold, vcm 0.05, from 1 to 2 ns after resolution (sense bench,
+   schematic). At ff_hot it is flat over common mode at 238 to 243 nA,
+   which is leakage (4.13). The holds cost 17 fC a search at low common
+   mode (sense bench, tt, vcm 0.05, 236 against 219 fC), since the high
+   side's drain node is recharged from ground.
+
+4.11 Reset level of CSP
+   CSP is parked at ground once the tail is cut and stays there through
+   reset, so each decision starts with CSP climbing to about a PMOS
+   threshold above the lower input. Two reset levels nearer the operating
+   level were built on the schematic and compared at ss_cold (vcm 0.05,
+   0.3 and 0.55, 50 mV) with the parked core (491, 609 and 581 ps, all
+   nodes held as in 4.10).
+
+   Attempt 1 put a pass gate (1 um NMOS, 2 um PMOS) between each PMOS input
+   device and its fold node, open in reset and after the cut, and left CSP
+   floating at its last operating level with no park. The kick fell to 0.5
+   to 1.6 mV and the residual current settled, but the decisions took 632,
+   523 and 875 ps. Behind the pass gates the pair runs at 1 V of gate
+   drive with 50 mV across it, so the fold nodes differ by 8 mV where the
+   parked core's differ by 100 mV, and at mid-rail nothing offsets the
+   NMOS channel's pull on the floating inputs as its tail falls, which
+   takes both inputs down by about 75 mV. A weaker tail (0.6 to 1.5 um by
+   0.3 um) made it slower still (643 to 952 ps).
+
+   Attempt 2 stacked a second switch between the tail and the pair, so the
+   pair's common source floated in reset and parked itself in subthreshold
+   at about its threshold above the input. It took 544, 635 and 837 ps,
+   and the node between the two switches was lifted to 1.43 V by the gate
+   edge at the cut and drifted back through the tail, which left 117 to
+   230 nA at tt 1 ns after resolution.
+
+   The park is kept. On the schematic the climb costs little: the fold
+   node passes 0.4 V 226 ps after SCLK at ss_cold, vcm 0.3 with the park
+   and 248 ps with the common source parked at its threshold. At low
+   common mode the climb through threshold sets the two halves of the pair
+   racing at low overdrive, which is where the fold gets its differential.
+   The 400 ps of the earlier drawing came from PTG and CSP wiring (10.7 and
+   10.8 fF) and is the drawing's to remove (5.5).
+
+4.12 Well of the PMOS pair
+   The pair sat in its own n-well on CSP, about 14 fF to the substrate (the
+   kit's ddnwpsub at 18 um2 and 27 um of edge), which swings by a volt every
+   decision and which Magic does not extract. Added to the schematic at
+   ss_cold it gave 571, 705, 614, 412 and 432 ps (vcm 0.05 to 1.0). With
+   the pair in the VDDA well the same runs give 530, 637, 727, 416 and
+   431 ps: the body effect costs mid-rail, and the well's charge costs low
+   common mode. The worst cases are alike, so the pair now shares the VDDA
+   well. Its capacitance no longer switches, every n-well of the core sits
+   on a DC net (VDDA, VDD, VPRE, REF), and the drawing needs one well less.
+
+4.13 Residual current at ff_hot
+   At ff_hot the supply current 1 ns after resolution is leakage. A run that
+   printed every device's drain current in the decided state (vcm 0.3,
+   schematic, latch NMOS of 3 um in that run) found 66 nA through the latch
+   NMOS on the high side (0.2 um long, 21 nA/um), 15 nA in each of the latch PMOS and output PMOS on the
+   low side, 22 nA in the first clock-buffer PMOS, 17 nA in each switch
+   driver's PMOS that is off while sensing, 14 nA in the NAND's DONEB
+   device and 11 nA in the PMOS tail (4 um by 0.2 um; 45 nA at 3 um by
+   0.13 um). The tail, the first clock-buffer PMOS and the two driver PMOS
+   are now 0.2 um long (4.2 nA/um). With the cut gate of 4.14 and the resets
+   of 4.15 the core draws 237.8 to 242.8 nA at ff_hot (schematic), against
+   246.9 to 317.4 nA before this work and the 200 nA target. A latch NMOS of 3 um gave 11.0 mV of offset sigma at vcm 1.0
+   against 10.2 mV (30 samples, tt, schematic), and one of 0.13 um gave
+   200 nA but 30 to 65 ps more at ss_cold; neither is kept.
+
+4.14 A metastable latch cut at ff_hot
+   With a 0.2 um XNOR pull-up and a 0.7 um pull-down, which cut the tail
+   sooner, the 1 mV decision at ff_hot, vcm 0.8 was cut with only 282 mV
+   between the outputs (cut_after_decision, at least 540 mV). At 1.32 V the
+   latch nodes sit near 0.57 V while metastable, below the output
+   inverters' threshold, so both outputs rise and the latch-node stack of
+   the pull-up alone must hold DONEB. Back at 0.13 um and 0.5 um the same
+   case read 462 mV at vcm 0.55. With the latch-node stack at 0.6 um it
+   reads 1266 mV or more at every common mode.
+
+4.15 Search current of the settled core
+   The channel's search current at tt (all-miss, 0.3 V, schematic) was
+   56.79 uA before this work, with the finger counts in the schematic.
+   Sense-bench charge per search (tt, vcm 0.05) split the rise: the drain
+   holds of 4.10 17 fC, the longer tail 7 fC, and 0.2 um reset devices
+   11 fC. The resets went back to 0.13 um.
 
 5 Drawn sense core
 ------------------
