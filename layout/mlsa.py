@@ -288,6 +288,7 @@ SIDES[:] = [1, -1]
 PAIR_N = row([U("XMN_INP", 1, dummy="TAIL", at="left"), U("XMN_FMN", at=X_FOLD), U("XMN_INP", 2),
               U("XMN_INP", 2)], right=0.15)
 X_ML = [unit.gate[0] for unit in PAIR_N[2:]]
+X_VSS, X_VDDA = 6.3, 6.75
 Y_P = PAIR_N[0].top + 1.3
 PAIR_P = row([U("XMP_INP", 1, dummy="CSP", gate="s"), U("XMP_INP", 2, gate="s", at=X_ML[0]),
               U("XMP_INP", 2, gate="s", at=X_ML[1])], right=0.15, y=Y_P)
@@ -307,7 +308,7 @@ for units, net in ((PAIR_N, "TAIL"), (PAIR_P, "CSP")):
 
 # DP to the line nearer the row, FMN's DN to the farther one
 Y_D = [-0.45, -0.95]
-X_CROSS = [0.35, 0.85]
+X_CROSS = [0.55, 1.05]
 hooks = stripes(PAIR_N[2:], "DP", Y_D[0])
 for x in hooks:
     via(x, Y_D[0])
@@ -318,11 +319,12 @@ for x in hooks:
 line(Y_D[1], hooks + [-X_CROSS[1]])
 SIDES[:] = [1]
 
-# DP and DN change sides under the axis, DN bridging in Metal3
+# DP and DN change sides under the axis, DN bridging in Metal4 under the
+# clock's Metal3
 wire(2, (-X_CROSS[0], Y_D[0]), (-X_CROSS[0], Y_D[1]), (X_CROSS[1], Y_D[1]))
-via(X_CROSS[0], Y_D[0], 2, 3)
-via(-X_CROSS[1], Y_D[1], 2, 3)
-wire(3, (X_CROSS[0], Y_D[0]), (X_CROSS[0], Y_D[1]), (-X_CROSS[1], Y_D[1]))
+via(X_CROSS[0], Y_D[0], 2, 4)
+via(-X_CROSS[1], Y_D[1], 2, 4)
+wire(4, (X_CROSS[0], Y_D[0]), (X_CROSS[0], Y_D[1]), (-X_CROSS[1], Y_D[1]))
 
 # ----------------------------------------------------------------------------
 # PMOS tail and fold
@@ -353,11 +355,75 @@ for unit in PARK + FOLD[:1]:
 SIDES[:] = [1]
 line(Y_PTG, [FOLD[0].gate[0], -FOLD[0].gate[0]])
 hook(0, Y_PTG - 0.05, Y_PTG, wide=True)
-stripes(TAIL_P, "VDDA", Y_RAIL)
-tie("n", -0.73, Y_RAIL - 0.15, 0.73, Y_RAIL + 0.15)
 x1, y1, x2, y2 = box(PAIR_P, 0.31)
 rect("NWell", x1, y1, x2, y2)
-rect("NWell", -1.04, y1, 1.04, Y_RAIL + 0.46)
+
+# ----------------------------------------------------------------------------
+# PTG NAND and clock buffer over the PMOS tail
+# ----------------------------------------------------------------------------
+# PMOS row over the tail in its well, NMOS row over that; each inverter's
+# gates join beside it and the outputs meet between the rows.
+Y_TP = Y_RAIL + 0.8
+NAND_P = row([U("XMP_G2", first="s", gate="n", at="right")], y=Y_TP) + \
+    row([U("XMP_G1", first="s", gate="n", at="right")], x=1.26, y=Y_TP)
+CLOCK = [U("XMP_CK2", first="s", gate="n"), U("XMP_CK1", first="s", gate="n", at="left")]
+CLOCK[0].at = -1.2 - CLOCK[1].width - 0.55 - CLOCK[0].width - 0.3
+row(CLOCK, right=-1.2, y=Y_TP, gap=0.55)
+Y_TN = Y_TP + 2.65
+NAND_N = row([U("XMN_G2", 1, first="s", gate="s", at="left"), U("XMN_G1", first="s"),
+              U("XMN_G2", 1, first="d", gate="s", at="right")], y=Y_TN)
+CLOCK += row([U("XMN_CK2", first="s", gate="s", at=CLOCK[0].gate[0])], right=CLOCK[0].pin("CLK") + 0.15, y=Y_TN) + \
+    row([U("XMN_CK1", first="s", gate="s", at=CLOCK[1].gate[0])], right=CLOCK[1].pin("SCLKB") + 0.15, y=Y_TN)
+X_DN = NAND_P[1].right + 0.55
+DONE_INV = row([U("XMP_DN", first="s", gate="n", at=X_DN + 1.11)], x=X_DN, y=Y_TP) + \
+    row([U("XMN_DN", first="s", gate="s", at=X_DN + 1.11)], x=X_DN, y=Y_TN)
+rect("NWell", -1.04, y1, 1.04, Y_TP)
+X_TAP = DONE_INV[0].right + 0.65
+tie("n", X_TAP, Y_TP, X_TAP + 0.45, Y_TP + 0.8)
+wire(1, (X_TAP + 0.225, Y_TP + 0.4), (X_TAP + 0.225, Y_TP - 0.35))
+rect("NWell", X_TAP - 0.6, Y_TP - 0.31, X_TAP + 0.75, Y_TP + 1.1)
+nwell(NAND_P + CLOCK[:2] + DONE_INV[:1])
+pimplant(NAND_P + CLOCK[:2] + DONE_INV[:1])
+
+# PTG straight down to the tail's gate and up to the NMOS; the second PMOS
+# joins in the channel
+Y_K = [Y_TP + 1.81 + 0.42 * index for index in range(4)]
+wire(1, (0, Y_PTG), (0, NAND_N[1].y))
+x = NAND_P[1].pin("PTG")
+wire(1, (x, NAND_P[1].top), (x, Y_K[0]), (0, Y_K[0]))
+for x in NAND_N[1].pins("GS"):
+    via(x, NAND_N[1].y + 0.85)
+line(NAND_N[1].y + 0.85, NAND_N[1].pins("GS"))
+
+# tail's VDDA into the NAND's, both over a VDDA line with its ties
+for x, x_tail in zip(NAND_P[0].pins("VDDA"), TAIL_P[0].pins("VDDA")):
+    wire(1, (x_tail, TAIL_P[0].top), (x_tail, Y_TP - 0.35), (x, Y_TP - 0.35), (x, Y_TP))
+Y_TVDDA = Y_TP - 0.35
+for x in stripes(NAND_P[1:] + CLOCK[:2] + DONE_INV[:1], "VDDA", Y_TVDDA) + NAND_P[0].pins("VDDA") + [X_TAP + 0.225]:
+    via(x, Y_TVDDA)
+line(Y_TVDDA, [-X_VDDA, X_VDDA])
+
+# inverters of the buffer and DONE: gates joined, outputs across the channel
+for p, n in zip(CLOCK[:2] + DONE_INV[:1], CLOCK[2:] + DONE_INV[1:]):
+    wire(1, p.gate, n.gate)
+    x = n.stripes[-1][0]
+    wire(1, (x, p.top), (x, n.y))
+wire(1, CLOCK[2].gate, (CLOCK[2].gate[0], Y_K[2]))
+via(CLOCK[1].pin("SCLKB"), Y_K[2])
+via(CLOCK[0].gate[0], Y_K[2])
+line(Y_K[2], [CLOCK[1].pin("SCLKB"), CLOCK[0].gate[0]])
+
+# SCLK to the buffer and both NAND inputs; CLK over to the axis and down
+for unit in NAND_N[::2] + NAND_P[1:]:
+    hook(*unit.gate, Y_K[1], wide=True)
+xs = [CLOCK[1].gate[0]] + [unit.gate[0] for unit in NAND_N[::2] + NAND_P[1:]]
+via(xs[0], Y_K[1])
+line(Y_K[1], xs)
+x = CLOCK[0].pin("CLK")
+via(x, Y_K[3])
+wire(2, (x, Y_K[3]), (0, Y_K[3]))
+via(0, Y_K[3], 2, 3)
+
 
 # ----------------------------------------------------------------------------
 # Tail, latch and resets
@@ -439,27 +505,9 @@ FLAG_N = row([U("XFLAG/XMN_BS", first="d", at=-5.39), U("XFLAG/XMN_KQ", first="d
              right=-3.85, y=Y_P + 0.05, align="top", gap=0.55)
 SIDES[:] = [1]
 
-# PTG NAND with the clock buffer and DONE inverter beside it: NMOS over
-# PMOS, each inverter's gates joined beside its devices
-Y_B1 = Y_N3 - 1.4
-Y_B2 = Y_B1 - 4.2
-NAND_P = row([U("XMP_G2", first="s", gate="n", at=0.86)], y=Y_B2, align="top")
-NAND_P += row([U("XMP_G1", first="s", gate="n", at="right")], x=1.3, y=Y_B2, align="top")
-CLOCK = row([U("XMP_CK2", first="s", at="left"), U("XMP_CK1", first="s", at="left")], right=-1.3, y=Y_B2,
-            align="top", gap=0.3)
-DONE_INV = row([U("XMP_DN", first="d", at="right")], x=NAND_P[1].right + 0.55, y=Y_B2, align="top")
-NAND_N = row([U("XMN_G2", 1, first="s", at="left"), U("XMN_G1", first="s"), U("XMN_G2", 1, first="d", at="right")],
-             y=Y_B1, align="top")
-CLOCK += row([U("XMN_CK2", first="s", gate="s", at=CLOCK[0].gate[0])], right=CLOCK[0].pin("CLK") + 0.15, y=Y_B1,
-             align="top") + \
-    row([U("XMN_CK1", first="s", gate="s", at=CLOCK[1].gate[0])], right=CLOCK[1].pin("SCLKB") + 0.15, y=Y_B1,
-        align="top")
-DONE_INV += row([U("XMN_DN", first="d", gate="s", at=DONE_INV[0].gate[0])], x=DONE_INV[0].x, y=Y_B1, align="top")
-
 # ----------------------------------------------------------------------------
 # Wiring of the latch nodes, outputs and cut gate
 # ----------------------------------------------------------------------------
-X_VSS, X_VDDA = 6.3, 6.75
 SIDES[:] = [1, -1]
 
 # LP down its column; branches to the keeper and the flag's set device
@@ -524,43 +572,33 @@ line(Y_VSS2, [x for x in hooks if x < 0])
 for sign in (-1, 1):
     via(sign * X_VSS, Y_VSS2, 2, 3)
     x = sign * PULL[0].pin("VSS")
-    wire(1, (x, Y_VSS2), (x, NAND_N[0].y))
+    wire(1, (x, Y_VSS2), (x, PULL[0].y))
 via(-PULL[0].pin("VSS"), Y_VSS2)
 
-# DONEB: islands over the K0 line and down a Metal3 riser; the pull-down
-# row's middle stripe straight into the NAND
+# DONEB: islands over the K0 line; two mirrored Metal4 risers up to the
+# NAND, the axis in Metal3 down to the pull-down row and the DONE inverter
 X_DONEB = 2.0
 for x in (ISLANDS[1].pin("DONEB"), ISLANDS[3].pin("DONEB")):
     wire(1, (x, ISLANDS[1].top), (x, Y_DONEB))
     via(x, Y_DONEB)
-line(Y_DONEB, [ISLANDS[1].pin("DONEB"), X_DONEB])
-via(X_DONEB, Y_DONEB, 2, 3)
-wire(1, (0, PULL[1].y), NAND_N[1].gate)
-Y_DJ = NAND_N[0].y - 1.3
-wire(3, (X_DONEB, Y_DONEB), (X_DONEB, Y_DJ))
-via(X_DONEB, Y_DJ, 2, 3)
-via(X_DONEB, PULL[1].y - 0.35, 2, 3)
-via(0, PULL[1].y - 0.35)
-wire(2, (0, PULL[1].y - 0.35), (X_DONEB, PULL[1].y - 0.35))
-for unit in (NAND_P[0], DONE_INV[0]):
-    hook(unit.gate[0], unit.gate[1], Y_DJ)
-wire(2, (NAND_P[0].gate[0], Y_DJ), (DONE_INV[0].gate[0], Y_DJ))
-wire(1, DONE_INV[0].gate, DONE_INV[1].gate)
-
-# the NAND's stack node joined over the devices
-for x in NAND_N[1].pins("GS"):
-    via(x, NAND_N[1].y + 0.5)
-line(NAND_N[1].y + 0.5, NAND_N[1].pins("GS"))
-
-# PTG from the NAND up the axis in Metal4 to the PMOS tail
-x = NAND_P[1].pin("PTG")
-wire(1, (0, NAND_N[1].y), (0, NAND_P[0].top))
-wire(1, (x, NAND_P[1].top), (x, NAND_N[0].y - 0.75))
-via(x, NAND_N[0].y - 0.75)
-wire(2, (x, NAND_N[0].y - 0.75), (0, NAND_N[0].y - 0.75))
-via(0, NAND_N[0].y - 0.75, 1, 4)
-wire(4, (0, NAND_N[0].y - 0.75), (0, Y_PTG))
-via(0, Y_PTG, 2, 4)
+line(Y_DONEB, [-X_DONEB, X_DONEB])
+Y_DT = NAND_N[1].gate[1] + 0.05
+for sign in (-1, 1):
+    via(sign * X_DONEB, Y_DONEB, 2, 4)
+    wire(4, (sign * X_DONEB, Y_DONEB), (sign * X_DONEB, Y_DT))
+wire(4, (-X_DONEB, Y_DT), (X_DONEB, Y_DT))
+via(0, Y_DT, 1, 4)
+rect("Metal1", -0.3, Y_DT - 0.18, 0.3, Y_DT + 0.08)
+y = NAND_P[0].gate[1]
+wire(4, NAND_P[0].gate, (DONE_INV[0].gate[0], y))
+via(DONE_INV[0].gate[0], y, 1, 4)
+via(*NAND_P[0].gate, 1, 4)
+rect("Metal1", NAND_P[0].gate[0] - 0.105, NAND_P[0].gate[1] - 0.13, NAND_P[0].gate[0] + 0.3, NAND_P[0].gate[1] + 0.13)
+via(0, Y_DONEB, 2, 3)
+y = PULL[1].y - 0.35
+wire(3, (0, Y_DONEB), (0, y))
+via(0, y, 1, 3)
+wire(1, (0, PULL[1].y), (0, y))
 
 # ----------------------------------------------------------------------------
 # Flag latch, clock, SCLK and DONE
@@ -597,46 +635,19 @@ for sign, y in ((1, -5.1), (-1, -5.55)):
         via(x, y)
     line(y, [sign * X_MATCH, -sign * X_MATCHB])
 
-# CLK: buffer output over to the axis, up in Metal3 to the resets and tail
-x = CLOCK[2].pin("CLK")
-wire(1, (x, CLOCK[0].top), (x, Y_B1 + 0.1))
-Y_CLKB = Y_B1 + 0.1
-via(x, Y_CLKB)
-via(0, Y_CLKB, 2, 3)
-wire(2, (x, Y_CLKB), (0, Y_CLKB))
-wire(3, (0, Y_CLKB), (0, Y_CLK))
+# CLK from the buffer down the axis to the resets and the tail
+wire(3, (0, Y_K[3]), (0, Y_CLK))
 via(0, Y_CLK, 1, 3)
 wire(1, TAIL_N[0].gate, (0, Y_CLK))
 
-# SCLK to the buffer and NAND, SCLKB from the first stage to the second
-Y_SCLK, Y_SCLKB = NAND_N[0].y - 2.2, NAND_N[0].y - 1.75
-xs = [CLOCK[1].gate[0], NAND_N[0].gate[0], NAND_N[2].gate[0], NAND_P[1].gate[0]]
-for unit in NAND_N[::2]:
-    wire(1, unit.gate, (unit.gate[0], Y_SCLK))
-wire(1, CLOCK[1].gate, CLOCK[3].gate)
-for x in xs:
-    via(x, Y_SCLK)
-wire(1, NAND_P[1].gate, (NAND_P[1].gate[0], Y_SCLK))
-line(Y_SCLK, xs)
-wire(1, CLOCK[0].gate, CLOCK[2].gate)
-x = CLOCK[1].pin("SCLKB")
-wire(1, (x, CLOCK[1].top), (x, CLOCK[3].y))
-for x in (x, CLOCK[0].gate[0]):
-    via(x, Y_SCLKB)
-line(Y_SCLKB, [CLOCK[1].pin("SCLKB"), CLOCK[0].gate[0]])
-x = CLOCK[0].pin("CLK")
-wire(1, (x, CLOCK[0].top), (x, CLOCK[2].y))
-
 # DONE from the inverter out to the holds and keepers in Metal3
-Y_DONE = NAND_N[0].y - 2.65
-x = DONE_INV[0].pin("DONE")
-wire(1, (x, DONE_INV[0].top), (x, DONE_INV[1].y))
-via(x, Y_DONE)
-X_DONE = 4.8
+Y_DONE = Y_K[0]
+via(DONE_INV[0].pin("DONE"), Y_DONE)
+X_DONE = 4.95
 line(Y_DONE, [-X_DONE, X_DONE])
 SIDES[:] = [1, -1]
 via(-X_DONE, Y_DONE, 2, 3)
-wire(3, (-X_DONE, Y_DONE), (-X_DONE, HOLD[0].gate[1] - 0.05))
+wire(3, (-X_DONE, Y_DONE), (-X_DONE, KEEP[0].gate[1]))
 via(-X_DONE, HOLD[0].gate[1] - 0.05, 2, 3)
 via(HOLD[0].gate[0], HOLD[0].gate[1] - 0.05)
 rect("Metal1", HOLD[0].gate[0] - 0.105, HOLD[0].gate[1] - 0.13, HOLD[0].gate[0] + 0.25, HOLD[0].gate[1] + 0.08)
@@ -730,10 +741,13 @@ p, n = DRIVE[4:]
 x, y = n.stripes[-1][0], p.y - 0.57
 X_PRE1 = X_COLUMN - 1.15
 via(x, y)
-via(X_PRE1, y)
 wire(2, (x, y), (X_PRE1, y))
+# SLEN gets the same run on the other side, so that SLN and PREN see alike
 y = (DRIVE[0].gate[1] + DRIVE[1].gate[1]) / 2
+SIDES[:] = [1, -1]
 wire(1, (X_PRE1, p.y - 0.57), (X_PRE1, y), (DRIVE[0].gate[0], y))
+SIDES[:] = [1]
+via(X_PRE1, p.y - 0.57)
 
 # ----------------------------------------------------------------------------
 # Wells, implants, ties and supply trunks
@@ -741,8 +755,8 @@ wire(1, (X_PRE1, p.y - 0.57), (X_PRE1, y), (DRIVE[0].gate[0], y))
 # VSS and VDDA run up both sides in Metal3; every line or rail of a supply
 # ends on its trunk.
 for sign in (-1, 1):
-    wire(3, (sign * X_VSS, Y_DONE), (sign * X_VSS, Y_RAIL))
-    wire(3, (sign * X_VDDA, NAND_P[0].y - 0.6), (sign * X_VDDA, Y_RAIL + 0.55))
+    wire(3, (sign * X_VSS, Y_VSS2), (sign * X_VSS, NAND_N[0].top + 0.8))
+    wire(3, (sign * X_VDDA, DRIVE[4].top + 0.6), (sign * X_VDDA, Y_TP - 0.35))
 
 
 # latch, resets, inverters and XNOR pull-up in one well
@@ -773,37 +787,22 @@ nwell(LATCH_P, both=True)
 pimplant(LATCH_P + RESET[1:], both=True)
 pimplant(ISLANDS + INV_P, both=True)
 
-# NAND, buffer and DONE inverter PMOS over a VDDA rail with its ties
-bottom = NAND_P[0].y - 0.65
-SIDES[:] = [1]
-stripes(NAND_P + CLOCK[:2] + DONE_INV[:1], "VDDA", bottom)
-tie("n", CLOCK[0].x, bottom - 0.15, DONE_INV[0].right, bottom + 0.15)
-wire(1, (-X_VDDA, bottom), (X_VDDA, bottom))
-for sign in (-1, 1):
-    via(sign * X_VDDA, bottom, 1, 3)
-nwell(NAND_P + CLOCK[:2] + DONE_INV[:1], (0.8, 0))
-pimplant(NAND_P + CLOCK[:2] + DONE_INV[:1])
-
-# VSS of the buffer, NAND and DONE inverter, with substrate ties
-Y_BVSS = Y_B1 + 0.55
-hooks = stripes(CLOCK[2:] + DONE_INV[1:], "VSS", Y_BVSS)
-for x in hooks:
-    via(x, Y_BVSS)
-line(Y_BVSS, [-X_VSS, CLOCK[3].pin("VSS")])
-line(Y_BVSS, [X_VSS, DONE_INV[1].pin("VSS")])
 SIDES[:] = [1, -1]
-via(-X_VSS, Y_BVSS, 2, 3)
-tie("p", -X_VSS + 0.3, Y_BVSS - 0.15, CLOCK[2].x - 0.4, Y_BVSS + 0.15)
-via(-X_VSS + 0.6, Y_BVSS)
-
-# top rails: VSS ties beside the PMOS tail, VDDA tie over it
-wire(1, (-4.4, Y_RAIL), (-X_VSS, Y_RAIL))
-via(-X_VSS, Y_RAIL, 1, 3)
-via(-X_VDDA, Y_RAIL + 0.55, 2, 3)
+tie("p", -X_VSS + 0.3, Y_VSS2 - 0.15, -5.0, Y_VSS2 + 0.15)
+via(-X_VSS + 0.6, Y_VSS2)
 SIDES[:] = [1]
-via(0.4, Y_RAIL)
-wire(2, (0.4, Y_RAIL), (0.4, Y_RAIL + 0.55))
-line(Y_RAIL + 0.55, [-X_VDDA, X_VDDA])
+
+# top rails: VSS ties beside the PMOS tail and over the NMOS row, VDDA
+# under the PMOS row
+wire(1, (-4.4, Y_RAIL), (-X_VSS, Y_RAIL), (-X_VSS, Y_RAIL - 0.4), width=0.21)
+via(-X_VSS, Y_RAIL - 0.4, 1, 3)
+via(-X_VDDA, Y_TVDDA, 2, 3)
+SIDES[:] = [1]
+Y_TOPVSS = NAND_N[0].top + 0.8
+stripes(NAND_N + CLOCK[2:] + DONE_INV[1:], "VSS", Y_TOPVSS)
+tie("p", -X_VSS, Y_TOPVSS - 0.15, X_VSS, Y_TOPVSS + 0.15)
+for sign in (-1, 1):
+    via(sign * X_VSS, Y_TOPVSS, 1, 3)
 
 # tail VSS under the tail, over the latch
 for x in stripes(TAIL_N, "VSS", Y_TVSS):
@@ -853,9 +852,12 @@ wire(2, (X_REF, SW[0].y + 0.2), (-SW[0].pin("VPRE", 1), SW[0].y + 0.2), width=0.
 SIDES[:] = [1]
 side = mim("XPRE_REF/XC_DEC", -5.0, y_dec)
 rect("TopMetal1", 4.5, y_ref - 0.85, X_REF, y_ref + 0.85)
-rect("Metal5", -5.6, y_dec + side + 0.5, 5.6, Y_ML - 2.5)
+# the plates join clear of the DN bridge
+SIDES[:] = [1, -1]
+rect("Metal5", 1.5, y_dec + side + 0.5, 5.6, Y_ML - 2.5)
+SIDES[:] = [1]
 for sign in (-1, 1):
-    via(sign * 5.3, Y_TVSS, 2, 5)
+    via(sign * 5.5, Y_TVSS, 2, 5)
 
 # ----------------------------------------------------------------------------
 # Labels
@@ -863,7 +865,7 @@ for sign in (-1, 1):
 # Ports, and the inner nets that the testbenches probe
 LABELS = {
     "PRE": (1, DRIVE[4].gate[0], DRIVE[4].gate[1] - 0.26), "SLEN": (1, -DRIVE[0].gate[0], DRIVE[0].gate[1] - 0.26),
-    "SCLK": (2, 0, Y_SCLK), "VPRE": (1, X_COLUMN, Y_VPRE), "REF": (1, -X_COLUMN, Y_VPRE),
+    "SCLK": (2, -1.8, Y_K[1]), "VPRE": (1, X_COLUMN, Y_VPRE), "REF": (1, -X_COLUMN, Y_VPRE),
     "ML": (2, -5.0, Y_ML), "MATCH": (2, 0, -5.1), "MATCHB": (2, 0, -5.55), "VDD": (2, 0, Y_VDD),
     "VDDA": (2, 0, Y_VDDA), "VSS": (2, 0, Y_TVSS), "CLK": (2, 0, Y_CLK), "REFS": (2, 5.0, Y_ML),
     "OUTP": (2, -1.0, Y_OUTP), "OUTN": (2, 1.0, Y_OUTN), "LP": (2, 0, Y_CROSS[1]), "LN": (2, 0, Y_CROSS[0]),
@@ -876,5 +878,3 @@ layout.write(OUTPUT)
 if globals().get("debug"):
     for u in PLACED:
         print(f"{u.path:18s} x {u.x:6.2f}..{u.right:6.2f} y {u.y:6.2f}..{u.top:6.2f}", [(round(x, 3), n) for x, n in u.stripes], getattr(u, "gate", None))
-if globals().get("debug"):
-    print({k: round(v, 3) for k, v in dict(Y_RAIL=Y_RAIL, Y_TVSS=Y_TVSS, Y_VSS1=Y_VSS1, Y_VSS2=Y_VSS2, Y_FVSS=Y_FVSS, Y_BVSS=Y_BVSS, Y_VDDA=Y_VDDA, Y_P=Y_P, Y_N1=Y_N1, Y_N2=Y_N2, Y_N3=Y_N3, Y_B1=Y_B1, Y_B2=Y_B2, Y_CLK=Y_CLK, Y_DONEB=Y_DONEB, bottom=bottom).items()})
