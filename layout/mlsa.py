@@ -309,6 +309,7 @@ for units, net in ((PAIR_N, "TAIL"), (PAIR_P, "CSP")):
 # DP to the line nearer the row, FMN's DN to the farther one
 Y_D = [-0.45, -0.95]
 X_CROSS = [0.55, 1.05]
+X_TRIM = 1.2
 hooks = stripes(PAIR_N[2:], "DP", Y_D[0])
 for x in hooks:
     via(x, Y_D[0])
@@ -319,12 +320,15 @@ for x in hooks:
 line(Y_D[1], hooks + [-X_CROSS[1]])
 SIDES[:] = [1]
 
-# DP and DN change sides under the axis, DN bridging in Metal4 under the
-# clock's Metal3
+# DP and DN change sides under the axis, DN bridging in Metal3; the clock
+# hops over in Metal4
 wire(2, (-X_CROSS[0], Y_D[0]), (-X_CROSS[0], Y_D[1]), (X_CROSS[1], Y_D[1]))
-via(X_CROSS[0], Y_D[0], 2, 4)
-via(-X_CROSS[1], Y_D[1], 2, 4)
-wire(4, (X_CROSS[0], Y_D[0]), (X_CROSS[0], Y_D[1]), (-X_CROSS[1], Y_D[1]))
+via(X_CROSS[0], Y_D[0], 2, 3)
+via(-X_CROSS[1], Y_D[1], 2, 3)
+wire(3, (X_CROSS[0], Y_D[0]), (X_CROSS[0], Y_D[1]), (-X_CROSS[1], Y_D[1]))
+# DP's far line runs on past FMP by as much as DN's bridge adds
+x = -PAIR_N[1].pin("DN")
+wire(2, (x, Y_D[1]), (x + X_TRIM, Y_D[1]))
 
 # ----------------------------------------------------------------------------
 # PMOS tail and fold
@@ -636,7 +640,12 @@ for sign, y in ((1, -5.1), (-1, -5.55)):
     line(y, [sign * X_MATCH, -sign * X_MATCHB])
 
 # CLK from the buffer down the axis to the resets and the tail
-wire(3, (0, Y_K[3]), (0, Y_CLK))
+Y_HOP = [Y_D[0] + 0.6, Y_D[1] - 0.5]
+wire(3, (0, Y_K[3]), (0, Y_HOP[0]))
+wire(4, (0, Y_HOP[0]), (0, Y_HOP[1]))
+wire(3, (0, Y_HOP[1]), (0, Y_CLK))
+for y in Y_HOP:
+    via(0, y, 3, 4)
 via(0, Y_CLK, 1, 3)
 wire(1, TAIL_N[0].gate, (0, Y_CLK))
 
