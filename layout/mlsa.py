@@ -288,7 +288,7 @@ SIDES[:] = [1, -1]
 PAIR_N = row([U("XMN_INP", 1, dummy="TAIL", at="left"), U("XMN_FMN", at=X_FOLD), U("XMN_INP", 2),
               U("XMN_INP", 2)], right=0.15)
 X_ML = [unit.gate[0] for unit in PAIR_N[2:]]
-X_VSS, X_VDDA = 6.3, 6.75
+X_VSS, X_VDDA = 5.95, 6.75
 Y_P = PAIR_N[0].top + 1.3
 PAIR_P = row([U("XMP_INP", 1, dummy="CSP", gate="s"), U("XMP_INP", 2, gate="s", at=X_ML[0]),
               U("XMP_INP", 2, gate="s", at=X_ML[1])], right=0.15, y=Y_P)
@@ -588,14 +588,16 @@ for x in (ISLANDS[1].pin("DONEB"), ISLANDS[3].pin("DONEB")):
 line(Y_DONEB, [-X_DONEB, X_DONEB])
 Y_DT = NAND_N[1].gate[1] + 0.05
 for sign in (-1, 1):
-    via(sign * X_DONEB, Y_DONEB, 2, 4)
-    wire(4, (sign * X_DONEB, Y_DONEB), (sign * X_DONEB, Y_DT))
+    via(sign * X_DONEB, Y_DONEB, 2, 3)
+    wire(3, (sign * X_DONEB, Y_DONEB), (sign * X_DONEB, Y_DT))
+    via(sign * X_DONEB, Y_DT, 3, 4)
 wire(4, (-X_DONEB, Y_DT), (X_DONEB, Y_DT))
 via(0, Y_DT, 1, 4)
 rect("Metal1", -0.3, Y_DT - 0.18, 0.3, Y_DT + 0.08)
 y = NAND_P[0].gate[1]
 wire(4, NAND_P[0].gate, (DONE_INV[0].gate[0], y))
 via(DONE_INV[0].gate[0], y, 1, 4)
+via(X_DONEB, y, 3, 4)
 via(*NAND_P[0].gate, 1, 4)
 rect("Metal1", NAND_P[0].gate[0] - 0.105, NAND_P[0].gate[1] - 0.13, NAND_P[0].gate[0] + 0.3, NAND_P[0].gate[1] + 0.13)
 via(0, Y_DONEB, 2, 3)
@@ -609,6 +611,7 @@ wire(1, (0, PULL[1].y), (0, y))
 # ----------------------------------------------------------------------------
 SIDES[:] = [1, -1]
 X_MATCH, X_MATCHB = FLAG_P[1].pin("MATCH"), FLAG_P[1].gate[0]
+Y_MATCH = [-5.1, -5.85]
 Y_VDD, Y_FVSS = FLAG_P[0].gate[1] + 0.45, FLAG_N[0].y - 0.6
 wire(1, (X_MATCH, FLAG_P[1].y), (X_MATCH, FLAG_N[1].top))
 x = FLAG_P[0].pin("MATCH")
@@ -634,7 +637,7 @@ x1, y1, x2, y2 = box(FLAG_P, 0.31)
 rect("NWell", x1, y1, x2, Y_VDD + 0.45)
 SIDES[:] = [1]
 line(Y_VDD, [FLAG_P[0].pin("VDD"), -FLAG_P[0].pin("VDD")])
-for sign, y in ((1, -5.1), (-1, -5.55)):
+for sign, y in ((1, Y_MATCH[0]), (-1, Y_MATCH[1])):
     for x in (sign * X_MATCH, -sign * X_MATCHB):
         via(x, y)
     line(y, [sign * X_MATCH, -sign * X_MATCHB])
@@ -863,10 +866,11 @@ side = mim("XPRE_REF/XC_DEC", -5.0, y_dec)
 rect("TopMetal1", 4.5, y_ref - 0.85, X_REF, y_ref + 0.85)
 # the plates join clear of the DN bridge
 SIDES[:] = [1, -1]
-rect("Metal5", 1.5, y_dec + side + 0.5, 5.6, Y_ML - 2.5)
+rect("Metal5", 1.5, y_dec + side + 0.5, X_VSS + 0.31, Y_ML - 2.5)
 SIDES[:] = [1]
 for sign in (-1, 1):
-    via(sign * 5.5, Y_TVSS, 2, 5)
+    via(sign * X_VSS, Y_TVSS, 3, 5)
+    rect("Metal5", sign * 5.0, Y_TVSS - 0.31, sign * (X_VSS + 0.31), Y_TVSS + 0.31)
 
 # ----------------------------------------------------------------------------
 # Labels
@@ -875,7 +879,7 @@ for sign in (-1, 1):
 LABELS = {
     "PRE": (1, DRIVE[4].gate[0], DRIVE[4].gate[1] - 0.26), "SLEN": (1, -DRIVE[0].gate[0], DRIVE[0].gate[1] - 0.26),
     "SCLK": (2, -1.8, Y_K[1]), "VPRE": (1, X_COLUMN, Y_VPRE), "REF": (1, -X_COLUMN, Y_VPRE),
-    "ML": (2, -5.0, Y_ML), "MATCH": (2, 0, -5.1), "MATCHB": (2, 0, -5.55), "VDD": (2, 0, Y_VDD),
+    "ML": (2, -5.0, Y_ML), "MATCH": (2, 0, Y_MATCH[0]), "MATCHB": (2, 0, Y_MATCH[1]), "VDD": (2, 0, Y_VDD),
     "VDDA": (2, 0, Y_VDDA), "VSS": (2, 0, Y_TVSS), "CLK": (2, 0, Y_CLK), "REFS": (2, 5.0, Y_ML),
     "OUTP": (2, -1.0, Y_OUTP), "OUTN": (2, 1.0, Y_OUTN), "LP": (2, 0, Y_CROSS[1]), "LN": (2, 0, Y_CROSS[0]),
     "PTG": (2, 0, Y_PTG),
