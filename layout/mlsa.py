@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+from contextlib import contextmanager
 
 import klayout.db as db
 
@@ -67,9 +68,16 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("mlsa")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
-# While the left half is drawn, every shape and device also lands mirrored
-# on the right, where the mirrored devices take the partner nets.
+# Inside a mirrored block every shape and device also lands mirrored on the
+# right, where the mirrored devices take the partner nets.
 SIDES = [1]
+
+
+@contextmanager
+def mirrored():
+    SIDES[:] = [1, -1]
+    yield
+    SIDES[:] = [1]
 
 
 def grid(value):
@@ -135,8 +143,9 @@ def variant(kind, width, length, fingers):
 
 class Unit:
     def __init__(self, path, fingers=None, first="s", gate="n", at="mid", dummy=None):
+        path = path if path in DEVICES else "XAMP/" + path
         device = DEVICES[path]
-        drain, gate_net, source, body = device["nets"]
+        drain, gate_net, source, self.body = device["nets"]
         if dummy:
             drain = gate_net = source = dummy
         self.path, self.dummy, self.side, self.at = path, dummy, gate, at
@@ -147,30 +156,30 @@ class Unit:
                                                             self.fingers)
         order = [source, drain] if first == "s" else [drain, source]
         self.nets = [order[index % 2] for index in range(self.fingers + 1)]
-        self.gate_net, self.width, self.height = gate_net, activ.width(), activ.height()
+        self.width, self.height = activ.width(), activ.height()
 
     def place(self, x, y):
+        self.x, self.y, self.sides = grid(x), grid(y), list(SIDES)
         PLACED.append(self)
-        self.x, self.y = grid(x), grid(y)
         for sign in SIDES:
             mirror = db.DTrans.M90 if sign < 0 else db.DTrans.R0
             top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(mirror, db.DVector(sign * self.x, self.y))))
         self.stripes = [(self.x + offset, net) for offset, net in zip(self.offsets, self.nets)]
         self.top, self.right = self.y + self.height, self.x + self.width
-        if self.side:
-            self.contact()
+        self.contact()
 
     def contact(self):
-        """Poly bar over the finger ends and one contact on it."""
+        """Poly bar over the finger ends and one contact on it; a number
+        for at picks a finger, a float is the contact's x."""
         sign = 1 if self.side == "n" else -1
         edge = self.top if sign > 0 else self.y
         fingers = [(self.x + left, self.x + right) for left, right in self.poly]
-        x = {"mid": (fingers[0][0] + fingers[-1][1]) / 2, "left": self.x - 0.2,
-             "right": self.right + 0.2}.get(self.at, None)
         if isinstance(self.at, float):
             x = self.at
-        elif x is None:
+        elif isinstance(self.at, int):
             x = sum(fingers[self.at]) / 2
+        else:
+            x = {"mid": (fingers[0][0] + fingers[-1][1]) / 2, "left": self.x - 0.2, "right": self.right + 0.2}[self.at]
         self.gate = (grid(x), grid(edge + sign * 0.31))
         rect("GatPoly", min(fingers[0][0], x - 0.15), edge + sign * 0.08, max(fingers[-1][1], x + 0.15),
              edge + sign * 0.48)
@@ -182,7 +191,7 @@ class Unit:
             rect("Metal1", min(stripe, x) - 0.08, self.gate[1] - 0.13, max(stripe, x) + 0.08, self.gate[1] + 0.13)
 
     def pin(self, net, index=0):
-        return [x for x, other in self.stripes if other == net][index]
+        return self.pins(net)[index]
 
     def pins(self, net):
         return [x for x, other in self.stripes if other == net]
@@ -206,8 +215,7 @@ def row(units, x=None, y=0.0, align="bottom", gap=0.25, right=None):
     return units
 
 
-def U(path, *args, **options):
-    return Unit(path if path in DEVICES else "XAMP/" + path, *args, **options)
+U = Unit
 
 
 def box(units, margin=0.0):
@@ -233,6 +241,22 @@ def tie(kind, x1, y1, x2, y2):
         rect("Metal1", (x1 + x2) / 2 - 0.08, y1 + min(start - 0.13, 0), (x1 + x2) / 2 + 0.08, y2 - min(start - 0.13, 0))
 
 
+def pimplant(units, both=False):
+    x1, y1, x2, y2 = box(units)
+    if both:
+        x1, x2 = -max(-x1, x2), max(-x1, x2)
+    rect("pSD", x1 - 0.18, y1 - 0.3, x2 + 0.18, y2 + 0.3)
+
+
+def nwell(units, grow=(0, 0), both=False):
+    """N-well over the units, grown at the bottom and top; both spans the
+    mirror image of the units too."""
+    x1, y1, x2, y2 = box(units, 0.31)
+    if both:
+        x1, x2 = -max(-x1, x2), max(-x1, x2)
+    rect("NWell", x1, y1 - grow[0], x2, y2 + grow[1])
+
+
 # ----------------------------------------------------------------------------
 # Wiring helpers
 # ----------------------------------------------------------------------------
@@ -251,6 +275,14 @@ def line(y, xs, level=2):
     wire(level, (min(xs) - 0.045, y), (max(xs) + 0.045, y))
 
 
+def bus(y, xs, ends=()):
+    """Metal2 line at y through vias at xs, drawn on to the ends."""
+    for x in xs:
+        via(x, y)
+    line(y, list(xs) + list(ends))
+    return xs
+
+
 def stripes(units, net, y):
     """Every stripe of the net run straight from its active to y."""
     found = []
@@ -261,72 +293,47 @@ def stripes(units, net, y):
     return found
 
 
-def pimplant(units, both=False):
-    x1, y1, x2, y2 = box(units)
-    if both:
-        x1, x2 = -max(-x1, x2), max(-x1, x2)
-    rect("pSD", x1 - 0.18, y1 - 0.3, x2 + 0.18, y2 + 0.3)
-
-
-def nwell(units, grow=(0, 0), both=False):
-    """N-well over the units, grown at the bottom and top; both spans the
-    mirror image of the units too."""
-    x1, y1, x2, y2 = box(units, 0.31)
-    if both:
-        x1, x2 = -max(-x1, x2), max(-x1, x2)
-    rect("NWell", x1, y1 - grow[0], x2, y2 + grow[1])
-
+def jump(x, y, x_to, y_from):
+    """From a Metal1 column at x over Metal2 to a hook at x_to."""
+    via(x, y)
+    wire(2, (x, y), (x_to, y))
+    hook(x_to, y_from, y)
 
 
 # ----------------------------------------------------------------------------
-# Input pairs and fold, left half
+# Input pairs and fold
 # ----------------------------------------------------------------------------
 # ML's devices lie left of the axis x = 0, and the mirror places REFS's.
 # Gates of both pairs face the channel between them, which carries ML alone.
-X_FOLD = -3.63
-SIDES[:] = [1, -1]
-PAIR_N = row([U("XMN_INP", 1, dummy="TAIL", at="left"), U("XMN_FMN", at=X_FOLD), U("XMN_INP", 2),
-              U("XMN_INP", 2)], right=0.15)
-X_ML = [unit.gate[0] for unit in PAIR_N[2:]]
-X_VSS, X_VDDA = 5.95, 6.75
-Y_P = PAIR_N[0].top + 1.3
-PAIR_P = row([U("XMP_INP", 1, dummy="CSP", gate="s"), U("XMP_INP", 2, gate="s", at=X_ML[0]),
-              U("XMP_INP", 2, gate="s", at=X_ML[1])], right=0.15, y=Y_P)
-Y_ML = (PAIR_N[0].top + Y_P) / 2
-for x in X_ML:
-    wire(1, (x, PAIR_N[0].top + 0.31), (x, Y_P - 0.31))
-    via(x, Y_ML)
-line(Y_ML, X_ML + [-8.3])
+X_FOLD, X_VSS, X_VDDA = -3.63, 5.95, 6.75
+Y_D, X_CROSS, X_TRIM = [-0.45, -0.95], [0.55, 1.05], 1.2
+with mirrored():
+    PAIR_N = row([U("XMN_INP", 1, dummy="TAIL", at="left"), U("XMN_FMN", at=X_FOLD), U("XMN_INP", 2),
+                  U("XMN_INP", 2)], right=0.15)
+    X_ML = [unit.gate[0] for unit in PAIR_N[2:]]
+    Y_P = PAIR_N[0].top + 1.3
+    PAIR_P = row([U("XMP_INP", 1, dummy="CSP", gate="s"), U("XMP_INP", 2, gate="s", at=X_ML[0]),
+                  U("XMP_INP", 2, gate="s", at=X_ML[1])], right=0.15, y=Y_P)
+    Y_ML = (PAIR_N[0].top + Y_P) / 2
+    for x in X_ML:
+        wire(1, (x, PAIR_N[0].top + 0.31), (x, Y_P - 0.31))
+    bus(Y_ML, X_ML, [-8.3])
 
-# TAIL strap over the NMOS row, CSP strap over the PMOS row
-for units, net in ((PAIR_N, "TAIL"), (PAIR_P, "CSP")):
-    y = (units[0].y + units[0].top) / 2
-    xs = [x for unit in units for x in unit.pins(net)]
-    for x in xs:
-        via(x, y)
-    line(y, xs)
+    # TAIL strap over the NMOS row, CSP strap over the PMOS row
+    for units, net in ((PAIR_N, "TAIL"), (PAIR_P, "CSP")):
+        bus((units[0].y + units[0].top) / 2, [x for unit in units for x in unit.pins(net)])
 
-# DP to the line nearer the row, FMN's DN to the farther one
-Y_D = [-0.45, -0.95]
-X_CROSS = [0.55, 1.05]
-X_TRIM = 1.2
-hooks = stripes(PAIR_N[2:], "DP", Y_D[0])
-for x in hooks:
-    via(x, Y_D[0])
-line(Y_D[0], hooks + [-X_CROSS[0], -4.25])
-hooks = stripes(PAIR_N[1:2], "DN", Y_D[1])
-for x in hooks:
-    via(x, Y_D[1])
-line(Y_D[1], hooks + [-X_CROSS[1]])
-SIDES[:] = [1]
+    # DP to the line nearer the row, FMN's DN to the farther one
+    bus(Y_D[0], stripes(PAIR_N[2:], "DP", Y_D[0]), [-X_CROSS[0], -4.25])
+    bus(Y_D[1], stripes(PAIR_N[1:2], "DN", Y_D[1]), [-X_CROSS[1]])
 
 # DP and DN change sides under the axis, DN bridging in Metal3; the clock
-# hops over in Metal4
+# hops over in Metal4. DP's far line runs on past FMP by as much as DN's
+# bridge adds.
 wire(2, (-X_CROSS[0], Y_D[0]), (-X_CROSS[0], Y_D[1]), (X_CROSS[1], Y_D[1]))
 via(X_CROSS[0], Y_D[0], 2, 3)
 via(-X_CROSS[1], Y_D[1], 2, 3)
 wire(3, (X_CROSS[0], Y_D[0]), (X_CROSS[0], Y_D[1]), (-X_CROSS[1], Y_D[1]))
-# DP's far line runs on past FMP by as much as DN's bridge adds
 x = -PAIR_N[1].pin("DN")
 wire(2, (x, Y_D[1]), (x + X_TRIM, Y_D[1]))
 
@@ -338,74 +345,65 @@ wire(2, (x, Y_D[1]), (x + X_TRIM, Y_D[1]))
 Y_FP = PAIR_P[0].top + 0.35
 TAIL_P = row([U("XMP_TAIL")], y=Y_FP + 0.6)
 Y_TOP = TAIL_P[0].top
-wire(1, (0, PAIR_P[0].top), (0, TAIL_P[0].y))
 Y_PTG = TAIL_P[0].gate[1] + 0.05
-
-SIDES[:] = [1, -1]
-PARK = row([U("XMN_PARK", 1, first="d", at=-1.55)], x=PAIR_P[1].pin("CSP") - 0.15, y=Y_TOP, align="top")
-FOLD = row([U("XMN_FRP", first="d", at="left")], right=PARK[0].x - 0.3, y=Y_TOP, align="top") + \
-    row([U("XMN_FDP", first="d", gate="s", at=X_FOLD)], right=PARK[0].x - 0.3, y=Y_FP + 0.45)
-hooks = stripes(PAIR_P, "FP", Y_FP) + stripes(FOLD[1:], "FP", Y_FP) + [X_FOLD]
-for x in hooks:
-    via(x, Y_FP)
-line(Y_FP, hooks)
-wire(1, (X_FOLD, FOLD[0].y), (X_FOLD, PAIR_N[0].top + 0.31))
-stripes(PARK, "CSP", PAIR_P[0].top)
 Y_RAIL = Y_PTG + 0.55
-stripes(PARK + FOLD, "VSS", Y_RAIL)
-tie("p", -4.4, Y_RAIL - 0.15, -1.4, Y_RAIL + 0.15)
-for unit in PARK + FOLD[:1]:
-    hook(*unit.gate, Y_PTG)
-SIDES[:] = [1]
+wire(1, (0, PAIR_P[0].top), (0, TAIL_P[0].y))
+with mirrored():
+    PARK = row([U("XMN_PARK", 1, first="d", at=-1.55)], x=PAIR_P[1].pin("CSP") - 0.15, y=Y_TOP, align="top")
+    FOLD = row([U("XMN_FRP", first="d", at="left")], right=PARK[0].x - 0.3, y=Y_TOP, align="top") + \
+        row([U("XMN_FDP", first="d", gate="s", at=X_FOLD)], right=PARK[0].x - 0.3, y=Y_FP + 0.45)
+    bus(Y_FP, stripes(PAIR_P, "FP", Y_FP) + stripes(FOLD[1:], "FP", Y_FP) + [X_FOLD])
+    wire(1, (X_FOLD, FOLD[0].y), (X_FOLD, PAIR_N[0].top + 0.31))
+    stripes(PARK, "CSP", PAIR_P[0].top)
+    stripes(PARK + FOLD, "VSS", Y_RAIL)
+    tie("p", -4.4, Y_RAIL - 0.15, -1.4, Y_RAIL + 0.15)
+    for unit in PARK + FOLD[:1]:
+        hook(*unit.gate, Y_PTG)
 line(Y_PTG, [FOLD[0].gate[0], -FOLD[0].gate[0]])
 hook(0, Y_PTG - 0.05, Y_PTG, wide=True)
-x1, y1, x2, y2 = box(PAIR_P, 0.31)
-rect("NWell", x1, y1, x2, y2)
+x1, Y_WELL, x2, y2 = box(PAIR_P, 0.31)
+rect("NWell", x1, Y_WELL, x2, y2)
 
 # ----------------------------------------------------------------------------
-# PTG NAND and clock buffer over the PMOS tail
+# PTG NAND, clock buffer and DONE inverter over the PMOS tail
 # ----------------------------------------------------------------------------
 # PMOS row over the tail in its well, NMOS row over that; each inverter's
 # gates join beside it and the outputs meet between the rows.
 Y_TP = Y_RAIL + 0.8
-NAND_P = row([U("XMP_G2", first="s", gate="n", at="right")], y=Y_TP) + \
-    row([U("XMP_G1", first="s", gate="n", at="right")], x=1.26, y=Y_TP)
-CLOCK = [U("XMP_CK2", first="s", gate="n"), U("XMP_CK1", first="s", gate="n", at="left")]
+Y_TN = Y_TP + 2.65
+Y_TVDDA = Y_TP - 0.35
+Y_K = [Y_TP + 1.81 + 0.42 * index for index in range(4)]
+NAND_P = row([U("XMP_G2", at="right")], y=Y_TP) + row([U("XMP_G1", at="right")], x=1.26, y=Y_TP)
+CLOCK = [U("XMP_CK2"), U("XMP_CK1", at="left")]
 CLOCK[0].at = -1.2 - CLOCK[1].width - 0.55 - CLOCK[0].width - 0.3
 row(CLOCK, right=-1.2, y=Y_TP, gap=0.55)
-Y_TN = Y_TP + 2.65
-NAND_N = row([U("XMN_G2", 1, first="s", gate="s", at="left"), U("XMN_G1", first="s"),
-              U("XMN_G2", 1, first="d", gate="s", at="right")], y=Y_TN)
-CLOCK += row([U("XMN_CK2", first="s", gate="s", at=CLOCK[0].gate[0])], right=CLOCK[0].pin("CLK") + 0.15, y=Y_TN) + \
-    row([U("XMN_CK1", first="s", gate="s", at=CLOCK[1].gate[0])], right=CLOCK[1].pin("SCLKB") + 0.15, y=Y_TN)
+NAND_N = row([U("XMN_G2", 1, gate="s", at="left"), U("XMN_G1"), U("XMN_G2", 1, first="d", gate="s", at="right")],
+             y=Y_TN)
+CLOCK += row([U("XMN_CK2", gate="s", at=CLOCK[0].gate[0])], right=CLOCK[0].pin("CLK") + 0.15, y=Y_TN) + \
+    row([U("XMN_CK1", gate="s", at=CLOCK[1].gate[0])], right=CLOCK[1].pin("SCLKB") + 0.15, y=Y_TN)
 X_DN = NAND_P[1].right + 0.55
-DONE_INV = row([U("XMP_DN", first="s", gate="n", at=X_DN + 1.11)], x=X_DN, y=Y_TP) + \
-    row([U("XMN_DN", first="s", gate="s", at=X_DN + 1.11)], x=X_DN, y=Y_TN)
-rect("NWell", -1.04, y1, 1.04, Y_TP)
+DONE_INV = row([U("XMP_DN", at=X_DN + 1.11)], x=X_DN, y=Y_TP) + \
+    row([U("XMN_DN", gate="s", at=X_DN + 1.11)], x=X_DN, y=Y_TN)
 X_TAP = DONE_INV[0].right + 0.65
 tie("n", X_TAP, Y_TP, X_TAP + 0.45, Y_TP + 0.8)
-wire(1, (X_TAP + 0.225, Y_TP + 0.4), (X_TAP + 0.225, Y_TP - 0.35))
+wire(1, (X_TAP + 0.225, Y_TP + 0.4), (X_TAP + 0.225, Y_TVDDA))
+rect("NWell", -1.04, Y_WELL, 1.04, Y_TP)
 rect("NWell", X_TAP - 0.6, Y_TP - 0.31, X_TAP + 0.75, Y_TP + 1.1)
 nwell(NAND_P + CLOCK[:2] + DONE_INV[:1])
 pimplant(NAND_P + CLOCK[:2] + DONE_INV[:1])
 
 # PTG straight down to the tail's gate and up to the NMOS; the second PMOS
 # joins in the channel
-Y_K = [Y_TP + 1.81 + 0.42 * index for index in range(4)]
 wire(1, (0, Y_PTG), (0, NAND_N[1].y))
 x = NAND_P[1].pin("PTG")
 wire(1, (x, NAND_P[1].top), (x, Y_K[0]), (0, Y_K[0]))
-for x in NAND_N[1].pins("GS"):
-    via(x, NAND_N[1].y + 0.85)
-line(NAND_N[1].y + 0.85, NAND_N[1].pins("GS"))
+bus(NAND_N[1].y + 0.85, NAND_N[1].pins("GS"))
 
 # tail's VDDA into the NAND's, both over a VDDA line with its ties
 for x, x_tail in zip(NAND_P[0].pins("VDDA"), TAIL_P[0].pins("VDDA")):
-    wire(1, (x_tail, TAIL_P[0].top), (x_tail, Y_TP - 0.35), (x, Y_TP - 0.35), (x, Y_TP))
-Y_TVDDA = Y_TP - 0.35
-for x in stripes(NAND_P[1:] + CLOCK[:2] + DONE_INV[:1], "VDDA", Y_TVDDA) + NAND_P[0].pins("VDDA") + [X_TAP + 0.225]:
-    via(x, Y_TVDDA)
-line(Y_TVDDA, [-X_VDDA, X_VDDA])
+    wire(1, (x_tail, TAIL_P[0].top), (x_tail, Y_TVDDA), (x, Y_TVDDA), (x, Y_TP))
+bus(Y_TVDDA, stripes(NAND_P[1:] + CLOCK[:2] + DONE_INV[:1], "VDDA", Y_TVDDA) + NAND_P[0].pins("VDDA") +
+    [X_TAP + 0.225], [-X_VDDA, X_VDDA])
 
 # inverters of the buffer and DONE: gates joined, outputs across the channel
 for p, n in zip(CLOCK[:2] + DONE_INV[:1], CLOCK[2:] + DONE_INV[1:]):
@@ -413,141 +411,112 @@ for p, n in zip(CLOCK[:2] + DONE_INV[:1], CLOCK[2:] + DONE_INV[1:]):
     x = n.stripes[-1][0]
     wire(1, (x, p.top), (x, n.y))
 wire(1, CLOCK[2].gate, (CLOCK[2].gate[0], Y_K[2]))
-via(CLOCK[1].pin("SCLKB"), Y_K[2])
-via(CLOCK[0].gate[0], Y_K[2])
-line(Y_K[2], [CLOCK[1].pin("SCLKB"), CLOCK[0].gate[0]])
+bus(Y_K[2], [CLOCK[1].pin("SCLKB"), CLOCK[0].gate[0]])
 
-# SCLK to the buffer and both NAND inputs; CLK over to the axis and down
+# SCLK to the buffer and both NAND inputs; CLK over to the axis
 for unit in NAND_N[::2] + NAND_P[1:]:
     hook(*unit.gate, Y_K[1], wide=True)
-xs = [CLOCK[1].gate[0]] + [unit.gate[0] for unit in NAND_N[::2] + NAND_P[1:]]
-via(xs[0], Y_K[1])
-line(Y_K[1], xs)
+bus(Y_K[1], [CLOCK[1].gate[0]], [unit.gate[0] for unit in NAND_N[::2] + NAND_P[1:]])
 x = CLOCK[0].pin("CLK")
 via(x, Y_K[3])
 wire(2, (x, Y_K[3]), (0, Y_K[3]))
 via(0, Y_K[3], 2, 3)
-
 
 # ----------------------------------------------------------------------------
 # Tail, latch and resets
 # ----------------------------------------------------------------------------
 # The NMOS tail sits under the pair's middle TAIL stripe; the latch node
 # LP runs down one column at X_LP, which the mirror repeats for LN.
-X_LP = -1.9
-Y_A = -1.4
+X_LP, Y_A = -1.9, -1.4
+Y_CROSS = [-4.05, -4.5]
 TAIL_N = row([U("XMN_TAIL", gate="s")], y=Y_A, align="top")
 wire(1, (0, PAIR_N[0].y), (0, Y_A))
+with mirrored():
+    LATCH_N = row([U("XMN_LP", gate="s", at=-0.97)], x=X_LP - 0.73, y=Y_A, align="top")
+    HOLD = row([U("XMN_HDP", gate="s", at=0)], x=PAIR_N[0].pin("TAIL") - 0.15, y=Y_A, align="top")
+    LATCH_P = row([U("XMP_LP", first="d", at=-0.97)], x=X_LP - 0.15, y=Y_CROSS[1] - 0.45, align="top")
+    RESET = row([U("XMP_RDP", at="left")], right=X_LP - 0.43, y=LATCH_P[0].y - 0.9, align="top") + \
+        row([U("XMP_RLP", first="d", at=-0.9)], x=X_LP - 0.15, y=LATCH_P[0].y - 0.9, align="top")
+    Y_CLK = RESET[0].gate[1]
 
-Y_CROSS = [-4.05, -4.5]
-SIDES[:] = [1, -1]
-LATCH_N = row([U("XMN_LP", gate="s", at=-0.97)], x=X_LP - 0.73, y=Y_A, align="top")
-HOLD = row([U("XMN_HDP", gate="s", at=0)], x=PAIR_N[0].pin("TAIL") - 0.15, y=Y_A, align="top")
-LATCH_P = row([U("XMP_LP", first="d", at=-0.97)], x=X_LP - 0.15, y=Y_CROSS[1] - 0.45, align="top")
-RESET = row([U("XMP_RDP", at="left")], right=X_LP - 0.43, y=LATCH_P[0].y - 0.9, align="top") + \
-    row([U("XMP_RLP", first="d", at=-0.9)], x=X_LP - 0.15, y=LATCH_P[0].y - 0.9, align="top")
-Y_CLK = RESET[0].gate[1]
+    # DP down the latch's outer stripe to its reset, and to its hold
+    x = LATCH_N[0].pin("DP")
+    wire(1, (x, LATCH_N[0].y), (x, RESET[0].top))
+    for x in stripes(LATCH_N + HOLD, "DP", Y_D[0]):
+        via(x, Y_D[0])
+    stripes(HOLD, "TAIL", PAIR_N[0].y)
 
-# DP down the latch's outer stripe to its reset and hold
-x = LATCH_N[0].pin("DP")
-stripes(LATCH_N, "DP", Y_D[0])
-wire(1, (x, LATCH_N[0].y), (x, RESET[0].top))
-stripes(HOLD, "DP", Y_D[0])
-stripes(HOLD, "TAIL", PAIR_N[0].y)
-for x in LATCH_N[0].pins("DP") + HOLD[0].pins("DP"):
-    via(x, Y_D[0])
-
-# LP down its column, LN's gates up to the crossing line
-wire(1, (X_LP, LATCH_N[0].y), (X_LP, RESET[1].top))
-wire(1, LATCH_N[0].gate, LATCH_P[0].gate)
-x, y = LATCH_P[0].pin("VDDA"), LATCH_P[0].y - 0.2
-wire(1, (x, LATCH_P[0].y), (x, y), (RESET[1].pin("VDDA"), y), (RESET[1].pin("VDDA"), RESET[1].top))
-SIDES[:] = [1]
+    # LP down its column, LN's gates up to the crossing line
+    wire(1, (X_LP, LATCH_N[0].y), (X_LP, RESET[1].top))
+    wire(1, LATCH_N[0].gate, LATCH_P[0].gate)
+    x, y = LATCH_P[0].pin("VDDA"), LATCH_P[0].y - 0.2
+    wire(1, (x, LATCH_P[0].y), (x, y), (RESET[1].pin("VDDA"), y), (RESET[1].pin("VDDA"), RESET[1].top))
 for sign, y in zip((1, -1), Y_CROSS):
-    xs = [sign * LATCH_N[0].gate[0], -sign * X_LP]
-    for x in xs:
-        via(x, y)
-    line(y, xs)
+    bus(y, [sign * LATCH_N[0].gate[0], -sign * X_LP])
 
 # ----------------------------------------------------------------------------
-# Output inverters and cut gate
+# Output inverters, cut gate, keepers and flag latch
 # ----------------------------------------------------------------------------
 # The XNOR's rows are centred on the axis with LP's gates left and LN's
-# right; the inverters hang on the latch node columns, and the XNOR's
-# inputs cross the axis in Metal3.
-X_OUT = 0.42
+# right; the inverters, keepers and the flag latch's drivers hang on the
+# latch node columns, and the XNOR's inputs cross the axis in Metal3.
+X_OUT, X_DONEB, X_DONE = 0.42, 2.0, 4.95
 Y_VDDA, Y_DONEB = RESET[0].y - 0.5, RESET[0].y - 1.05
 Y_P = Y_DONEB - 1.3
-SIDES[:] = [1, -1]
-INV_P = row([U("XMP_OP", first="d", gate="s", at=X_LP)], right=X_LP - 0.2, y=Y_P)
-SIDES[:] = [1]
-ISLANDS = row([U("XMP_X3", gate="s", at=X_LP)], right=-0.87, y=Y_P) + \
-    row([U("XMP_X2", first="d", gate="s", at=-X_OUT), U("XMP_X1", first="d", gate="s", at=X_OUT)], y=Y_P) + \
-    row([U("XMP_X4", first="s", gate="s", at=-X_LP)], x=0.87, y=Y_P)
-Y_OUTP, Y_OUTN, Y_XU2 = Y_P - 0.9, Y_P - 1.35, Y_P - 1.8
-Y_N1 = Y_P - 2.3
-SIDES[:] = [1, -1]
-INV_N = row([U("XMN_OP", first="d", at=X_LP)], right=X_LP - 0.2, y=Y_N1, align="top")
-PULL_U2 = row([U("XMN_XU2", first="d", at=X_LP)], x=ISLANDS[0].pin("XU2") - 0.15, y=Y_N1, align="top")
-KEEP = row([U("XMN_KP2", at="left"), U("XMN_KP1", first="s", at=0)], right=-3.28, y=Y_N1, align="top")
-SIDES[:] = [1]
+Y_OUTP, Y_OUTN, Y_XU2, Y_N1 = Y_P - 0.9, Y_P - 1.35, Y_P - 1.8, Y_P - 2.3
 Y_VSS1 = Y_N1 - 0.95
 Y_N2 = Y_VSS1 - 0.9
-PULL_U1 = row([U("XMN_XD1", at=-X_OUT)], right=-0.4, y=Y_N2, align="top") + \
-    row([U("XMN_XU1", first="d", at=X_OUT)], x=-0.15, y=Y_N2, align="top")
 Y_VSS2 = Y_N2 - 0.55
 Y_N3 = Y_VSS2 - 0.9
-SIDES[:] = [1, -1]
-PULL = row([U("XMN_X4", at=X_LP), U("XMN_X3", first="s", at=-0.37)], right=0.15, y=Y_N3, align="top")
-SIDES[:] = [1]
+Y_MATCH = [-5.1, -5.85]
+ISLANDS = row([U("XMP_X3", gate="s", at=X_LP)], right=-0.87, y=Y_P) + \
+    row([U("XMP_X2", first="d", gate="s", at=-X_OUT), U("XMP_X1", first="d", gate="s", at=X_OUT)], y=Y_P) + \
+    row([U("XMP_X4", gate="s", at=-X_LP)], x=0.87, y=Y_P)
+PULL_U1 = row([U("XMN_XD1", at=-X_OUT)], right=-0.4, y=Y_N2, align="top") + \
+    row([U("XMN_XU1", first="d", at=X_OUT)], x=-0.15, y=Y_N2, align="top")
+with mirrored():
+    INV_P = row([U("XMP_OP", first="d", gate="s", at=X_LP)], right=X_LP - 0.2, y=Y_P)
+    INV_N = row([U("XMN_OP", first="d", at=X_LP)], right=X_LP - 0.2, y=Y_N1, align="top")
+    PULL_U2 = row([U("XMN_XU2", first="d", at=X_LP)], x=ISLANDS[0].pin("XU2") - 0.15, y=Y_N1, align="top")
+    KEEP = row([U("XMN_KP2", at="left"), U("XMN_KP1", at=0)], right=-3.28, y=Y_N1, align="top")
+    PULL = row([U("XMN_X4", at=X_LP), U("XMN_X3", at=-0.37)], right=0.15, y=Y_N3, align="top")
+    FLAG_P = row([U("XFLAG/XMP_QS", first="d", at=-5.39), U("XFLAG/XMP_KQ", first="d", gate="s")],
+                 right=-3.85, y=-3.3, align="top", gap=0.55)
+    FLAG_N = row([U("XFLAG/XMN_BS", first="d", at=-5.39), U("XFLAG/XMN_KQ", first="d", gate="s")],
+                 right=-3.85, y=Y_P + 0.05, align="top", gap=0.55)
 
-# flag latch outside the latch, each driver's gate on its own column
-SIDES[:] = [1, -1]
-FLAG_P = row([U("XFLAG/XMP_QS", first="d", at=-5.39), U("XFLAG/XMP_KQ", first="d", gate="s")],
-             right=-3.85, y=-3.3, align="top", gap=0.55)
-FLAG_N = row([U("XFLAG/XMN_BS", first="d", at=-5.39), U("XFLAG/XMN_KQ", first="d", gate="s")],
-             right=-3.85, y=Y_P + 0.05, align="top", gap=0.55)
-SIDES[:] = [1]
+    # LP down its column to the flag's set device and the keeper; OUTP down
+    # its own to the keeper and the flag's reset device
+    wire(1, (X_LP, RESET[1].y), (X_LP, PULL[0].gate[1]))
+    jump(X_LP, FLAG_P[0].gate[1], FLAG_P[0].gate[0], FLAG_P[0].gate[1])
+    jump(X_LP, Y_VSS1 - 0.45, KEEP[1].pin("LP"), KEEP[1].y)
+    X_OUTP = INV_P[0].pin("OUTP")
+    wire(1, (X_OUTP, FLAG_N[0].gate[1]), (X_OUTP, INV_N[0].top), (X_OUTP, KEEP[1].gate[1]))
+    rect("Metal1", KEEP[1].gate[0] - 0.08, KEEP[1].gate[1] - 0.13, X_OUTP + 0.08, KEEP[1].gate[1] + 0.13)
+    jump(X_OUTP, FLAG_N[0].gate[1], FLAG_N[0].gate[0], FLAG_N[0].gate[1])
 
-# ----------------------------------------------------------------------------
-# Wiring of the latch nodes, outputs and cut gate
-# ----------------------------------------------------------------------------
-SIDES[:] = [1, -1]
+    # VSS of the first NMOS row; the inverter's hook steps clear of the LP column
+    x = INV_N[0].pin("VSS")
+    rect("Metal1", x - 0.305, Y_VSS1 - 0.145, x + 0.08, Y_VSS1 + 0.145)
+    bus(Y_VSS1, [h - 0.2 if abs(h - x) < 1e-6 else h for h in stripes(INV_N + PULL_U2 + KEEP[:1], "VSS", Y_VSS1)],
+        [-X_VSS])
+    via(-X_VSS, Y_VSS1, 2, 3)
+    x = PULL[0].pin("VSS")
+    wire(1, (x, Y_VSS2), (x, PULL[0].y))
+    via(-X_VSS, Y_VSS2, 2, 3)
 
-# LP down its column; branches to the keeper and the flag's set device
-wire(1, (X_LP, RESET[1].y), (X_LP, PULL[0].gate[1]))
-for y, x in ((FLAG_P[0].gate[1], FLAG_P[0].gate[0]), (Y_VSS1 - 0.45, KEEP[1].pin("LP"))):
-    via(X_LP, y)
-    wire(2, (X_LP, y), (x, y))
-    hook(x, y, y) if x == FLAG_P[0].gate[0] else hook(x, KEEP[1].y, y)
+    # stack nodes lengthened to the minimum Metal1 area
+    for unit, net in ((KEEP[0], "KP"), (PULL[0], "XD2")):
+        x = unit.pin(net)
+        wire(1, (x, unit.y), (x, unit.y - 0.2))
 
-# OUTP down its column to the keeper, the flag's reset device and the axis
-X_OUTP = INV_P[0].pin("OUTP")
-wire(1, (X_OUTP, FLAG_N[0].gate[1]), (X_OUTP, INV_N[0].top))
-wire(1, (X_OUTP, INV_N[0].top), (X_OUTP, KEEP[1].gate[1]))
-rect("Metal1", KEEP[1].gate[0] - 0.08, KEEP[1].gate[1] - 0.13, X_OUTP + 0.08, KEEP[1].gate[1] + 0.13)
-via(X_OUTP, FLAG_N[0].gate[1])
-wire(2, (X_OUTP, FLAG_N[0].gate[1]), FLAG_N[0].gate)
-hook(*FLAG_N[0].gate, FLAG_N[0].gate[1])
-
-# VSS of the first NMOS row; the inverter's hook steps clear of the LP column
-hooks = stripes(INV_N + PULL_U2 + KEEP[:1], "VSS", Y_VSS1)
-x = INV_N[0].pin("VSS")
-rect("Metal1", x - 0.305, Y_VSS1 - 0.145, x + 0.08, Y_VSS1 + 0.145)
-hooks = [x - 0.2 if abs(x - INV_N[0].pin("VSS")) < 1e-6 else x for x in hooks]
-for x in hooks:
-    via(x, Y_VSS1)
-line(Y_VSS1, hooks + [-X_VSS])
-via(-X_VSS, Y_VSS1, 2, 3)
-SIDES[:] = [1]
-
-# OUTP and OUTN cross the axis, each to a Metal3 column beside it
+# OUTP and OUTN cross the axis, each to a Metal3 column beside it; each
+# stack's Metal1 reaches sideways to the minimum area
 for sign, y in ((1, Y_OUTP), (-1, Y_OUTN)):
     via(sign * X_OUTP, y)
     via(sign * X_OUT, y, 2, 3)
     wire(2, (sign * X_OUTP, y), (sign * X_OUT, y))
     wire(3, (sign * X_OUT, ISLANDS[1].gate[1]), (sign * X_OUT, PULL[1].gate[1]))
-    # each stack's Metal1 reaches sideways to the minimum area
     for y_gate, reach in ((ISLANDS[1].gate[1] - 0.05, 0.75), (PULL_U1[0].gate[1] + 0.05, 0.75),
                           (PULL[1].gate[1] + 0.05, 0.1)):
         via(sign * X_OUT, y_gate, 1, 3)
@@ -556,91 +525,70 @@ for sign, y in ((1, Y_OUTP), (-1, Y_OUTN)):
 
 # stack nodes: XU1 straight down the axis, XU2 from both islands
 wire(1, (0, ISLANDS[1].y), (0, PULL_U1[1].top))
-for x in (-1, 1):
-    x *= ISLANDS[0].pin("XU2") * -1
+x = ISLANDS[0].pin("XU2")
+with mirrored():
     wire(1, (x, ISLANDS[0].y), (x, Y_XU2))
-    via(x, Y_XU2)
-wire(1, (ISLANDS[0].pin("XU2"), Y_XU2), (ISLANDS[0].pin("XU2"), PULL_U2[0].top))
-line(Y_XU2, [ISLANDS[0].pin("XU2"), -ISLANDS[0].pin("XU2")])
+bus(Y_XU2, [x, -x])
+wire(1, (x, Y_XU2), (x, PULL_U2[0].top))
 x = -PULL_U2[0].pin("XU2")
 wire(1, (x, PULL_U2[0].y), (x, Y_VSS1))
 via(x, Y_VSS1)
 
-# VSS of the stack-node pull-downs, on into the pull-down row and the NAND
+# VSS of the stack-node pull-downs, on into the pull-down row
 hooks = stripes(PULL_U1, "VSS", Y_VSS2)
-for x in hooks:
+for xs in ([-X_VSS, min(hooks)], [X_VSS, max(hooks)], [x for x in hooks if x < 0]):
+    line(Y_VSS2, xs)
+for x in hooks + [-PULL[0].pin("VSS")]:
     via(x, Y_VSS2)
-line(Y_VSS2, [-X_VSS, min(hooks)])
-line(Y_VSS2, [X_VSS, max(hooks)])
-line(Y_VSS2, [x for x in hooks if x < 0])
-for sign in (-1, 1):
-    via(sign * X_VSS, Y_VSS2, 2, 3)
-    x = sign * PULL[0].pin("VSS")
-    wire(1, (x, Y_VSS2), (x, PULL[0].y))
-via(-PULL[0].pin("VSS"), Y_VSS2)
 
-# DONEB: islands over the K0 line; two mirrored Metal4 risers up to the
-# NAND, the axis in Metal3 down to the pull-down row and the DONE inverter
-X_DONEB = 2.0
+# DONEB: islands over their line, two mirrored Metal3 risers up to the
+# NAND and the DONE inverter, the axis in Metal3 down to the pull-down row
+Y_DT = NAND_N[1].gate[1] + 0.05
 for x in (ISLANDS[1].pin("DONEB"), ISLANDS[3].pin("DONEB")):
     wire(1, (x, ISLANDS[1].top), (x, Y_DONEB))
     via(x, Y_DONEB)
 line(Y_DONEB, [-X_DONEB, X_DONEB])
-Y_DT = NAND_N[1].gate[1] + 0.05
-for sign in (-1, 1):
-    via(sign * X_DONEB, Y_DONEB, 2, 3)
-    wire(3, (sign * X_DONEB, Y_DONEB), (sign * X_DONEB, Y_DT))
-    via(sign * X_DONEB, Y_DT, 3, 4)
+with mirrored():
+    via(X_DONEB, Y_DONEB, 2, 3)
+    wire(3, (X_DONEB, Y_DONEB), (X_DONEB, Y_DT))
+    via(X_DONEB, Y_DT, 3, 4)
 wire(4, (-X_DONEB, Y_DT), (X_DONEB, Y_DT))
 via(0, Y_DT, 1, 4)
 rect("Metal1", -0.3, Y_DT - 0.18, 0.3, Y_DT + 0.08)
-y = NAND_P[0].gate[1]
-wire(4, NAND_P[0].gate, (DONE_INV[0].gate[0], y))
-via(DONE_INV[0].gate[0], y, 1, 4)
-via(X_DONEB, y, 3, 4)
-via(*NAND_P[0].gate, 1, 4)
-rect("Metal1", NAND_P[0].gate[0] - 0.105, NAND_P[0].gate[1] - 0.13, NAND_P[0].gate[0] + 0.3, NAND_P[0].gate[1] + 0.13)
-via(0, Y_DONEB, 2, 3)
+x, y = NAND_P[0].gate
+wire(4, (x, y), (DONE_INV[0].gate[0], y))
+for x_via, low in ((DONE_INV[0].gate[0], 1), (X_DONEB, 3), (x, 1)):
+    via(x_via, y, low, 4)
+rect("Metal1", x - 0.105, y - 0.13, x + 0.3, y + 0.13)
 y = PULL[1].y - 0.35
+via(0, Y_DONEB, 2, 3)
 wire(3, (0, Y_DONEB), (0, y))
 via(0, y, 1, 3)
 wire(1, (0, PULL[1].y), (0, y))
 
-# ----------------------------------------------------------------------------
-# Flag latch, clock, SCLK and DONE
-# ----------------------------------------------------------------------------
-SIDES[:] = [1, -1]
-X_MATCH, X_MATCHB = FLAG_P[1].pin("MATCH"), FLAG_P[1].gate[0]
-Y_MATCH = [-5.1, -5.85]
-Y_VDD, Y_FVSS = FLAG_P[0].gate[1] + 0.45, FLAG_N[0].y - 0.6
-wire(1, (X_MATCH, FLAG_P[1].y), (X_MATCH, FLAG_N[1].top))
-x = FLAG_P[0].pin("MATCH")
-wire(1, (x, FLAG_P[0].y), (x, FLAG_P[0].y - 0.3), (X_MATCH, FLAG_P[0].y - 0.3))
-wire(1, FLAG_P[1].gate, (X_MATCHB, Y_FVSS + 0.45))
-x = FLAG_N[0].pin("MATCHB")
-wire(1, (x, FLAG_N[0].y), (x, Y_FVSS + 0.45))
-for x in (x, X_MATCHB):
-    via(x, Y_FVSS + 0.45)
-line(Y_FVSS + 0.45, [FLAG_N[0].pin("MATCHB"), X_MATCHB])
-
-# flag supplies: VDD over the set devices, VSS under the reset ones
-hooks = stripes(FLAG_P, "VDD", Y_VDD)
-tie("n", X_MATCH - 0.03, Y_VDD - 0.15, FLAG_P[1].right, Y_VDD + 0.15)
-for x in (FLAG_P[0].pin("VDD"), X_MATCH + 0.5):
-    via(x, Y_VDD)
-hooks = stripes(FLAG_N, "VSS", Y_FVSS)
-for x in hooks:
-    via(x, Y_FVSS)
-line(Y_FVSS, hooks + [-X_VSS])
-via(-X_VSS, Y_FVSS, 2, 3)
-x1, y1, x2, y2 = box(FLAG_P, 0.31)
-rect("NWell", x1, y1, x2, Y_VDD + 0.45)
-SIDES[:] = [1]
+# flag latch: MATCH and MATCHB cross under the latch, VDD over the set
+# devices, VSS under the reset ones
+with mirrored():
+    X_MATCH, X_MATCHB = FLAG_P[1].pin("MATCH"), FLAG_P[1].gate[0]
+    Y_VDD, Y_FVSS = FLAG_P[0].gate[1] + 0.45, FLAG_N[0].y - 0.6
+    wire(1, (X_MATCH, FLAG_P[1].y), (X_MATCH, FLAG_N[1].top))
+    x = FLAG_P[0].pin("MATCH")
+    wire(1, (x, FLAG_P[0].y), (x, FLAG_P[0].y - 0.3), (X_MATCH, FLAG_P[0].y - 0.3))
+    wire(1, FLAG_P[1].gate, (X_MATCHB, Y_FVSS + 0.45))
+    x = FLAG_N[0].pin("MATCHB")
+    wire(1, (x, FLAG_N[0].y), (x, Y_FVSS + 0.45))
+    bus(Y_FVSS + 0.45, [x, X_MATCHB])
+    stripes(FLAG_P, "VDD", Y_VDD)
+    tie("n", X_MATCH - 0.03, Y_VDD - 0.15, FLAG_P[1].right, Y_VDD + 0.15)
+    for x in (FLAG_P[0].pin("VDD"), X_MATCH + 0.5):
+        via(x, Y_VDD)
+    bus(Y_FVSS, stripes(FLAG_N, "VSS", Y_FVSS), [-X_VSS])
+    via(-X_VSS, Y_FVSS, 2, 3)
+    x1, y1, x2, _ = box(FLAG_P, 0.31)
+    rect("NWell", x1, y1, x2, Y_VDD + 0.45)
 line(Y_VDD, [FLAG_P[0].pin("VDD"), -FLAG_P[0].pin("VDD")])
-for sign, y in ((1, Y_MATCH[0]), (-1, Y_MATCH[1])):
-    for x in (sign * X_MATCH, -sign * X_MATCHB):
-        via(x, y)
-    line(y, [sign * X_MATCH, -sign * X_MATCHB])
+for sign, y in zip((1, -1), Y_MATCH):
+    bus(y, [sign * X_MATCH, -sign * X_MATCHB])
 
 # CLK from the buffer down the axis to the resets and the tail
 Y_HOP = [Y_D[0] + 0.6, Y_D[1] - 0.5]
@@ -651,33 +599,24 @@ for y in Y_HOP:
     via(0, y, 3, 4)
 via(0, Y_CLK, 1, 3)
 wire(1, TAIL_N[0].gate, (0, Y_CLK))
+with mirrored():
+    for unit in RESET:
+        hook(*unit.gate, Y_CLK)
+line(Y_CLK, [RESET[0].gate[0], -RESET[0].gate[0]])
 
 # DONE from the inverter out to the holds and keepers in Metal3
-Y_DONE = Y_K[0]
-via(DONE_INV[0].pin("DONE"), Y_DONE)
-X_DONE = 4.95
-line(Y_DONE, [-X_DONE, X_DONE])
-SIDES[:] = [1, -1]
-via(-X_DONE, Y_DONE, 2, 3)
-wire(3, (-X_DONE, Y_DONE), (-X_DONE, KEEP[0].gate[1]))
-via(-X_DONE, HOLD[0].gate[1] - 0.05, 2, 3)
-via(HOLD[0].gate[0], HOLD[0].gate[1] - 0.05)
-rect("Metal1", HOLD[0].gate[0] - 0.105, HOLD[0].gate[1] - 0.13, HOLD[0].gate[0] + 0.25, HOLD[0].gate[1] + 0.08)
-wire(2, (-X_DONE, HOLD[0].gate[1] - 0.05), (HOLD[0].gate[0], HOLD[0].gate[1] - 0.05), width=0.26)
-via(-X_DONE, KEEP[0].gate[1], 1, 3, tall=True)
-wire(1, (-X_DONE, KEEP[0].gate[1]), KEEP[0].gate)
-SIDES[:] = [1]
-
-# resets' gates on the CLK line; stripes of stack nodes lengthened to the
-# minimum Metal1 area
-SIDES[:] = [1, -1]
-for unit in RESET:
-    hook(*unit.gate, Y_CLK)
-for unit, net in ((KEEP[0], "KP"), (PULL[0], "XD2")):
-    x = unit.pin(net)
-    wire(1, (x, unit.y), (x, unit.y - 0.2))
-SIDES[:] = [1]
-line(Y_CLK, [RESET[0].gate[0], -RESET[0].gate[0]])
+via(DONE_INV[0].pin("DONE"), Y_K[0])
+line(Y_K[0], [-X_DONE, X_DONE])
+with mirrored():
+    x, y = HOLD[0].gate[0], HOLD[0].gate[1] - 0.05
+    via(-X_DONE, Y_K[0], 2, 3)
+    wire(3, (-X_DONE, Y_K[0]), (-X_DONE, KEEP[0].gate[1]))
+    via(-X_DONE, y, 2, 3)
+    via(x, y)
+    rect("Metal1", x - 0.105, y - 0.08, x + 0.25, y + 0.13)
+    wire(2, (-X_DONE, y), (x, y), width=0.26)
+    via(-X_DONE, KEEP[0].gate[1], 1, 3, tall=True)
+    wire(1, (-X_DONE, KEEP[0].gate[1]), KEEP[0].gate)
 
 # ----------------------------------------------------------------------------
 # Sampling switches and their drivers, outside the supply trunks
@@ -687,29 +626,13 @@ line(Y_CLK, [RESET[0].gate[0], -RESET[0].gate[0]])
 # partner.
 X_COLUMN = -8.3
 Y_TVSS = TAIL_N[0].gate[1] - 0.35
-SIDES[:] = [1, -1]
-SW = row([U("XPRE_ML/XMN_SW", first="s", gate="s", at="right")], x=X_COLUMN - 0.66, y=Y_ML - 0.35, align="top")
-SW += row([U("XPRE_ML/XMP_SW", 2, first="s", gate="s", at=X_COLUMN - 0.96)], x=X_COLUMN - 0.66, y=Y_ML + 0.6)
-SW += row([U("XPRE_ML/XMP_SW", 2, first="s", at=X_COLUMN - 0.96)], x=X_COLUMN - 0.66, y=SW[1].top + 0.6)
-for net in ("ML", "VPRE"):
-    for x in SW[0].pins(net):
-        wire(1, (x, SW[0].top), (x, SW[2].y))
-via(X_COLUMN, Y_ML)
-wire(1, SW[1].gate, SW[2].gate)
-Y_VPRE = SW[2].gate[1] + 0.55
-tie("n", X_COLUMN - 0.6, Y_VPRE - 0.15, X_COLUMN + 0.6, Y_VPRE + 0.15)
-stripes(SW[2:], "VPRE", Y_VPRE)
-nwell(SW[1:], (0, 1.0))
-pimplant(SW[1:])
 
 
 def inverter(block, stage, y, y_vss):
     """PMOS over NMOS, gates joined on the left, output on the right; each
     supply stripe leaves on Metal2 for its trunk, the PMOS over its tie."""
-    p = row([U(f"{block}/XMP_{stage}", first="s", gate="s", at=X_COLUMN - 0.75)], x=X_COLUMN - 0.45, y=y,
-            align="top")[0]
-    n = row([U(f"{block}/XMN_{stage}", first="s", at=X_COLUMN - 0.75)], x=X_COLUMN - 0.45, y=p.y - 1.14,
-            align="top")[0]
+    p = row([U(f"{block}/XMP_{stage}", gate="s", at=X_COLUMN - 0.75)], x=X_COLUMN - 0.45, y=y, align="top")[0]
+    n = row([U(f"{block}/XMN_{stage}", at=X_COLUMN - 0.75)], x=X_COLUMN - 0.45, y=p.y - 1.14, align="top")[0]
     wire(1, p.gate, n.gate)
     x_p, x_n = p.stripes[-1][0], n.stripes[-1][0]
     wire(1, (x_p, p.y), (x_p, p.y - 0.57), (x_n, p.y - 0.57), (x_n, n.top))
@@ -721,107 +644,100 @@ def inverter(block, stage, y, y_vss):
         wire(2, (unit.pin(net), y), (-x_trunk, y))
     nwell([p], (0, 0.7))
     pimplant([p])
-    return p, n
+    return [p, n]
 
 
-DRIVE = inverter("XPRE_ML", "DRV2", SW[0].gate[1] - 1.5, Y_TVSS) + \
-    inverter("XPRE_ML", "DRV3", SW[0].gate[1] - 6.0, SW[0].gate[1] - 8.79)
+with mirrored():
+    SW = row([U("XPRE_ML/XMN_SW", gate="s", at="right")], x=X_COLUMN - 0.66, y=Y_ML - 0.35, align="top")
+    SW += row([U("XPRE_ML/XMP_SW", 2, gate="s", at=X_COLUMN - 0.96)], x=X_COLUMN - 0.66, y=Y_ML + 0.6)
+    SW += row([U("XPRE_ML/XMP_SW", 2, at=X_COLUMN - 0.96)], x=X_COLUMN - 0.66, y=SW[1].top + 0.6)
+    Y_VPRE = SW[2].gate[1] + 0.55
+    for x in SW[0].pins("ML") + SW[0].pins("VPRE"):
+        wire(1, (x, SW[0].top), (x, SW[2].y))
+    via(X_COLUMN, Y_ML)
+    wire(1, SW[1].gate, SW[2].gate)
+    tie("n", X_COLUMN - 0.6, Y_VPRE - 0.15, X_COLUMN + 0.6, Y_VPRE + 0.15)
+    stripes(SW[2:], "VPRE", Y_VPRE)
+    nwell(SW[1:], (0, 1.0))
+    pimplant(SW[1:])
+    DRIVE = inverter("XPRE_ML", "DRV2", SW[0].gate[1] - 1.5, Y_TVSS) + \
+        inverter("XPRE_ML", "DRV3", SW[0].gate[1] - 6.0, SW[0].gate[1] - 8.79)
 
-# PREN up the right side to the NMOS switch and over to the second stage's gate
-p, n = DRIVE[:2]
-x = p.stripes[-1][0]
-wire(1, (x, p.top), (x, SW[0].gate[1] - 0.4), (SW[0].gate[0], SW[0].gate[1] - 0.4), SW[0].gate)
-x = n.stripes[-1][0]
-y = n.y - 0.45
-wire(1, (x, n.y), (x, y), (DRIVE[2].gate[0], y), DRIVE[3].gate)
+    # PREN up the right side to the NMOS switch and over to the next stage's
+    # gate; PREB up a Metal3 column to both PMOS units of the switch
+    p, n = DRIVE[:2]
+    x = p.stripes[-1][0]
+    wire(1, (x, p.top), (x, SW[0].gate[1] - 0.4), (SW[0].gate[0], SW[0].gate[1] - 0.4), SW[0].gate)
+    x, y = n.stripes[-1][0], n.y - 0.45
+    wire(1, (x, n.y), (x, y), (DRIVE[2].gate[0], y), DRIVE[3].gate)
+    x, y, y_top = DRIVE[3].stripes[-1][0], DRIVE[2].y - 0.57, SW[2].gate[1] + 0.3
+    via(x, y, 1, 3)
+    wire(3, (x, y), (x, y_top))
+    via(x, y_top, 2, 3)
+    via(SW[2].gate[0], y_top)
+    wire(2, (x, y_top), (SW[2].gate[0], y_top))
+    wire(1, SW[2].gate, (SW[2].gate[0], y_top))
 
-# PREB up a Metal3 column to both PMOS units of the switch
-p, n = DRIVE[2:]
-x, y = n.stripes[-1][0], p.y - 0.57
-via(x, y, 1, 3)
-y_top = SW[2].gate[1] + 0.3
-wire(3, (x, y), (x, y_top))
-via(x, y_top, 2, 3)
-via(SW[2].gate[0], y_top)
-wire(2, (x, y_top), (SW[2].gate[0], y_top))
-wire(1, SW[2].gate, (SW[2].gate[0], y_top))
-SIDES[:] = [1]
-
-# the first precharge stage, below the others, into the second's gate
+# the first precharge stage, below the others, into the second's gate;
+# SLEN gets the same run on the other side, so that SLN and PREN see alike
 DRIVE += inverter("XPRE_ML", "DRV1", Y_VSS1 + 2.58, Y_VSS1)
-p, n = DRIVE[4:]
-x, y = n.stripes[-1][0], p.y - 0.57
 X_PRE1 = X_COLUMN - 1.15
+x, y = DRIVE[5].stripes[-1][0], DRIVE[4].y - 0.57
 via(x, y)
 wire(2, (x, y), (X_PRE1, y))
-# SLEN gets the same run on the other side, so that SLN and PREN see alike
-y = (DRIVE[0].gate[1] + DRIVE[1].gate[1]) / 2
-SIDES[:] = [1, -1]
-wire(1, (X_PRE1, p.y - 0.57), (X_PRE1, y), (DRIVE[0].gate[0], y))
-SIDES[:] = [1]
-via(X_PRE1, p.y - 0.57)
+via(X_PRE1, y)
+with mirrored():
+    wire(1, (X_PRE1, y), (X_PRE1, (DRIVE[0].gate[1] + DRIVE[1].gate[1]) / 2), (DRIVE[0].gate[0],
+         (DRIVE[0].gate[1] + DRIVE[1].gate[1]) / 2))
 
 # ----------------------------------------------------------------------------
 # Wells, implants, ties and supply trunks
 # ----------------------------------------------------------------------------
 # VSS and VDDA run up both sides in Metal3; every line or rail of a supply
 # ends on its trunk.
-for sign in (-1, 1):
-    wire(3, (sign * X_VSS, Y_VSS2), (sign * X_VSS, NAND_N[0].top + 0.8))
-    wire(3, (sign * X_VDDA, DRIVE[4].top + 0.6), (sign * X_VDDA, Y_TP - 0.35))
-
+with mirrored():
+    wire(3, (X_VSS, Y_VSS2), (X_VSS, NAND_N[0].top + 0.8))
+    wire(3, (X_VDDA, DRIVE[4].top + 0.6), (X_VDDA, Y_TVDDA))
 
 # latch, resets, inverters and XNOR pull-up in one well
-SIDES[:] = [1, -1]
-tie("n", -3.2, Y_VDDA - 0.15, -2.75, Y_VDDA + 0.15)
-via(RESET[0].pin("VDDA"), Y_VDDA)
-wire(1, (RESET[0].pin("VDDA"), RESET[0].y), (RESET[0].pin("VDDA"), Y_VDDA))
-x = INV_P[0].pin("VDDA")
-wire(1, (x, INV_P[0].top), (x, Y_VDDA))
-rect("Metal1", x - 0.305, Y_VDDA - 0.145, x + 0.08, Y_VDDA + 0.145)
-via(x - 0.2, Y_VDDA)
-stripes(RESET[1:], "VDDA", Y_VDDA)
-pimplant(INV_P)
-pimplant(FLAG_P)
-SIDES[:] = [1]
+with mirrored():
+    tie("n", -3.2, Y_VDDA - 0.15, -2.75, Y_VDDA + 0.15)
+    tie("p", -X_VSS + 0.3, Y_VSS2 - 0.15, -5.0, Y_VSS2 + 0.15)
+    via(-X_VSS + 0.6, Y_VSS2)
+    x = INV_P[0].pin("VDDA")
+    for x_from, y_from in ((RESET[0].pin("VDDA"), RESET[0].y), (x, INV_P[0].top)):
+        wire(1, (x_from, y_from), (x_from, Y_VDDA))
+    via(RESET[0].pin("VDDA"), Y_VDDA)
+    rect("Metal1", x - 0.305, Y_VDDA - 0.145, x + 0.08, Y_VDDA + 0.145)
+    via(x - 0.2, Y_VDDA)
+    stripes(RESET[1:], "VDDA", Y_VDDA)
+    pimplant(INV_P)
+    pimplant(FLAG_P)
+    via(X_VDDA, Y_VDDA, 2, 3)
+
 # the left reset and island share one via; the right reset's steps clear of DONEB
 x, x_island = RESET[1].pin("VDDA"), ISLANDS[0].pin("VDDA")
 stripes(ISLANDS, "VDDA", Y_VDDA)
 rect("Metal1", x_island - 0.08, Y_VDDA - 0.145, x + 0.105, Y_VDDA + 0.145)
-for x in (x, ISLANDS[2].pin("VDDA"), 1.0):
-    via(x, Y_VDDA)
-rect("Metal1", 0.895, Y_VDDA - 0.145, -RESET[1].pin("VDDA") + 0.08, Y_VDDA + 0.145)
-line(Y_VDDA, [-X_VDDA, X_VDDA])
-for sign in (-1, 1):
-    via(sign * X_VDDA, Y_VDDA, 2, 3)
+rect("Metal1", 0.895, Y_VDDA - 0.145, -x + 0.08, Y_VDDA + 0.145)
+bus(Y_VDDA, [x, ISLANDS[2].pin("VDDA"), 1.0], [-X_VDDA, X_VDDA])
 nwell(RESET + INV_P + ISLANDS, (0, 0.31), both=True)
 nwell(LATCH_P, both=True)
 pimplant(LATCH_P + RESET[1:], both=True)
 pimplant(ISLANDS + INV_P, both=True)
 
-SIDES[:] = [1, -1]
-tie("p", -X_VSS + 0.3, Y_VSS2 - 0.15, -5.0, Y_VSS2 + 0.15)
-via(-X_VSS + 0.6, Y_VSS2)
-SIDES[:] = [1]
-
 # top rails: VSS ties beside the PMOS tail and over the NMOS row, VDDA
-# under the PMOS row
+# under the PMOS row; tail VSS under the tail, over the latch
+Y_TOPVSS = NAND_N[0].top + 0.8
 wire(1, (-4.4, Y_RAIL), (-X_VSS, Y_RAIL), (-X_VSS, Y_RAIL - 0.4), width=0.21)
 via(-X_VSS, Y_RAIL - 0.4, 1, 3)
 via(-X_VDDA, Y_TVDDA, 2, 3)
-SIDES[:] = [1]
-Y_TOPVSS = NAND_N[0].top + 0.8
+with mirrored():
+    via(X_VSS, Y_TOPVSS, 1, 3)
+    via(X_VSS, Y_TVSS, 2, 3)
 stripes(NAND_N + CLOCK[2:] + DONE_INV[1:], "VSS", Y_TOPVSS)
 tie("p", -X_VSS, Y_TOPVSS - 0.15, X_VSS, Y_TOPVSS + 0.15)
-for sign in (-1, 1):
-    via(sign * X_VSS, Y_TOPVSS, 1, 3)
-
-# tail VSS under the tail, over the latch
-for x in stripes(TAIL_N, "VSS", Y_TVSS):
-    via(x, Y_TVSS)
-line(Y_TVSS, [-X_VSS, X_VSS])
-for sign in (-1, 1):
-    via(sign * X_VSS, Y_TVSS, 2, 3)
+bus(Y_TVSS, stripes(TAIL_N, "VSS", Y_TVSS), [-X_VSS, X_VSS])
 
 # ----------------------------------------------------------------------------
 # Capacitors
@@ -848,32 +764,28 @@ def island(x, y, x_lead, low):
 
 X_ISLAND, X_REF = 7.35, 7.55
 side = mim("XC_REFS", 0.975, Y_ML - 2.0)
+rect("TopMetal1", -0.975 - side + 0.135, Y_ML - 2.0 + 0.135, -side + 0.81, Y_ML - 2.0 + side - 0.135)
 y_dec = Y_ML - 2.0 - 0.6 - 0.45 - 0.6 - DEVICES["XPRE_REF/XC_DEC"]["l"]
 y_ref = y_dec + DEVICES["XPRE_REF/XC_DEC"]["l"] - 0.9
-SIDES[:] = [1, -1]
-rect("Metal5", 0.375, Y_ML - 2.6, 0.375 + side + 1.2, Y_ML - 2.0 + side + 0.6)
-island(X_ISLAND, Y_ML, 0.975 + side - 0.2, 2)
-SIDES[:] = [1]
-rect("TopMetal1", -0.975 - side + 0.135, Y_ML - 2.0 + 0.135, -side + 0.81, Y_ML - 2.0 + side - 0.135)
-SIDES[:] = [1, -1]
-island(X_REF, y_ref, X_REF, 3)
-wire(3, (X_REF, y_ref), (X_REF, SW[0].y + 0.2))
-via(X_REF, SW[0].y + 0.2, 2, 3)
-via(-SW[0].pin("VPRE", 1), SW[0].y + 0.2)
-wire(2, (X_REF, SW[0].y + 0.2), (-SW[0].pin("VPRE", 1), SW[0].y + 0.2), width=0.3)
-SIDES[:] = [1]
+with mirrored():
+    rect("Metal5", 0.375, Y_ML - 2.6, 0.375 + side + 1.2, Y_ML - 2.0 + side + 0.6)
+    island(X_ISLAND, Y_ML, 0.975 + side - 0.2, 2)
+    island(X_REF, y_ref, X_REF, 3)
+    wire(3, (X_REF, y_ref), (X_REF, SW[0].y + 0.2))
+    via(X_REF, SW[0].y + 0.2, 2, 3)
+    via(-SW[0].pin("VPRE", 1), SW[0].y + 0.2)
+    wire(2, (X_REF, SW[0].y + 0.2), (-SW[0].pin("VPRE", 1), SW[0].y + 0.2), width=0.3)
 side = mim("XPRE_REF/XC_DEC", -5.0, y_dec)
 rect("TopMetal1", 4.5, y_ref - 0.85, X_REF, y_ref + 0.85)
-# the plates join clear of the DN bridge
-SIDES[:] = [1, -1]
-rect("Metal5", 1.5, y_dec + side + 0.5, X_VSS + 0.31, Y_ML - 2.5)
-SIDES[:] = [1]
-for sign in (-1, 1):
-    via(sign * X_VSS, Y_TVSS, 3, 5)
-    rect("Metal5", sign * 5.0, Y_TVSS - 0.31, sign * (X_VSS + 0.31), Y_TVSS + 0.31)
+
+# the plates join clear of the DN bridge, and reach VSS on the trunks
+with mirrored():
+    rect("Metal5", 1.5, y_dec + side + 0.5, X_VSS + 0.31, Y_ML - 2.5)
+    via(X_VSS, Y_TVSS, 3, 5)
+    rect("Metal5", 5.0, Y_TVSS - 0.31, X_VSS + 0.31, Y_TVSS + 0.31)
 
 # ----------------------------------------------------------------------------
-# Labels
+# Labels and wells
 # ----------------------------------------------------------------------------
 # Ports, and the inner nets that the testbenches probe
 LABELS = {
@@ -886,8 +798,17 @@ LABELS = {
 }
 for net, (level, x, y) in LABELS.items():
     top.shapes(layout.layer(LAYERS[METAL[level]][0], 25)).insert(db.DText(net, db.DTrans(db.DVector(grid(x), grid(y)))))
-
 layout.write(OUTPUT)
-if globals().get("debug"):
-    for u in PLACED:
-        print(f"{u.path:18s} x {u.x:6.2f}..{u.right:6.2f} y {u.y:6.2f}..{u.top:6.2f}", [(round(x, 3), n) for x, n in u.stripes], getattr(u, "gate", None))
+
+# Each n-well takes the body net of the PMOS devices inside it; the mirror
+# of a device on VPRE sits on REF.
+PARTNER = {"VPRE": "REF"}
+bodies = [(db.DBox(sign * unit.x, unit.y, sign * unit.right, unit.top), PARTNER.get(unit.body, unit.body)
+           if sign < 0 else unit.body) for unit in PLACED if unit.kind == "pmos" for sign in unit.sides]
+with open(os.path.join(os.path.dirname(OUTPUT), "mlsa_wells.txt"), "w") as report:
+    report.write("# net area_um2 edge_um\n")
+    for well in db.Region(top.begin_shapes_rec(layer["NWell"])).merged().each():
+        well = well.to_dtype(layout.dbu)
+        nets = {net for device, net in bodies if well.inside(device.center())}
+        assert len(nets) == 1, f"n-well at {well.bbox()} holds the bodies {sorted(nets)}"
+        report.write(f"{nets.pop()} {well.area():.3f} {well.perimeter():.3f}\n")
