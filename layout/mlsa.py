@@ -729,10 +729,10 @@ pimplant(ISLANDS + INV_P, both=True)
 # top rails: VSS ties beside the PMOS tail and over the NMOS row, VDDA
 # under the PMOS row; tail VSS under the tail, over the latch
 Y_TOPVSS = NAND_N[0].top + 0.8
-wire(1, (-4.4, Y_RAIL), (-X_VSS, Y_RAIL), (-X_VSS, Y_RAIL - 0.4), width=0.21)
-via(-X_VSS, Y_RAIL - 0.4, 1, 3)
-via(-X_VDDA, Y_TVDDA, 2, 3)
 with mirrored():
+    wire(1, (-4.4, Y_RAIL), (-X_VSS, Y_RAIL), (-X_VSS, Y_RAIL - 0.4), width=0.21)
+    via(-X_VSS, Y_RAIL - 0.4, 1, 3)
+    via(-X_VDDA, Y_TVDDA, 2, 3)
     via(X_VSS, Y_TOPVSS, 1, 3)
     via(X_VSS, Y_TVSS, 2, 3)
 stripes(NAND_N + CLOCK[2:] + DONE_INV[1:], "VSS", Y_TOPVSS)
