@@ -26,13 +26,6 @@ def read_subckts(path, found):
     return found
 
 
-def size(words, key, default):
-    for word in words:
-        if word.lower().startswith(key + "="):
-            return float(word.split("=")[1].rstrip("u"))
-    return default
-
-
 def flatten():
     subckts = read_subckts(os.path.join(ROOT, "ip", "mlsa.sp"), {})
     found = {}
@@ -43,8 +36,9 @@ def flatten():
         for inner in body:
             local = [word for word in inner[1:] if "=" not in word]
             path = words[0] if inner is words else f"{words[0]}/{inner[0]}"
+            sizes = dict(word.lower().rstrip("u").split("=") for word in inner if "=" in word)
             found[path] = dict(model=local[-1], nets=[mapping.get(net, net) for net in local[:-1]],
-                               w=size(inner, "w", 0), l=size(inner, "l", 0), ng=int(size(inner, "ng", 1)))
+                               w=float(sizes.get("w", 0)), l=float(sizes.get("l", 0)), ng=int(sizes.get("ng", 1)))
     return found
 
 
@@ -228,33 +222,27 @@ def tie(kind, x1, y1, x2, y2):
     rect("Activ", x1, y1, x2, y2)
     if kind == "p":
         rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    along = x2 - x1 > y2 - y1
+    along, x, y = x2 - x1 > y2 - y1, (x1 + x2) / 2, (y1 + y2) / 2
     length = (x2 - x1) if along else (y2 - y1)
     count = max(1, int((length - 0.14) / 0.36))
     start = (length - (count - 1) * 0.36) / 2
-    for index in range(count):
-        offset = start + index * 0.36
-        square("Cont", *((x1 + offset, (y1 + y2) / 2) if along else ((x1 + x2) / 2, y1 + offset)), 0.16)
+    reach = min(start - 0.13, 0)
+    for offset in [start + index * 0.36 for index in range(count)]:
+        square("Cont", *((x1 + offset, y) if along else (x, y1 + offset)), 0.16)
     if along:
-        rect("Metal1", x1 + min(start - 0.13, 0), (y1 + y2) / 2 - 0.08, x2 - min(start - 0.13, 0), (y1 + y2) / 2 + 0.08)
+        rect("Metal1", x1 + reach, y - 0.08, x2 - reach, y + 0.08)
     else:
-        rect("Metal1", (x1 + x2) / 2 - 0.08, y1 + min(start - 0.13, 0), (x1 + x2) / 2 + 0.08, y2 - min(start - 0.13, 0))
+        rect("Metal1", x - 0.08, y1 + reach, x + 0.08, y2 - reach)
 
 
-def pimplant(units, both=False):
+def cover(name, units, grow=(0, 0), both=False):
+    """P implant or n-well over the units, grown at the bottom and top;
+    both spans the mirror image of the units too."""
+    margin = (0.18, 0.3) if name == "pSD" else (0.31, 0.31)
     x1, y1, x2, y2 = box(units)
     if both:
         x1, x2 = -max(-x1, x2), max(-x1, x2)
-    rect("pSD", x1 - 0.18, y1 - 0.3, x2 + 0.18, y2 + 0.3)
-
-
-def nwell(units, grow=(0, 0), both=False):
-    """N-well over the units, grown at the bottom and top; both spans the
-    mirror image of the units too."""
-    x1, y1, x2, y2 = box(units, 0.31)
-    if both:
-        x1, x2 = -max(-x1, x2), max(-x1, x2)
-    rect("NWell", x1, y1 - grow[0], x2, y2 + grow[1])
+    rect(name, x1 - margin[0], y1 - margin[1] - grow[0], x2 + margin[0], y2 + margin[1] + grow[1])
 
 
 # ----------------------------------------------------------------------------
@@ -389,8 +377,8 @@ tie("n", X_TAP, Y_TP, X_TAP + 0.45, Y_TP + 0.8)
 wire(1, (X_TAP + 0.225, Y_TP + 0.4), (X_TAP + 0.225, Y_TVDDA))
 rect("NWell", -1.04, Y_WELL, 1.04, Y_TP)
 rect("NWell", X_TAP - 0.6, Y_TP - 0.31, X_TAP + 0.75, Y_TP + 1.1)
-nwell(NAND_P + CLOCK[:2] + DONE_INV[:1])
-pimplant(NAND_P + CLOCK[:2] + DONE_INV[:1])
+cover("NWell", NAND_P + CLOCK[:2] + DONE_INV[:1])
+cover("pSD", NAND_P + CLOCK[:2] + DONE_INV[:1])
 
 # PTG straight down to the tail's gate and up to the NMOS; the second PMOS
 # joins in the channel
@@ -642,8 +630,8 @@ def inverter(block, stage, y, y_vss):
         via(unit.pin(net), y)
         via(-x_trunk, y, 2, 3)
         wire(2, (unit.pin(net), y), (-x_trunk, y))
-    nwell([p], (0, 0.7))
-    pimplant([p])
+    cover("NWell", [p], (0, 0.7))
+    cover("pSD", [p])
     return [p, n]
 
 
@@ -658,8 +646,8 @@ with mirrored():
     wire(1, SW[1].gate, SW[2].gate)
     tie("n", X_COLUMN - 0.6, Y_VPRE - 0.15, X_COLUMN + 0.6, Y_VPRE + 0.15)
     stripes(SW[2:], "VPRE", Y_VPRE)
-    nwell(SW[1:], (0, 1.0))
-    pimplant(SW[1:])
+    cover("NWell", SW[1:], (0, 1.0))
+    cover("pSD", SW[1:])
     DRIVE = inverter("XPRE_ML", "DRV2", SW[0].gate[1] - 1.5, Y_TVSS) + \
         inverter("XPRE_ML", "DRV3", SW[0].gate[1] - 6.0, SW[0].gate[1] - 8.79)
 
@@ -711,8 +699,8 @@ with mirrored():
     rect("Metal1", x - 0.305, Y_VDDA - 0.145, x + 0.08, Y_VDDA + 0.145)
     via(x - 0.2, Y_VDDA)
     stripes(RESET[1:], "VDDA", Y_VDDA)
-    pimplant(INV_P)
-    pimplant(FLAG_P)
+    cover("pSD", INV_P)
+    cover("pSD", FLAG_P)
     via(X_VDDA, Y_VDDA, 2, 3)
 
 # the left reset and island share one via; the right reset's steps clear of DONEB
@@ -721,10 +709,10 @@ stripes(ISLANDS, "VDDA", Y_VDDA)
 rect("Metal1", x_island - 0.08, Y_VDDA - 0.145, x + 0.105, Y_VDDA + 0.145)
 rect("Metal1", 0.895, Y_VDDA - 0.145, -x + 0.08, Y_VDDA + 0.145)
 bus(Y_VDDA, [x, ISLANDS[2].pin("VDDA"), 1.0], [-X_VDDA, X_VDDA])
-nwell(RESET + INV_P + ISLANDS, (0, 0.31), both=True)
-nwell(LATCH_P, both=True)
-pimplant(LATCH_P + RESET[1:], both=True)
-pimplant(ISLANDS + INV_P, both=True)
+cover("NWell", RESET + INV_P + ISLANDS, (0, 0.31), both=True)
+cover("NWell", LATCH_P, both=True)
+cover("pSD", LATCH_P + RESET[1:], both=True)
+cover("pSD", ISLANDS + INV_P, both=True)
 
 # top rails: VSS ties beside the PMOS tail and over the NMOS row, VDDA
 # under the PMOS row; tail VSS under the tail, over the latch
