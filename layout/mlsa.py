@@ -456,7 +456,7 @@ Y_VSS1 = Y_N1 - 0.95
 Y_N2 = Y_VSS1 - 0.9
 Y_VSS2 = Y_N2 - 0.55
 Y_N3 = Y_VSS2 - 0.9
-Y_MATCH = [-5.1, -5.85]
+Y_MATCH = [-5.1, -5.55]
 ISLANDS = row([U("XMP_X3", gate="s", at=X_LP)], right=-0.87, y=Y_P) + \
     row([U("XMP_X2", first="d", gate="s", at=-X_OUT), U("XMP_X1", first="d", gate="s", at=X_OUT)], y=Y_P) + \
     row([U("XMP_X4", gate="s", at=-X_LP)], x=0.87, y=Y_P)
