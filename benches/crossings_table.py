@@ -122,9 +122,9 @@ def array_table(root, crossings, problems):
 def summary(root, crossings, levels):
     problems = []
     text = "\n\n".join([
-        "Sense bench at the crossings (schematic)",
+        "Sense bench at the crossings (extracted sense core)",
         sense_table(root, crossings, levels, problems),
-        "Array bench at the crossings (schematic)",
+        "Array bench at the crossings (schematic array, extracted sense core)",
         array_table(root, crossings, problems)])
     return text, problems
 

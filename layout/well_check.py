@@ -89,7 +89,10 @@ def rerun(run, out, wells):
             raise FileNotFoundError(needed)
     os.makedirs(out, exist_ok=True)
     shutil.copy(init, os.path.join(out, ".spiceinit"))
-    shutil.copy(os.path.join(run, "run.sp"), out)
+    # the deck may name files of its own folder, such as the co-simulated sequencer
+    for name in os.listdir(run):
+        if name not in ("cells.spice", "run.log") and os.path.isfile(os.path.join(run, name)):
+            shutil.copy(os.path.join(run, name), out)
     with open(os.path.join(run, "cells.spice")) as handle:
         cells = add_wells(handle.read(), wells)
     with open(os.path.join(out, "cells.spice"), "w") as handle:
