@@ -153,16 +153,24 @@ end
 * ---------------------------------------------------------------------------
 * Current returned to VDDA is a node still moving, so the size is judged
 * either way. A window that reaches the SCLK pin's fall would read the
-* reset, so it gives no figure, and its row then fails.
+* reset. The second window ends at the fall where a slow decision leaves
+* less than 2 ns, and the shortest span between the two windows is printed;
+* a span under 0.5 ns gives no change figure, and its row then fails.
 if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
   let ja1 = tr1 + 1n
   let jb1 = tr1 + 1.1n
   let la1 = tr1 + 2n
-  let lb1 = tr1 + 2.1n
   let ja2 = tr2 + 1n
   let jb2 = tr2 + 1.1n
   let la2 = tr2 + 2n
-  let lb2 = tr2 + 2.1n
+  if la1 + 0.1n > te1
+    let la1 = te1 - 0.1n
+  end
+  if la2 + 0.1n > te2
+    let la2 = te2 - 0.1n
+  end
+  let lb1 = la1 + 0.1n
+  let lb2 = la2 + 0.1n
   let one1 = 1
   let one2 = 1
   let two1 = 1
@@ -177,7 +185,11 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
       let i_resid_abs_na = abs(one2) * 1e9
     end
     echo "i_resid_abs_na = $&i_resid_abs_na"
-    if lb1 <= te1 & lb2 <= te2
+    let span = la1 - ja1
+    if la2 - ja2 < span
+      let span = la2 - ja2
+    end
+    if span >= 0.5n
       meas tran two1 avg i(vvdda) from=$&la1 to=$&lb1
       meas tran two2 avg i(vvdda) from=$&la2 to=$&lb2
     end
@@ -186,9 +198,11 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
       if abs(two2 - one2) * 1e9 > di_resid_na
         let di_resid_na = abs(two2 - one2) * 1e9
       end
+      let t_resid_span_ns = span * 1e9
       echo "di_resid_na = $&di_resid_na"
+      echo "t_resid_span_ns = $&t_resid_span_ns"
     else
-      echo "residual current: the window 2 ns after resolution passes the end of the sense phase"
+      echo "residual current: less than 0.5 ns between the window 1 ns after resolution and the end of the sense phase"
     end
   else
     echo "residual current: the window 1 ns after resolution passes the end of the sense phase"

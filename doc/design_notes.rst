@@ -602,11 +602,75 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    clock buffer on the axis beside the tail and the cut gate beside the
    PMOS tail, which is not drawn yet.
 
-5.4 Well of the PMOS pair not extracted
-   The extraction holds no capacitance or diode for the n-well of the PMOS
-   pair on CSP (18 um2 of well, 26 um of edge), nor for the other wells.
-   The schematic counted 9 fF for it. Every extracted figure is without
-   it.
+5.4 Wells not extracted
+   The extraction holds no capacitance or diode for any n-well. In the
+   earlier drawings the PMOS pair sat in a well of its own on CSP (18 um2,
+   26 um of edge), which swings by a volt every decision, so every extracted
+   figure lacked it. The pair now shares the VDDA well (4.12), and every
+   well of the drawn core sits on a DC net. The drawing writes each well's
+   net, area and edge to build/gds/mlsa_wells.txt: seven wells on VDDA
+   (87.5 um2 in all), two on VDD (16.2 um2), one on VPRE and one on REF
+   (8.2 um2 each). `make well-check` adds each as the kit's ddnwpsub diode
+   to the extracted core and runs the rows on mlsa again: the sense bench at
+   the five corners and common modes, the channel at tt and the flip point
+   with no mismatch at tt. No 50 mV decision changed. clock_to_flag moved by
+   1.5 ps at most (ss_cold, vcm 0.55), the residual current by 0.8 nA and
+   its change from 1 to 2 ns by 1.3 nA (fs_hot, vcm 0.8), the kick by
+   0.09 mV, and the search current not at all (84.39 uA). The flip point
+   with no mismatch moved by one step of the search, from 2.25 to 2.75 mV at
+   vcm 0.55. The offset sigma was not run with the wells.
+
+5.5 Compact drawing
+   The core is now drawn by coordinates from the schematic's sizes, as two
+   mirror halves about the pairs' axis: every shape and device on ML's side
+   is mirrored onto REFS's side, DP and DN change sides under the axis, and a
+   bare Metal5 plate with its TopMetal1 lead copies the strap of REFS's MIM
+   on ML's side. The PTG NAND, the clock buffer and the DONE inverter sit
+   over the PMOS tail, and the decoupling MIM of REF over the latch. The
+   core measures 19.13 um by 29.34 um (561.1 um2) and extracts to 111.0 fF
+   of wiring, against 1150 um2 and 182 fF before.
+
+   The first compact pass (571 um2, 112 fF) routed the two inputs
+   differently and decided a 50 mV input wrongly at ss_cold at vcm 0.05,
+   0.3 and 1.0: REFS coupled 0.61 fF to CSP against 0.38 fF from ML, 0.18 fF
+   to CLK against 0.02 fF and 0.21 fF to TAIL against 0.50 fF, and the latch
+   nodes saw the cut-gate lines in different order. In the mirrored drawing
+   ML and REFS couple alike to CLK, CSP, TAIL, PTG and the fold and drain
+   nodes (within 0.02 fF), no decision is wrong at any corner, and the flip
+   point with no mismatch lies between -2.25 and 2.75 mV at tt. The flip
+   point moves by several millivolts for 0.4 fF of imbalance on one latch
+   node: crossing LP and LN under the axis to mirror their neighbours put it
+   at 5 to 8 mV, and was taken back.
+
+   PTG (4.27 fF), CSP (4.09), TAIL (4.93), DP and DN (4.95) and FP and FN
+   (2.45) meet their 5 fF budget. LP and LN carry 8.2 fF each against 5 fF,
+   and the whole core 111.0 fF against 80 fF. The PCells alone carry about
+   42 fF, and each latch node drives seven gates in five rows, so about 4 fF
+   of it is the fringe of gate bars and columns to the substrate and wells,
+   which the kit's deck gives nearly alike on every metal. A smaller figure
+   needs a shorter latch cluster. The script is 802 lines against the 400
+   that were aimed at.
+
+5.6 Stage times of the drawn core
+   The table below gives the stage times of the 50 mV match at ss_cold,
+   vcm 0.3, on the earlier drawing as the review of the drawn core gave
+   them, and from the SCLK pin's 50 % crossing on this drawing and on the
+   schematic (signoff sim signoff/lunsa.toml sense --corner ss_cold, with
+   and without --schematic, run folders read again with more nodes saved).
+
+   ==========================  =================  ===========  =========
+   Stage                       Earlier drawing    Extracted    Schematic
+   ==========================  =================  ===========  =========
+   CLK at VDDA/2               191 ps             123 ps       96 ps
+   PTG falls                   208 to 221 ps      92 ps        57 ps
+   CSP reaches 0.8 V           388 to 404 ps      215 ps       144 ps
+   a fold node passes 0.5 V    598 to 618 ps      357 ps       283 ps
+   a latch node below 0.8 V    829 to 852 ps      528 ps       439 ps
+   MATCH and MATCHB settle     1052 to 1154 ps    785 ps       619 ps
+   ==========================  =================  ===========  =========
+
+   The drawing now adds 20 to 60 % to each stage, against about 100 %
+   before, and CSP reaches 0.8 V at 215 ps where it took about 400 ps.
 
 6 Offset by device group
 ------------------------
@@ -643,29 +707,36 @@ samples.
 ------------------
 
 `make crossings` ran the sense and array benches once at each crossing that
-the locked corners leave out, from the schematic with the sizes of the
-clock-buffer step of 4.8 (``signoff sim tests/crossings/lunsa_crossings.toml
-BENCH --corner C --schematic``). No 50 mV decision went the wrong way at
-any crossing, and every array figure stayed within its row. The table below
-gives the figures that missed a row or came near one.
+the locked corners leave out, on the extracted sense core of the mirrored
+drawing with the schematic array (``signoff sim
+tests/crossings/lunsa_crossings.toml BENCH --corner C``). No 50 mV decision
+went the wrong way at any crossing, no write failed, and every array figure
+stayed within its row. The table below gives the figures that missed a row
+or came near one.
 
 =============  =======================================================
 Crossing       Result
 =============  =======================================================
-ff_hot_1v08    every row met; clock_to_flag 350.6 ps at worst,
-               residual current 288.9 nA at worst
-ss_hot_1v08    every row met; clock_to_flag 563.5 ps (vcm 0.3); the
-               supply current 1 ns after resolution is -230.9 nA at
-               vcm 0.05 (current returned to VDDA, see 4.6); far-cell
-               miss 695.6 ps at 0.9 V
-ss_cold_bcs    clock_to_flag 682.9 ps at vcm 0.3 and the settling rows
-               at vcm 0.55 (ML 26.9 mV, REFS 11.7 mV) missed, as at
-               ss_cold
-ff_hot_wcs     every row met; residual current 332.9 nA at worst
+ff_hot_1v08    clock_to_flag 471.0 ps at worst; residual current
+               180.7 to 212.1 nA; the settling rows miss at vcm 0.3
+               and above as at every corner (1.13)
+ss_hot_1v08    clock_to_flag 578.8 to 773.0 ps, over 600 ps at vcm 0.05
+               to 0.55; the supply current 1 ns after resolution is
+               -214.1 nA at vcm 0.05 (current returned to VDDA);
+               far-cell miss 695.6 ps at 0.9 V
+ss_cold_bcs    clock_to_flag 1022 ps at vcm 0.55 and 821.4 ps at vcm
+               0.3, as at ss_cold; residual current -128.6 nA at vcm
+               0.05
+ff_hot_wcs     clock_to_flag 340.1 ps at worst; residual current
+               242.4 nA at worst
 =============  =======================================================
 
-The misses at ss_cold_bcs are those of ss_cold (4.4 and 4.5) and are listed
-with them. No block stopped working at a crossing, so no row was added.
+The delay misses at ss_hot_1v08 and ss_cold_bcs are those of the slow
+corners (4.5, 4.11) and are listed with clock_to_flag. At ss_hot_1v08 and
+ss_cold_bcs, vcm 0.05 and 0.3, the core returns current to VDDA 1 ns after
+resolution, which the locked corners do not show so large (ss_cold gives
+-136.6 nA at worst); it is listed as crossing_residual_slow. No block
+stopped working at a crossing, so no row was added.
 
 8 Real-number model
 -------------------
