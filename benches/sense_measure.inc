@@ -153,8 +153,9 @@ end
 * ---------------------------------------------------------------------------
 * Current returned to VDDA is a node still moving, so the size is judged
 * either way. A window that reaches the SCLK pin's fall would read the
-* reset. The second window ends at the fall where a slow decision leaves
-* less than 2 ns, and the shortest span between the two windows is printed;
+* reset. The second window ends 0.1 ns before the fall where a slow decision
+* leaves less than 2 ns, since the clock buffer draws from VDDA as soon as
+* the pin starts to fall, and the shortest span between the windows is printed;
 * a span under 0.5 ns gives no change figure, and its row then fails.
 if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
   let ja1 = tr1 + 1n
@@ -163,11 +164,11 @@ if tr1 > ts1 & ts1 > 0 & tr2 > ts2 & ts2 > 0 & te1 > ts1 & te2 > ts2
   let ja2 = tr2 + 1n
   let jb2 = tr2 + 1.1n
   let la2 = tr2 + 2n
-  if la1 + 0.1n > te1
-    let la1 = te1 - 0.1n
+  if la1 + 0.2n > te1
+    let la1 = te1 - 0.2n
   end
-  if la2 + 0.1n > te2
-    let la2 = te2 - 0.1n
+  if la2 + 0.2n > te2
+    let la2 = te2 - 0.2n
   end
   let lb1 = la1 + 0.1n
   let lb2 = la2 + 0.1n

@@ -167,20 +167,21 @@ class SenseMeasurements(unittest.TestCase):
 
     def test_second_window_ends_at_the_sense_phase(self):
         # SCLK falls at 8.9 ns, inside the match's window 2 ns after
-        # resolution (8.8 to 8.9 ns): the second window ends at the fall
-        # (8.78 to 8.88 ns), where the current is held at j1 from 8.7 ns
+        # resolution (8.8 to 8.9 ns): the second window ends 0.1 ns before
+        # the fall (8.68 to 8.78 ns), where the current is held at j1 from
+        # 8.6 ns
         figures = self.sense(edit=[("6.475n 0 6.525n {vdd} 9.475n {vdd} 9.525n 0",
                                     "6.475n 0 6.525n {vdd} 8.875n {vdd} 8.925n 0"),
-                                   ("8.79n 1u 8.8n {j1}", "8.69n 1u 8.7n {j1}")])
+                                   ("8.79n 1u 8.8n {j1}", "8.59n 1u 8.6n {j1}")])
         self.assertAlmostEqual(figures["di_resid_na"], 20, delta=0.5)
-        self.assertAlmostEqual(figures["t_resid_span_ns"], 0.98, delta=0.02)
+        self.assertAlmostEqual(figures["t_resid_span_ns"], 0.88, delta=0.02)
         figures = self.sense()
         self.assertAlmostEqual(figures["t_resid_span_ns"], 1.0, delta=0.01)
 
     def test_window_past_the_sense_phase_gives_no_change(self):
-        # SCLK falls at 8.3 ns, 0.4 ns after the window 1 ns after resolution
+        # SCLK falls at 8.4 ns: 0.38 ns between the windows
         figures = self.sense(edit=[("6.475n 0 6.525n {vdd} 9.475n {vdd} 9.525n 0",
-                                    "6.475n 0 6.525n {vdd} 8.275n {vdd} 8.325n 0")])
+                                    "6.475n 0 6.525n {vdd} 8.375n {vdd} 8.425n 0")])
         self.assertNotIn("di_resid_na", figures)
         self.assertAlmostEqual(figures["i_resid_abs_na"], 300, delta=1)
         self.assertAlmostEqual(figures["i_resid_na"], 300, delta=6)
