@@ -22,9 +22,9 @@ it decides at any common mode from 0.05 to 1.0 V. A cut gate watches the
 latch outputs against the latch nodes. Once exactly one output is high and
 the other low, it turns the PMOS tail off and a keeper on, so a decided
 amplifier draws no static current through its PMOS stage. With the cut
-defeated the schematic core draws 58.7 uA at vcm 0.3 V after a decision,
-and with the cut 5.1 nA (run 3 of section 12). The extracted core draws at
-most 178.3 nA at tt (section 5).
+defeated the schematic core draws 58.6 uA at vcm 0.3 V after a decision,
+and with the cut 1.4 nA (run 3 of section 12). The extracted core draws at
+most 6.8 nA either way at tt and 242.5 nA at ff_hot (section 5).
 
 2 Block diagram
 ---------------
@@ -139,67 +139,79 @@ and every miss stands in the pending list with its attempts.
    * - Clock-to-flag delay
      - 50 mV, vcm 0.05 to 1.0 V
      - 600 ps
-     - 521.2 ps
-     - 1154.4 ps (ss_cold, vcm 0.3), missed at ss_cold, sf_cold, fs_hot
+     - 479.4 ps
+     - 1020.9 ps (ss_cold, vcm 0.55), missed at ss_cold and sf_cold
      - extracted, run 1
    * - Offset sigma, 30 samples
      - worst of five common modes
      - 12 mV
-     - 8.24 mV (vcm 1.0)
+     - 6.25 mV (vcm 1.0)
+     - (tt only)
+     - extracted, run 1
+   * - Flip point with no mismatch
+     - five common modes
+     - 3 mV
+     - -2.25 to 2.75 mV
      - (tt only)
      - extracted, run 1
    * - Amplifier current 1 ns after resolution
      - sense phase held 3 ns
      - 400 nA
-     - 178.3 nA
-     - 522.2 nA (ff_hot, vcm 0.8), missed
+     - 1.6 nA
+     - 242.5 nA (ff_hot, vcm 1.0)
+     - extracted, run 1
+   * - Change of that current to 2 ns after resolution
+     - sense phase held 3 ns
+     - 50 nA
+     - 8.3 nA
+     - 175.5 nA (ss_cold, vcm 0.05), missed at ss_cold and fs_hot
      - extracted, run 1
    * - Search current, all-miss, 250 MHz
      - VPRE 0.3 V, VDDA + VPRE + REF
      - 70 uA
-     - 96.90 uA, missed
+     - 84.39 uA, missed
      - (tt only)
      - extracted, run 1
    * - Amplifier current in reset
      - settled
      - 400 nA
-     - 55.1 nA
-     - 267.9 nA (ff_hot)
+     - 52.8 nA
+     - 241.7 nA (ff_hot)
      - extracted, run 1
    * - Kick on ML less REFS, to resolution
-     - sense bench, 50 mV
+     - sense bench, 50 mV, from the SCLK pin
      - 20 mV
-     - 9.2 mV
-     - 10.2 mV (sf_cold)
+     - 6.3 mV
+     - 8.9 mV (ss_cold)
      - extracted, run 1
    * - Kick on ML less REFS, to resolution
-     - channel bench, every decision
+     - channel bench, every decision, from the SCLK pin
      - 20 mV
-     - 203.1 mV, missed
-     - 203.1 mV (tt)
+     - 211.1 mV, missed
+     - 211.1 mV (tt)
      - extracted, run 1
-   * - ML less VPRE at the end of precharge
+   * - ML less VPRE as ML is held
      - channel bench
      - 10 mV
-     - 0.8 mV
-     - 125.9 mV (ss_cold, 0.3 V), missed
+     - 34.7 mV, missed
+     - 52.3 mV (ss_cold, 0.3 V)
      - extracted, run 1
-   * - REFS less REF at the end of precharge
+   * - REFS less REF as REFS is held
      - channel bench
      - 5 mV
-     - 4.0 mV
-     - 42.9 mV (ss_cold, 0.9 V), missed
+     - 14.7 mV, missed
+     - 27.1 mV (ss_cold, 0.9 V)
      - extracted, run 1
    * - One-trit miss at the far cell, ML to REF less 50 mV
      - from slen, worse level
      - 700 ps
-     - 520.4 ps (transistors 531.4 ps)
-     - 838.1 ps (ss_cold, 0.9 V; transistors 842.0 ps), missed
+     - 452.3 ps
+     - 729.3 ps (ss_cold), missed
      - model fitted on extracted, run 1
    * - Model delay against transistors
      - 50 mV, Vos = 0, five common modes
      - 15 %
-     - 2.41 %
+     - 2.36 %
      - (tt only)
      - model and extracted, run 1
    * - Model flag errors, five keys, both levels
@@ -286,7 +298,10 @@ levels (benches/model_discharge.sp), the flag delay at 15, 20, 30 and
 100 mV of each sign at each common mode (benches/model_sense.sp), and the
 offset sigma from ten seeded mismatch samples of the offset bench at vcm
 1.0 V. The 50 mV decisions are never fitted and give the agreement row.
-The table below gives the parameters of run 1.
+The table below gives the parameters of run 4, fitted on the earlier drawing
+of the sense core before its reset, leakage and drawing were renewed; run 1
+fits the present core and gives the agreement and the far-cell time of
+section 5, and its parameters are not tabled here.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +376,7 @@ with no wrong flag at any corner.
 
 ``make ser`` runs a bank of 64 model channels, each with its own offset
 draw and a random stored word, over keys with 0 to 16 mismatched trits at
-each corner's fitted parameters (run 2), both levels and every sdly
+each corner's fitted parameters of the earlier core (run 2), both levels and every sdly
 setting. No error was seen at any corner and level with sdly = 0 or 1, nor
 at any corner but ss_cold with sdly = 2 or 3. At ss_cold with VPRE 0.3 V
 and sdly = 2 or 3, 1200 of 6400 all-match searches (18.8 %) gave a wrong
@@ -369,7 +384,7 @@ flag and no miss did. There a match puts about 165 mV on the amplifier at a
 common mode of 0.23 V, where the fitted law gives a flag delay of about
 1.0 ns, the whole sense phase, so the channels whose offset draw slows them
 past its end fail. The channel bench's one nominal instance flagged its
-sdly = 3 match right at ss_cold (run 1), and the transistors there give
+sdly = 3 match right at ss_cold (run 4), and the transistors there give
 1064 ps at 100 mV and vcm 0.3 V in the model bench. This is the clock_to_flag
 miss at ss_cold seen as an error rate.
 
@@ -381,11 +396,15 @@ The table below is generated by model/ser.py.
 ---------
 
 The sense core (mlsa) is drawn by ``layout/mlsa.py`` with the kit's PCells
-and measures 27.40 um by 41.99 um (1150.5 um2, against the plan's 600 um2).
-Both input pairs are common-centroid with end dummies, the PMOS pair sits in
-its own n-well on its common source, and ML and REFS are routed as mirrored
-tracks between VSS shields. DRC and LVS pass (``signoff run
-signoff/mlsa.toml``, run 1). The array is not drawn.
+placed by coordinates, each size read from the schematic, and measures
+19.13 um by 29.34 um (561.1 um2, against the plan's 600 um2). It is built as
+two mirror halves about the input pairs' axis, so ML and REFS see the same
+wiring and neighbours; REFS's MIM has a bare plate and lead of the same
+shape on ML's side, and REF's decoupling MIM sits over the latch. Every
+PMOS device of the amplifier shares the VDDA n-well. The drawing carries
+111.0 fF of extracted wiring (``make wiring``), LP and LN 8.2 fF each. DRC
+and LVS pass (``signoff run signoff/mlsa.toml``, run 1). The array is not
+drawn.
 
 .. figure:: mlsa_layout.png
 
@@ -404,8 +423,8 @@ signoff/mlsa.toml``, run 1). The array is not drawn.
 .. figure:: supply_current.png
 
    VDDA current of the sense core at tt, vcm 0.3 V and 50 mV, through a
-   match and a miss, with the cut in place (5.1 nA after resolution) and
-   defeated (58.7 uA), schematic, run 3 (doc/plots/supply_current.py).
+   match and a miss, with the cut in place (1.4 nA after resolution) and
+   defeated (58.6 uA), schematic, run 3 (doc/plots/supply_current.py).
 
 .. figure:: offset_histogram.png
 
@@ -417,8 +436,8 @@ signoff/mlsa.toml``, run 1). The array is not drawn.
 
    ML against time from slen for 0, 1, 2, 4 and 16 mismatched trits at tt:
    crossings and samples of the transistors (dots, extracted sense core
-   with the schematic array) and the fitted model (lines), both from run 1,
-   drawn in run 2 (model/plot_discharge.py, ``make plot-discharge``). The dashed line is
+   with the schematic array) and the fitted model (lines), both from run 4
+   on the earlier core, drawn in run 2 (model/plot_discharge.py, ``make plot-discharge``). The dashed line is
    REF less 50 mV and the dotted one the plan's 0.7 ns.
 
 .. figure:: search_error_rate.png
@@ -436,17 +455,22 @@ Every figure above names one of the runs below.
 ====  ==========================================================================
 Run   What was run
 ====  ==========================================================================
-1     ``bash .ci/run`` on a clean clone of commit bdf8489 with an empty HOME:
-      ``signoff run signoff/lunsa.toml`` (the sense core extracted from its
-      layout, the array, drivers and loads from their schematics, the model
-      bench and the flow bench) and ``signoff run signoff/mlsa.toml`` (DRC,
-      LVS, extraction). The same run of commit cd18473, whose fault aims at
-      one_miss_time_typical, gave every figure again.
+1     ``bash .ci/run`` on a clean clone of commit 4df53f4 with an empty HOME
+      (30.8 minutes on 8 cores): ``signoff run signoff/lunsa.toml`` (the
+      sense core extracted from its layout, the array, drivers and loads from
+      their schematics, the model bench and the flow bench) and ``signoff run
+      signoff/mlsa.toml`` (DRC, LVS, extraction). Later commits change only
+      the pending list, documents, plots from this run, and the sense
+      bench's window for the change of the residual current where a slow
+      decision leaves less than 2 ns (ss_cold, vcm 0.55)
 2     ``make ser`` and ``make plot-discharge`` on the model bench's output of
-      run 1, model only (100 searches of each count on 64 channels, seed 7)
-3     ``make supply-wave`` at commit e8d5a59 (``signoff sim doc/plots/plots.toml
+      run 4, model only (100 searches of each count on 64 channels, seed 7)
+3     ``make supply-wave`` at commit e58412d (``signoff sim doc/plots/plots.toml
       supply_wave --corner tt --schematic``), on the product and on a copy
       with the cut defeated
+4     ``bash .ci/run`` on a clean clone of commit bdf8489, the earlier drawing
+      of the sense core (1150 um2), before its reset, leakage and drawing
+      were renewed
 ====  ==========================================================================
 
 13 Limits not met
@@ -454,11 +478,13 @@ Run   What was run
 
 The rows below are missed and stand in the pending list (signoff/pending),
 with their best figures and the attempts recorded in the design notes.
-clock_to_flag misses at ss_cold, sf_cold and fs_hot on the extracted core,
-where the drawing adds 40 to 80 % to every delay. residual_current misses
-at ff_hot. search_current misses on the extracted core (96.90 uA against
-70 uA). The settling rows of ML and REFS miss at ss_cold and sf_cold, the
-channel's kick after large-input decisions misses at every corner, and the
-one-trit miss at the far cell misses its 0.7 ns at ss_cold. No flag of the
-channel bench was wrong at any corner, while the model gives search errors
+clock_to_flag misses at ss_cold (1020.9 ps at vcm 0.55) and sf_cold
+(679.8 ps at vcm 0.55) on the extracted core. search_current misses on the
+extracted core (84.39 uA against 70 uA). The change of the residual current
+from 1 to 2 ns after resolution misses at ss_cold and fs_hot. The settling
+of ML and REFS, read at the instant each is held, misses at every corner
+from the switches' own injection, the channel's kick after large-input
+decisions misses at every corner, and the one-trit miss at the far cell
+misses its 0.7 ns at ss_cold (729.3 ps). No flag of the channel bench was
+wrong at any corner, while the model of the earlier core gave search errors
 in the low-power mode at ss_cold with sdly = 2 and 3 (section 9).

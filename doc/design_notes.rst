@@ -558,7 +558,10 @@ cause and fix. Figures are from schematic runs unless a note says otherwise.
    56.79 uA before this work, with the finger counts in the schematic.
    Sense-bench charge per search (tt, vcm 0.05) split the rise: the drain
    holds of 4.10 17 fC, the longer tail 7 fC, and 0.2 um reset devices
-   11 fC. The resets went back to 0.13 um.
+   11 fC. The resets went back to 0.13 um, and the channel then reads
+   63.07 uA on the schematic (VDDA 59.85 uA, VPRE 3.23 uA), against the
+   55 uA target. The extracted core reads 84.39 uA (5.5), against 96.90 uA
+   with the earlier drawing. The row stays open.
 
 5 Drawn sense core
 ------------------

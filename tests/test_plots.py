@@ -113,6 +113,15 @@ class Offsets(Folder):
         self.assertEqual(corner, "tt")
         self.assertEqual(offsets, {0.05: self.LOW, 1.0: self.HIGH})
 
+    def test_run_with_no_mismatch_is_left_out(self):
+        self.write_runs()
+        write(self.path("spec", "offset", "tt_vcm_0.05", "run.log"), OFFSET_LOG.format(value=99.0))
+        corner, offsets = read_offsets(self.root, 11)
+        self.assertEqual(offsets, {0.05: self.LOW, 1.0: self.HIGH})
+        write(self.path("spec", "offset", "tt_vcm_0.05_extra", "run.log"), OFFSET_LOG.format(value=1.0))
+        with self.assertRaisesRegex(PlotDataError, "not an offset run folder"):
+            read_offsets(self.root, 11)
+
     def test_sigma_takes_n_minus_one(self):
         self.assertAlmostEqual(sigma([2, 4, 4, 4, 5, 5, 7, 9]), 2.138090, places=6)
         self.assertAlmostEqual(sigma([-9, -7, -5, -5, -4, -4, -4, -2]), 2.138090, places=6)

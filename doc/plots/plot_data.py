@@ -8,6 +8,7 @@ import re
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 OFFSET_RUN = re.compile(r"^(?P<corner>\w+?)_vcm_(?P<vcm>[-0-9.]+)_sample_(?P<sample>[0-9]+)$")
+NOMINAL_RUN = re.compile(r"^\w+?_vcm_[-0-9.]+$")
 SETTING = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 
 
@@ -107,6 +108,9 @@ def read_offsets(folder, samples):
     by_level = {}
     for name in sorted(os.listdir(runs)):
         run = OFFSET_RUN.match(name)
+        # the flip point with no mismatch runs beside the samples
+        if not run and NOMINAL_RUN.match(name):
+            continue
         if not run:
             raise PlotDataError(f"{runs}/{name}: not an offset run folder")
         corners.add(run.group("corner"))

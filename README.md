@@ -27,18 +27,19 @@ sequencer is `rtl/lunsa_seq.sv`. VDDA feeds the sense core (amplifier, cut gate,
 buffer, precharge switches and their drivers) and VDD the array, drivers and flag latch.
 ML is precharged to VPRE while pre is high. REF is sampled onto REFS by a switch of its own for
 the whole time slen is low, so both inputs float while the amplifier decides. Each PMOS switch
-sits in its own n-well tied to its source, which keeps it conducting at mid-rail. The sense
+sits in its own n-well tied to its source, which keeps it conducting at mid-rail, and REF is
+decoupled by a 152 fF MIM inside the core, so that both switches open into a stiff source. The sense
 core is drawn by `layout/mlsa.py` (`make gds`), and every row on mlsa is judged on its
 extracted netlist.
 
 The cut gate asserts DONE once exactly one latch output is high and the other low (an XNOR of
 the outputs against the latch nodes), so a latch near its flip point never reads as done. DONE
-turns the PMOS tail off and turns on a keeper on the side already decided low. At tt the extracted
-core draws 127 to 178 nA from VDDA 1 ns after resolution at vcm 0.3 to 1.0, and returns 76 nA to VDDA at
-vcm 0.05 (sense bench).
-With the cut gate defeated on a copy (`make cut-defeated`, schematic) the same core draws 61.0,
-58.7, 50.7, 15.1 and 1.4 uA at vcm 0.05, 0.3, 0.55, 0.8 and 1.0 V, against -77 to 16 nA with the
-cut in place on the same schematic, and the channel's search current rises from 62.75 to 90.3 uA.
+turns the PMOS tail off and turns on a keeper on the side already decided low, and from then
+on the fold nodes, the PMOS common source and both drain nodes are held, so no node keeps moving.
+At tt the extracted core draws -4.9 to 1.6 nA from VDDA 1 ns after resolution (sense bench).
+With the cut gate defeated on a copy (`make cut-defeated`, schematic) the same core draws 60.6,
+58.6, 52.2, 20.8 and 3.8 uA at vcm 0.05, 0.3, 0.55, 0.8 and 1.0 V, against 0.7 to 1.5 nA with the
+cut in place on the same schematic.
 
 The search interface is timed by the sequencer. The search-line drivers take KEY and MASK
 while slen is low and hold them from its rise at 1.0 ns to the end of the search, so the next
@@ -66,39 +67,42 @@ drives the bit lines inside lunsa.
 ## 2 Results
 
 The table below gives the figures of the specification's rows from the sign-off run
-(`signoff run signoff/lunsa.toml` in `make test` on a clean clone, 22.8 minutes on 8 cores).
-The datasheet (`doc/datasheet.rst`) gives the channel's characteristics, timing, model and curves.
-Every row on mlsa simulates the extracted sense core (capacitance only, from `make gds`) with the
-schematic array. The schematic column comes from `signoff sim signoff/lunsa.toml BENCH --corner C
---schematic` runs of the same sizes, whose schematics carry no wire loads and no junction areas.
-The drawn core measures 27.40 um by 41.99 um (1150 um2, against 600 um2 in the architecture's
-budget) and carries 182 fF of extracted wiring.
+(`signoff run signoff/lunsa.toml` in `make test` on a clean clone of commit 4df53f4, 30.8 minutes
+on 8 cores). The datasheet (`doc/datasheet.rst`) gives the channel's characteristics, timing,
+model and curves. Every row on mlsa simulates the extracted sense core (capacitance only, from
+`make gds`) with the schematic array. The schematic column comes from `signoff sim
+signoff/lunsa.toml BENCH --corner C --schematic` runs of the same sizes, whose schematics carry
+no wire loads. The drawn core measures 19.13 um by 29.34 um (561.1 um2, against 600 um2 in the
+architecture's budget) and carries 111.0 fF of extracted wiring (`make wiring`).
 
 | Row | Limit | Extracted, typical | Extracted, worst over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|
 | keys_typical, wrong flags | 0 | 0 (both levels) | | | met |
 | keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | | met |
-| clock_to_flag, 50 mV | 600 ps | 521.2 ps (vcm 0.55) | 1154.4 ps (ss_cold, vcm 0.3) | 666.7 ps (ss_cold, vcm 0.3) | missed at ss_cold, sf_cold, fs_hot |
-| offset_sigma, 30 samples | 12 mV | 8.24 mV (vcm 1.0) | | 9.34 mV (vcm 1.0) | met |
-| residual_current, 1 ns after resolution | 400 nA | 178.3 nA (vcm 0.55) | 522.2 nA (ff_hot, vcm 0.8) | 333.1 nA (ff_hot, vcm 1.0) | missed at ff_hot |
-| search_current, all-miss, 0.3 V | 70 uA | 96.90 uA (VDDA 93.03, VPRE 3.88, REF -0.01) | | 62.75 uA (VDDA 59.04, VPRE 3.70, REF 0.01) | missed |
+| clock_to_flag, 50 mV | 600 ps | 479.4 ps (vcm 0.55) | 1020.9 ps (ss_cold, vcm 0.55) | 714 ps (ss_cold, vcm 0.55) | missed at ss_cold and sf_cold |
+| offset_sigma, 30 samples | 12 mV | 6.25 mV (vcm 1.0) | | 8.09 mV (vcm 0.05) | met |
+| residual_current, 1 ns after resolution | 400 nA | 1.6 nA (vcm 1.0) | 242.5 nA (ff_hot, vcm 1.0) | 242.8 nA (ff_hot, vcm 1.0) | met |
+| search_current, all-miss, 0.3 V | 70 uA | 84.39 uA (VDDA 81.14) | | 63.07 uA (VDDA 59.85, VPRE 3.23) | missed |
 | sequencer_bench, failures | 0 | 0 | | | met |
 | sequencer_reset, unknown outputs | 0 | 0 | | | met |
-| model_delay_agreement, model against transistors at 50 mV | 15 % | 2.41 % | | | met |
+| model_delay_agreement, model against transistors at 50 mV | 15 % | 2.36 % | | | met |
 | flow_setup_slack, slow and fast, 5 % derate | 0 ns | +0.094 ns (slow) | | | met |
 | flow_hold_slack, slow and fast, 5 % derate | 0 ns | +0.118 ns (fast) | | | met |
 | flow_violations, routing and antenna | 0 | 0 | | | met |
 
-The project's own rows add the settling of ML and REFS at the end of precharge (missed at
-ss_cold and sf_cold, and for REFS also at fs_hot, on the extracted core), the kick in the sense
-bench (met, 10.2 mV at worst) and in the channel (missed, 203 mV at worst after large-input
-decisions), the cut after the decision (met), key timing (met), the layout rules LU.b and
-wide-line spacing (0 violations), the model's wrong flags over the keys (0 at every corner) and
-the model's time for a one-trit miss at the far cell to take ML 50 mV below REF (520.4 ps at
-tt, missed at ss_cold with 838.1 ps against the plan's 700 ps). In `signoff run signoff/mlsa.toml` the drawn core passes DRC
-and LVS, and its planted fault (one unit of the NMOS pair gated from the other input) is caught
-by LVS. The planted faults are a far cell wired to a dead match-line node (keys_typical), a
-compare data device drawn 0.31 um long (one_miss_time_typical, the same budget at tt), the crossed pair unit (LVS) and sclk
+The project's own rows add the flip point with no mismatch at tt (met, -2.25 to 2.75 mV), the
+size of the residual current and its change from 1 to 2 ns after resolution (the size met, 242.5
+nA at worst; the change missed at ss_cold and fs_hot, 175.5 nA at worst), the settling of ML and
+REFS read at the instant each is held (missed at every corner, 52.3 mV at worst, from the
+switches' own injection), the kick in the sense bench (met, 8.9 mV at worst) and in the channel
+(missed, 211.1 mV at worst after large-input decisions), the cut after the decision (met), key
+timing (met), the layout rules LU.b and wide-line spacing (0 violations), the model's wrong flags
+over the keys (0 at every corner) and the model's time for a one-trit miss at the far cell to
+take ML 50 mV below REF (452.3 ps at tt, missed at ss_cold with 729.3 ps against the plan's
+700 ps). In `signoff run signoff/mlsa.toml` the drawn core passes DRC and LVS, and its planted
+fault (one unit of the NMOS pair gated from the other input) is caught by LVS. The planted faults
+are a far cell wired to a dead match-line node (keys_typical), a compare data device drawn 0.31
+um long (one_miss_time_typical, the same budget at tt), the crossed pair unit (LVS) and sclk
 raised half a period early (sequencer_bench). What is not met or not built stands in
 `signoff/pending`, which `make test` prints.
 
@@ -117,6 +121,7 @@ everything that failed is on the pending list.
 | `make gds` | Draws the sense core from `layout/mlsa.py` with the kit's PCells into `build/gds/mlsa.gds` (part of `make all`) |
 | `make layout-png` | Draws the core again and renders `doc/mlsa_layout.png` |
 | `make rules` | Measures the latch-up tie distance (LU.b) and the wide-metal spacing on the drawn core |
+| `make wiring` | Extracts the drawn core and prints each net's wiring and the total from `build/extracted/mlsa.spice` |
 | `make flow-bench` | Runs the sequencer through the kit's OpenROAD flow (ihp-sg13g2, 1 GHz, slow and fast corners, 5 % derate) under `build/flow` and prints the worst setup and hold slack and the routing and antenna violations |
 | `make model-fits` | Runs the model bench (`signoff sim signoff/lunsa.toml model`) at every corner into `build/model-fits`: block runs of the extracted core and the array, the model's fitted parameters, and the keys through the sequencer and the model in Icarus |
 | `make ser` | Search-error rate of the fitted model against the count of mismatched trits, every corner, level and sdly (`FITS` names the model bench's output); writes `doc/search_error_rate.rst` and `.png` |
@@ -137,6 +142,7 @@ The targets below run outside CI and fail only when a figure is missing.
 | Command | What it runs | What it prints |
 |---|---|---|
 | `make offset-shares` | the offset bench at tt, 30 samples (`SAMPLES`) at vcm 0.05 and 1.0 V (`SHARE_VCM`), on schematic copies of the sense core with mismatch left on one device group at a time | offset sigma of each group, their root-sum-square and the whole core's |
+| `make well-check` | the rows on mlsa once more with the n-wells that the extraction leaves out, added as the kit's ddnwpsub diode from `build/gds/mlsa_wells.txt`: the sense bench at every corner, the channel at tt and the flip point with no mismatch | each figure without and with the wells |
 | `make crossings` | the sense and array benches once at each crossing that the corners leave out: ff and ss at 1.08 V and 125 C, ss at -40 C with bcs passives, ff at 125 C with wcs passives | the main figures of both benches at each crossing |
 
 The targets below draw the datasheet's plots into `doc/` with the scripts in `doc/plots/`, which
