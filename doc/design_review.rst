@@ -321,3 +321,104 @@ and a reading of the netlists. The table below lists its findings.
      - The drawn cells carry no estimated loads. The extraction holds 182 fF
        of wiring but no well capacitance, so the CSP well is missing from
        every extracted figure.
+
+4 Review of the drawn core
+--------------------------
+
+The drawn, extracted core was reviewed from a clean-clone run, the internal
+nodes of the sense bench at tt and ss_cold and a reading of the netlists,
+benches and layout script. The table below lists its findings, with results
+from run 1 of the datasheet (clean-clone CI of commit 4df53f4) unless a
+cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 20 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R19
+     - The settling rows were read as the PRE pin fell, before either switch
+       opened; with no mismatch the core flipped at -13.75 mV at vcm 0.05
+       (tt), from REFS taking more injection through REF's 1 kohm.
+     - Serious
+     - Both benches read each input at the instant it is held. REF is
+       decoupled by a 152 fF MIM inside ref_sample, so both switches open
+       into a stiff source (design notes 4.9, 1.13).
+     - Row flip_point_nominal (offset bench with no mismatch, tt, five
+       common modes); the four settling rows read at the held instant.
+     - flip_point_nominal met: 1.25, 2.75, 2.25, -0.25 and -2.25 mV. The
+       settling rows miss at every corner (ML 52.3 mV, REFS 37.3 mV at
+       worst): what each switch injects as it opens, nearly alike on both
+       inputs (pending).
+   * - R20
+     - The search-error rate counts one trial a hundred times.
+     - Serious
+     - Not taken up with the sense core; the model and its search-error
+       rate are renewed next.
+     - make ser with independent trials (not built).
+     - Open; the datasheet's rate is that of the earlier core (run 2).
+   * - R21
+     - The kick windows opened 10 ps before the amplifier's clock, after the
+       PMOS stage had started to move on the SCLK pin.
+     - Moderate
+     - Both benches open the kick window as the SCLK pin leaves ground.
+     - Rows kickback and channel_kickback.
+     - kickback met (8.9 mV at worst). channel_kickback missed at every
+       corner (177.8 to 211.1 mV after decisions on large inputs, pending).
+   * - R22
+     - The residual row passed negative currents, from nodes still moving
+       1 ns after resolution (-76 nA at tt, vcm 0.05; -264.6 nA at sf_cold).
+     - Serious
+     - The XNOR stack nodes are pulled down, the fold nodes grounded at the
+       cut, the drain nodes held to the tail once DONE is high, and the off
+       devices drawn for their leakage at ff_hot (design notes 4.10, 4.13).
+     - Rows residual_current_size (size 1 ns after resolution, at most
+       400 nA) and residual_current_settled (change to 2 ns after, at most
+       50 nA), every corner and common mode.
+     - residual_current and residual_current_size met (242.5 nA at ff_hot;
+       -4.9 to 1.6 nA at tt). residual_current_settled met at tt, ff_hot
+       and sf_cold (49.0 nA), missed at ss_cold (175.5 nA) and fs_hot
+       (88.9 nA), where the latch nodes recover from a millivolt past the
+       rails (pending). Schematic: 1.0 nA at tt, 22 nA at ss_cold.
+   * - R23
+     - Magic extracts no well, so the PMOS pair's well on CSP was missing
+       from every extracted figure.
+     - Moderate
+     - The pair moved into the VDDA well, so every well sits on a DC net
+       (design notes 4.12, 5.4). Pending row mlsa_wells (tool).
+     - make well-check: the sense bench at five corners, the channel at tt
+       and the flip point with no mismatch with every well added as the
+       kit's ddnwpsub diode.
+     - No decision changed; clock_to_flag moved by 1.5 ps at most, the
+       search current not at all, the flip point by one 0.5 mV step.
+   * - R24
+     - At ss_cold, vcm 0.3 the extracted core waited about 400 ps for CSP
+       to climb, and each later stage ran twice as slow as on the
+       schematic (MATCH at 1052 to 1154 ps).
+     - Serious
+     - A mirrored compact drawing (561 um2, PTG 4.27 fF and CSP 4.09 fF of
+       wiring). Two reset levels of CSP near its operating level were
+       built and were slower at mid-rail; CSP stays parked at ground
+       (design notes 4.11, 5.5).
+     - clock_to_flag at every corner; stage times at ss_cold, vcm 0.3
+       (design notes 5.6).
+     - CSP at 0.8 V after 215 ps and the flag after 785 ps at ss_cold,
+       vcm 0.3. clock_to_flag missed at ss_cold (1020.9 ps at vcm 0.55) and
+       sf_cold (679.8 ps), met elsewhere (pending).
+   * - R25
+     - The channel read MATCH 0.5 ns into the next search; the fold diode
+       and its mirror sat on opposite sides of the axis.
+     - Minor
+     - The channel reads MATCH where valid rises; the drawing places the
+       fold devices mirror-symmetric about the axis. sdly sampling, the
+       supply difference, the flow's output skew and the flag latch's dip
+       are not taken up here.
+     - keys_typical and keys_corners with the flag read at valid; LVS and
+       the flip point with no mismatch.
+     - keys_typical and keys_corners met (0 wrong flags, five corners, both
+       levels).

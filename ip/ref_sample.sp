@@ -30,7 +30,7 @@ XMP_SW   REFS SLP  REF REF  sg13_lv_pmos w=4.0u l=0.13u ng=4 $ own n-well on REF
 * REF, or REFS follows it. REF comes through 1 kohm and VPRE through
 * 100 ohm, and without this capacitor REFS ended up to 12 mV lower than ML
 * (flip point -13.25 mV at vcm 0.05, typical). It can sit over the devices.
-XC_DEC   REF  VSS  cap_cmim w=10u l=10u $ 152 fF at typical: flip point with no mismatch within 1.25 mV at every common mode
+XC_DEC   REF  VSS  cap_cmim w=10u l=10u $ 152 fF at typical: took the flip point with no mismatch from -13.25 to -0.25 mV at vcm 0.05
 
 * Wire loads come from the extraction of the drawn layout.
 
