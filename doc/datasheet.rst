@@ -64,7 +64,7 @@ REF             in         reference, VPRE/2, sampled onto REFS while SLEN is lo
 MLX             in         match lines of the other 15 words (load of the search lines)
 MATCH, MATCHB   out        flag of the last search and its complement
 VDD             supply     array, drivers and flag latch, 1.2 V
-VDDA            supply     sense core (amplifier, cut gate, clock buffer, switches)
+VDDA            supply     sense core (amplifier, cut gate, clock buffer, switches); 1.08 to 1.32 V (1.2 V typical), one supply: VDD and VDDA are tied
 VSS             supply     ground
 ==============  =========  ===================================================
 
@@ -87,14 +87,14 @@ key_request   out        next KEY, MASK and sdly may be launched, 2.0 to 4.0 ns
 4 Operating conditions
 ----------------------
 
-The table below gives the conditions under which every figure of this
-datasheet holds. The five corners of section 5 are the locked sign-off
-corners.
+The table below gives the operating conditions; figures are given at the
+five corners below, and a figure can be worse between them. The five
+corners are the locked sign-off corners.
 
 ==========================  ==========================================
 Condition                   Range
 ==========================  ==========================================
-Supply VDD, VDDA            1.08 to 1.32 V (1.2 V typical)
+Supply VDD, VDDA            1.08 to 1.32 V (1.2 V typical), one supply: VDD and VDDA are tied
 Junction temperature        -40 to 125 C
 Search rate                 250 MHz (clk at 1 GHz)
 Precharge level VPRE        0.3 V (low power) or 0.9 V (robust)
@@ -117,9 +117,11 @@ fs_hot     fs       1.08 V   125 C      typical
 
 The table below gives the specification's rows and the project's main
 figures. The source column names the netlist of the sense core: extracted
-(capacitance only, from the drawn core, with the schematic array),
-schematic, or model. Runs are numbered as in section 12. A miss is marked,
-and every miss stands in the pending list with its attempts.
+(capacitance only, from the drawn core), schematic, or model. The sense
+and offset benches load ML with 25 fF in place of the word; the channel
+and array benches carry the schematic word. Runs are numbered as in
+section 12. A miss is marked, and every miss stands in the pending list
+with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -137,10 +139,12 @@ and every miss stands in the pending list with its attempts.
      - 0 (every corner)
      - extracted, run 1
    * - Clock-to-flag delay
-     - 50 mV, vcm 0.05 to 1.0 V
+     - 50 mV between VPRE and REF, vcm 0.05 to 1.0 V, SCLK, PRE and SLEN
+       from sg13g2_buf_4, MATCH loaded by an sg13g2_inv_1
      - 600 ps
      - 479.4 ps
-     - 1020.9 ps (ss_cold, vcm 0.55), missed at ss_cold and sf_cold
+     - 1020.9 ps (ss_cold, vcm 0.55), missed at ss_cold and sf_cold and
+       failing on typical process at 1.08 V and -40 C
      - extracted, run 1
    * - Offset sigma, 30 samples
      - worst of five common modes
@@ -151,7 +155,8 @@ and every miss stands in the pending list with its attempts.
    * - Flip point with no mismatch
      - five common modes
      - 3 mV
-     - -2.25 to 2.75 mV
+     - -2.25 to 2.75 mV with 25 fF on ML; with the word on ML the flip
+       point moves with the stored data and fails the 3 mV row
      - (tt only)
      - extracted, run 1
    * - Amplifier current 1 ns after resolution

@@ -24,7 +24,8 @@ from a 1 GHz system clock, four periods per search (250 MHz).
 
 Every analog block is a hand-written SPICE subcircuit under `ip/`, one block a file. The
 sequencer is `rtl/lunsa_seq.sv`. VDDA feeds the sense core (amplifier, cut gate, clock
-buffer, precharge switches and their drivers) and VDD the array, drivers and flag latch.
+buffer, precharge switches and their drivers) and VDD the array, drivers and flag latch. They are
+one supply of 1.08 to 1.32 V: VDD and VDDA are tied.
 ML is precharged to VPRE while pre is high. REF is sampled onto REFS by a switch of its own for
 the whole time slen is low, so both inputs float while the amplifier decides. Each PMOS switch
 sits in its own n-well tied to its source, which keeps it conducting at mid-rail, and REF is
@@ -70,7 +71,8 @@ The table below gives the figures of the specification's rows from the sign-off 
 (`signoff run signoff/lunsa.toml` in `make test` on a clean clone of commit 4df53f4, 30.8 minutes
 on 8 cores). The datasheet (`doc/datasheet.rst`) gives the channel's characteristics, timing,
 model and curves. Every row on mlsa simulates the extracted sense core (capacitance only, from
-`make gds`) with the schematic array. The schematic column comes from `signoff sim
+`make gds`). The sense and offset benches load ML with 25 fF in place of the word; the channel
+and array benches carry the schematic word. The schematic column comes from `signoff sim
 signoff/lunsa.toml BENCH --corner C --schematic` runs of the same sizes, whose schematics carry
 no wire loads. The drawn core measures 19.13 um by 29.34 um (561.1 um2, against 600 um2 in the
 architecture's budget) and carries 111.0 fF of extracted wiring (`make wiring`).
@@ -79,7 +81,7 @@ architecture's budget) and carries 111.0 fF of extracted wiring (`make wiring`).
 |---|---|---|---|---|---|
 | keys_typical, wrong flags | 0 | 0 (both levels) | | | met |
 | keys_corners, wrong flags | 0 | 0 | 0 (five corners, both levels) | | met |
-| clock_to_flag, 50 mV | 600 ps | 479.4 ps (vcm 0.55) | 1020.9 ps (ss_cold, vcm 0.55) | 714 ps (ss_cold, vcm 0.55) | missed at ss_cold and sf_cold |
+| clock_to_flag, 50 mV | 600 ps | 479.4 ps (vcm 0.55) | 1020.9 ps (ss_cold, vcm 0.55) | 714 ps (ss_cold, vcm 0.55) | missed at ss_cold and sf_cold and failing on typical process at 1.08 V and -40 C |
 | offset_sigma, 30 samples | 12 mV | 6.25 mV (vcm 1.0) | | 8.09 mV (vcm 0.05) | met |
 | residual_current, 1 ns after resolution | 400 nA | 1.6 nA (vcm 1.0) | 242.5 nA (ff_hot, vcm 1.0) | 242.8 nA (ff_hot, vcm 1.0) | met |
 | search_current, all-miss, 0.3 V | 70 uA | 84.39 uA (VDDA 81.14) | | 63.07 uA (VDDA 59.85, VPRE 3.23) | missed |
@@ -90,7 +92,8 @@ architecture's budget) and carries 111.0 fF of extracted wiring (`make wiring`).
 | flow_hold_slack, slow and fast, 5 % derate | 0 ns | +0.118 ns (fast) | | | met |
 | flow_violations, routing and antenna | 0 | 0 | | | met |
 
-The project's own rows add the flip point with no mismatch at tt (met, -2.25 to 2.75 mV), the
+The project's own rows add the flip point with no mismatch at tt (met, -2.25 to 2.75 mV with 25 fF
+on ML; with the word on ML the flip point moves with the stored data and fails the 3 mV row), the
 size of the residual current and its change from 1 to 2 ns after resolution (the size met, 242.5
 nA at worst; the change missed at ss_cold and fs_hot, 175.5 nA at worst), the settling of ML and
 REFS read at the instant each is held (missed at every corner, 52.3 mV at worst, from the
