@@ -711,7 +711,7 @@ samples.
 
 `make crossings` ran the sense and array benches once at each crossing that
 the locked corners leave out, on the extracted sense core of the mirrored
-drawing with the schematic array (``signoff sim
+drawing, with 25 fF on ML in the sense bench (``signoff sim
 tests/crossings/lunsa_crossings.toml BENCH --corner C``). No 50 mV decision
 went the wrong way at any crossing, no write failed, and every array figure
 stayed within its row. The table below gives the figures that missed a row
